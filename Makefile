@@ -1,0 +1,50 @@
+# hydro-ramp: make (venv and every view), make test (tests, geometry checks, signoff, pending list).
+PYTHON ?= python3
+VENV := .venv
+VPY := $(VENV)/bin/python
+KLAYOUT ?= klayout
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PYTHONDONTWRITEBYTECODE := 1
+CONFIGS := $(wildcard signoff/primitives.toml signoff/adc_core.toml)
+
+.PHONY: all venv views commit-views check-geometry pytest signoff test clean
+
+all: venv views
+
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --no-cache-dir -q -r requirements.txt
+	$(VPY) -m pip install --no-cache-dir -q --no-deps -e .
+	touch $@
+
+# Netlists, GDS, expectations and LEF, all under build/. One KLayout process draws every cell.
+views: venv
+	$(VPY) -m hydroramp.views --cells build/cells --report build/report.json
+	$(KLAYOUT) -zz -r src/hydroramp/layout/build.py -rd out=build -rd lef=build/lef
+	$(VPY) -m hydroramp.report build/report.json
+
+# Copy the built SPICE and LEF views to the committed cells/ and lef/ (signoff's rebuilt holds them equal).
+commit-views: views
+	cp build/cells/*.spice cells/
+	cp build/lef/*.lef lef/
+
+check-geometry: venv
+	$(VPY) -m hydroramp.checks.geometry --gds build/gds
+
+pytest: venv
+	$(VPY) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+
+test: views
+	@rc=0; \
+	$(MAKE) --no-print-directory pytest || rc=1; \
+	$(MAKE) --no-print-directory check-geometry || rc=1; \
+	$(MAKE) --no-print-directory signoff || rc=1; \
+	echo "== signoff/pending: open items"; grep -v '^#' signoff/pending | grep -v '^\s*$$'; \
+	exit $$rc
+
+clean:
+	rm -rf build

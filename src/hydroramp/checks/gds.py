@@ -1,0 +1,88 @@
+"""What a GDS holds: fingers from shapes, nets from klayout.db LayoutToNetlist and port labels."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from fractions import Fraction
+
+import klayout.db as db
+
+from ..layout import layers as L
+
+
+class ViewError(Exception):
+    """The GDS or its expectation is missing or cannot be read."""
+
+
+@dataclass(frozen=True)
+class Finger:
+    box: tuple           # channel (GatPoly over Activ) x0, y0, x1, y1 in nm
+    gate: str | None     # net names from labels, None where unlabelled
+    left: str | None
+    right: str | None
+
+    @property
+    def centre(self) -> tuple:
+        x0, y0, x1, y1 = self.box
+        return Fraction(x0 + x1, 2), Fraction(y0 + y1, 2)
+
+
+class View:
+    """One cell's GDS, flattened for shapes and extracted for nets."""
+
+    def __init__(self, path: str):
+        self.layout = db.Layout()
+        try:
+            self.layout.read(path)
+        except Exception as e:
+            raise ViewError(f"{path}: cannot be read ({e})") from None
+        tops = self.layout.top_cells()
+        if len(tops) != 1:
+            raise ViewError(f"{path}: {len(tops)} top cells, one expected")
+        self.top = tops[0]
+        self._extract()
+
+    def region(self, lp) -> "db.Region":
+        return db.Region(self.top.begin_shapes_rec(self.layout.layer(*lp))).merged()
+
+    def _extract(self):
+        ly, top = self.layout, self.top
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+        activ = l2n.make_polygon_layer(ly.layer(*L.ACTIV), "activ")
+        gat = l2n.make_polygon_layer(ly.layer(*L.GATPOLY), "gatpoly")
+        diff = activ - gat
+        l2n.register(diff, "diff")
+        cont = l2n.make_polygon_layer(ly.layer(*L.CONT), "cont")
+        stack = [l2n.make_polygon_layer(ly.layer(*lp), f"s{i}") for i, lp in enumerate(L.STACK)]
+        for r in [diff, gat, cont] + stack:
+            l2n.connect(r)
+        l2n.connect(diff, cont)
+        l2n.connect(gat, cont)
+        l2n.connect(cont, stack[0])
+        for a, b in zip(stack, stack[1:]):
+            l2n.connect(a, b)
+        metal_of = {lp: stack[i] for i, lp in enumerate(L.STACK)}
+        for name, draw, pin, txt in L.METALS:
+            t = l2n.make_text_layer(ly.layer(*txt), f"t_{name}")
+            l2n.connect(metal_of[draw], t)
+        l2n.extract_netlist()
+        self.l2n, self._diff, self._gat = l2n, diff, gat
+        self._metal = metal_of
+
+    def net_at(self, lp_or_name, x: int, y: int) -> str | None:
+        layer = {"diff": self._diff, "gat": self._gat}.get(lp_or_name) or self._metal[lp_or_name]
+        net = self.l2n.probe_net(layer, db.Point(int(x), int(y)))
+        if net is None:
+            return None
+        return net.name or None
+
+    def fingers(self) -> list[Finger]:
+        chan = (self.region(L.ACTIV) & self.region(L.GATPOLY)).merged()
+        out = []
+        for poly in chan.each():
+            b = poly.bbox()
+            cy = b.center().y
+            out.append(Finger((b.left, b.bottom, b.right, b.top),
+                              self.net_at("gat", b.center().x, cy),
+                              self.net_at("diff", b.left - 1, cy),
+                              self.net_at("diff", b.right + 1, cy)))
+        return sorted(out, key=lambda f: (f.box[1], f.box[0]))

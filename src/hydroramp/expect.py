@@ -1,0 +1,30 @@
+"""Expectations: what must exist in a cell's GDS, written from its record (architecture §3, §4).
+
+build/gds/CELL.expect.json holds the matched groups (letter -> the drain net that names it), the
+row pattern with its dummies, the bulk net, the rings with kind and net (inside out), the box each
+ring guards, and the ports. The geometry checks read what must exist from here only.
+"""
+from __future__ import annotations
+
+import json
+
+from . import cells
+from .parts import pair, ring
+
+
+def expectation(name: str, guarded_box=None) -> dict:
+    kind, rec = cells.CELLS[name]
+    part = cells.part(name)
+    e = {"cell": name, "part": kind, "record": rec.to_dict(), "ports": part.ports(rec),
+         "rings": [{"kind": k, "net": ring.NET[k]} for k in ring.kinds(rec)]}
+    if guarded_box is not None:
+        e["guards"] = list(guarded_box)
+    if kind == "pair":
+        e["groups"] = {c: {"net": net} for c, net in pair.terminals(rec).items()}
+        e["bulk"] = pair.bulk(rec)
+        e["rows"] = [rec.row()]
+    return e
+
+
+def dumps(e: dict) -> str:
+    return json.dumps(e, indent=1, sort_keys=True) + "\n"

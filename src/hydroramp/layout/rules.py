@@ -1,0 +1,21 @@
+"""Drawing distances in nm, each at or above an SG13G2 rule (name in the comment)."""
+CONT = 160            # Cnt.a
+CONT_SPACE = 200      # Cnt.b 180
+ACT_ENC_CONT = 70     # Cnt.c
+POLY_ENC_CONT = 70    # Cnt.d
+VIA1 = 190            # V1.a
+M1_VIA_SIDE = 10      # V1.c
+M1_VIA_END = 50       # V1.c1
+TAP_W = 300           # Activ and Metal1 width of a tap: one Cont with Cnt.c on both sides
+FINGER_GAP = 400      # Activ to Activ between fingers (Act.b 210); room for Via1 pads on the strips
+BUS_W = 300           # Metal2 bus width (M2.a 200)
+BUS_PITCH = 700       # Metal2 bus pitch (M2.b 210, M2.e 240)
+BUS_CLEAR = 500       # Activ edge to the first bus
+GATE_PAD = 300        # GatPoly pad round a gate Cont
+GATE_EXT = 180        # the PCell's GatPoly past Activ (Gat.c)
+PSD_ENC = 100         # pSD round a ptap's Activ (pSD.c1 30)
+NW_ENC = 310          # NWell round Activ, p+ inside and n+ tap inside (NW.c, NW.e)
+RING_MARGIN = 400     # contents to a ring's Activ
+ISLAND_MARGIN = 620   # an NWell island's edge to a ptap ring's Activ
+RING_GAP = 1300       # ptap ring to ntap ring (NWell regions 1.8 µm apart, NW.b1)
+TIE_GAP = 500         # a pmos row's last Activ to its well tie

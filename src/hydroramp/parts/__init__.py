@@ -1,0 +1,1 @@
+"""Parts: each module holds one part's ports and devices, the part's single source for every view."""

@@ -1,0 +1,59 @@
+"""Edits of a copied GDS for the geometry-check tests (pip klayout)."""
+import klayout.db as db
+
+from hydroramp.layout import layers as L
+
+
+class Edit:
+    def __init__(self, path):
+        self.path = path
+        self.layout = db.Layout()
+        self.layout.read(path)
+        self.top = self.layout.top_cell()
+
+    def save(self):
+        self.layout.write(self.path)
+
+    def fingers(self, letter):
+        """Top-level instances of one finger subcell, left to right."""
+        name = f"{self.top.name}_finger_{letter.lower()}"
+        insts = [i for i in self.top.each_inst() if i.cell.name == name]
+        return sorted(insts, key=lambda i: i.trans.disp.x)
+
+    def move(self, inst, dx, dy=0):
+        inst.transform(db.Trans(db.Vector(dx, dy)))
+
+    def swap(self, a, b):
+        ta, tb = a.trans, b.trans
+        a.trans, b.trans = tb, ta
+
+    def layer(self, lp):
+        return self.layout.layer(*lp)
+
+    def cut(self, lps, box):
+        """Remove `box` from the top cell's own shapes on each layer."""
+        for lp in lps:
+            shapes = self.top.shapes(self.layer(lp))
+            r = db.Region(shapes) - db.Region(box)
+            shapes.clear()
+            shapes.insert(r)
+
+    def remove_ring(self):
+        """Delete the ring's Activ, Cont and pSD, and every Metal1 loop, from the top cell."""
+        for lp in (L.ACTIV, L.CONT, L.PSD):
+            self.top.shapes(self.layer(lp)).clear()
+        m1 = self.top.shapes(self.layer(L.METAL1))
+        r = db.Region(m1).merged()
+        keep = db.Region([p for p in r.each() if p.holes() == 0])
+        m1.clear()
+        m1.insert(keep)
+
+    def relabel(self, old, new):
+        for lp in (L.METAL1_TEXT, L.METAL2_TEXT):
+            for s in self.top.shapes(self.layer(lp)).each():
+                if s.is_text() and s.text_string == old:
+                    s.text_string = new
+
+    def ring_box(self):
+        """The outer box of the top cell's Activ (the ring's)."""
+        return db.Region(self.top.shapes(self.layer(L.ACTIV))).bbox()

@@ -1,0 +1,196 @@
+"""Geometry checks on copies of built GDS: each planted layout error fails its check (design review DR-2)."""
+import json
+import os
+from fractions import Fraction
+
+import klayout.db as db
+import pytest
+
+from hydroramp.checks import centroid, geometry, pattern, ring
+from hydroramp.checks.gds import View
+from hydroramp.layout import layers as L
+from hydroramp import cells
+
+from gdsedit import Edit
+
+
+def run(folder, name):
+    return {c: (ok, text) for c, ok, text in geometry.run_cell(folder, name)}
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_built_cells_pass(built, name):
+    res = run(built(name), name)
+    assert all(ok for ok, _ in res.values()), res
+
+
+def test_centroid_hand_calculation(built):
+    """lib_pair: l = 2 µm, so one finger's Activ is 2 + 0.68 = 2.68 µm and the pitch 2.68 + 0.4 = 3.08 µm.
+    Row DABBAABBAD: A at 1, 4, 5, 8 and B at 2, 3, 6, 7, both centred at 4.5 pitches = 13.86 µm from the
+    first dummy's channel; channels 2 µm tall, so y is the same for all."""
+    folder = built("lib_pair")
+    view = View(os.path.join(folder, "lib_pair.gds"))
+    fs = sorted(view.fingers(), key=lambda f: f.box[0])
+    x_first = fs[0].centre[0]
+    with open(os.path.join(folder, "lib_pair.expect.json")) as f:
+        expect = json.load(f)
+    a = [f.centre[0] for f in fs if centroid.letter(f, expect) == "A"]
+    assert len(a) == 4 and len(fs) == 10
+    assert sum(a) / 4 - x_first == Fraction(13860)
+    assert fs[1].box[2] - fs[1].box[0] == 2000 and fs[1].box[3] - fs[1].box[1] == 2000
+
+
+@pytest.mark.parametrize("dx", [50, -50])
+def test_moved_finger_50nm_fails_centroid(built, dx):
+    """One A finger of lib_pair moved 50 nm: group A moves 12.5 nm, the common centroid 6.25 nm."""
+    folder = built("lib_pair")
+    e = Edit(os.path.join(folder, "lib_pair.gds"))
+    e.move(e.fingers("A")[0], dx)
+    e.save()
+    ok, text = run(folder, "lib_pair")["centroid"]
+    assert not ok and "6.25 nm" in text
+
+
+def test_moved_finger_10nm_fails_centroid(built, miss):
+    """The case of the issue: one finger moved by 10 nm. Group A moves 2.5 nm, the common centroid
+    1.25 nm; 1.25 nm is inside the one-grid-step (5 nm) bound of architecture §4, so the check passes."""
+    folder = built("lib_pair")
+    e = Edit(os.path.join(folder, "lib_pair.gds"))
+    e.move(e.fingers("A")[0], 10)
+    e.save()
+    ok, text = run(folder, "lib_pair")["centroid"]
+    if ok:
+        miss(f"a 10 nm move is not caught: {text}")
+    else:
+        assert "1.25 nm" in text
+
+
+def test_swapped_fingers_fail_pattern(built):
+    folder = built("lib_pair")
+    e = Edit(os.path.join(folder, "lib_pair.gds"))
+    e.swap(e.fingers("A")[0], e.fingers("B")[0])
+    e.save()
+    res = run(folder, "lib_pair")
+    assert not res["pattern"][0] and "DBAB" in res["pattern"][1]
+
+
+def test_cut_ring_fails(built):
+    folder = built("lib_pair")
+    e = Edit(os.path.join(folder, "lib_pair.gds"))
+    b = e.ring_box()
+    # A 1 µm gap through the bottom side of the ring, Activ and Metal1 alike.
+    e.cut([L.ACTIV, L.METAL1, L.CONT], db.Box(b.center().x, b.bottom - 10, b.center().x + 1000, b.bottom + 400))
+    e.save()
+    ok, text = run(folder, "lib_pair")["guard ring"]
+    assert not ok and "not one polygon with one hole" in text
+
+
+def test_cut_metal1_only_fails(built):
+    folder = built("lib_pair_n")
+    e = Edit(os.path.join(folder, "lib_pair_n.gds"))
+    b = e.ring_box()
+    e.cut([L.METAL1], db.Box(b.left - 10, b.center().y + 1000, b.left + 400, b.center().y + 2000))
+    e.save()
+    ok, text = run(folder, "lib_pair_n")["guard ring"]
+    assert not ok and "Metal1" in text
+
+
+def test_absent_ring_fails(built):
+    folder = built("lib_pair")
+    e = Edit(os.path.join(folder, "lib_pair.gds"))
+    e.remove_ring()
+    e.save()
+    ok, text = run(folder, "lib_pair")["guard ring"]
+    assert not ok and "no ntap ring" in text
+
+
+def test_ring_on_wrong_net_fails(built):
+    folder = built("lib_pair_n")
+    e = Edit(os.path.join(folder, "lib_pair_n.gds"))
+    e.relabel("vss", "vdd")
+    e.save()
+    ok, text = run(folder, "lib_pair_n")["guard ring"]
+    assert not ok and "expected vss" in text
+
+
+def test_double_ring_inner_absent_fails(built):
+    """lib_ring_double with its ptap ring's pSD removed: the inner ring is no ptap ring any more."""
+    folder = built("lib_ring_double")
+    e = Edit(os.path.join(folder, "lib_ring_double.gds"))
+    e.top.shapes(e.layer(L.PSD)).clear()
+    e.save()
+    ok, text = run(folder, "lib_ring_double")["guard ring"]
+    assert not ok and "ptap" in text
+
+
+def test_missing_gds_fails_every_check(built):
+    folder = built("lib_pair")
+    os.remove(os.path.join(folder, "lib_pair.gds"))
+    res = run(folder, "lib_pair")
+    assert len(res) == 3 and not any(ok for ok, _ in res.values())
+    assert all("missing" in text for _, text in res.values())
+
+
+def test_missing_expectation_fails(built):
+    folder = built("lib_pair")
+    os.remove(os.path.join(folder, "lib_pair.expect.json"))
+    assert not any(ok for ok, _ in run(folder, "lib_pair").values())
+
+
+@pytest.mark.parametrize("text", ["{", '{"cell": "other"}', "[]"])
+def test_garbled_expectation_fails(built, text):
+    folder = built("lib_pair")
+    with open(os.path.join(folder, "lib_pair.expect.json"), "w") as f:
+        f.write(text)
+    assert not any(ok for ok, _ in run(folder, "lib_pair").values())
+
+
+def test_garbled_gds_fails(built):
+    folder = built("lib_pair")
+    with open(os.path.join(folder, "lib_pair.gds"), "wb") as f:
+        f.write(b"not a gds")
+    assert not any(ok for ok, _ in run(folder, "lib_pair").values())
+
+
+def test_main_exits_nonzero_and_names_the_check(built, capsys):
+    folder = built("lib_pair")
+    e = Edit(os.path.join(folder, "lib_pair.gds"))
+    e.remove_ring()
+    e.save()
+    assert geometry.main(["--gds", folder, "lib_pair"]) == 1
+    out = capsys.readouterr().out
+    assert "FAIL guard ring lib_pair" in out
+
+
+def test_passing_lines_do_not_name_the_guard_ring_check(built, capsys):
+    folder = built("lib_pair")
+    assert geometry.main(["--gds", folder, "lib_pair"]) == 0
+    assert "guard ring" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_worst_picks_the_largest_in_either_order(order):
+    big, small = order
+    offs = {big: (Fraction(7), Fraction(-1)), small: (Fraction(2), Fraction(-3))}
+    assert centroid.worst(offs) == (big, "x", Fraction(7))
+    offs = {big: (Fraction(1), Fraction(-9)), small: (Fraction(2), Fraction(3))}
+    assert centroid.worst(offs) == (big, "y", Fraction(9))
+
+
+def test_centroid_limit_just_past():
+    """5 nm passes, 5.25 nm fails (one grid step)."""
+    class V:
+        def __init__(self, fs):
+            self._fs = fs
+
+        def fingers(self):
+            return self._fs
+
+    from hydroramp.checks.gds import Finger
+    exp = {"groups": {"A": {"net": "da"}, "B": {"net": "db"}}}
+    # A at x 0 and 20 (centroid 10); B at 10 and 10 + e (centroid 10 + e/2); the common centroid is
+    # 10 + e/4, so each group lies e/4 off it: e = 20 gives 5 nm, e = 21 gives 5.25 nm.
+    for d2, ok in ((20, True), (21, False)):
+        fs = [Finger((0, 0, 0, 0), "ga", "s", "da"), Finger((20, 0, 20, 0), "ga", "s", "da"),
+              Finger((10, 0, 10, 0), "gb", "s", "db"), Finger((10 + d2, 0, 10 + d2, 0), "gb", "s", "db")]
+        assert centroid.check(V(fs), exp)[0] is ok

@@ -1,0 +1,52 @@
+"""SPICE views: the Hdl21 path and the plain writer give the same bytes (design review DR-11)."""
+import builtins
+import os
+
+import pytest
+
+from hydroramp import cells, netlist
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_both_paths_same_bytes(name):
+    a, why_a = netlist.text(name, "hdl21")
+    b, why_b = netlist.text(name, "plain")
+    assert a == b
+    assert "plain:" not in a and "hdl21:" not in a  # the path goes to build/report.json only
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_committed_equals_generated(name):
+    with open(os.path.join(ROOT, "cells", f"{name}.spice")) as f:
+        assert f.read() == netlist.text(name)[0]
+
+
+def test_plain_path_where_hdl21_does_not_import(monkeypatch):
+    real = builtins.__import__
+
+    def no_hdl21(name, *a, **k):
+        if name.split(".")[0] in ("hdl21", "ihp_hdl21"):
+            raise ImportError("blocked by the test")
+        return real(name, *a, **k)
+
+    monkeypatch.setattr(builtins, "__import__", no_hdl21)
+    text, why = netlist.text("lib_pair")
+    assert why.startswith("plain: hdl21 does not import")
+    monkeypatch.undo()
+    assert text == netlist.text("lib_pair", "hdl21")[0]
+
+
+def test_hdl21_module_has_the_pair():
+    m = netlist.module("lib_pair")
+    assert m.name == "lib_pair"
+    assert sorted(m.ports) == ["da", "db", "ga", "gb", "s", "vdd"]
+    assert sorted(m.instances) == ["ma", "mb"]
+
+
+def test_pair_devices_sized_from_the_record():
+    text = netlist.text("lib_pair")[0]
+    # ABBA x 2: four fingers of 2 µm each per device.
+    assert text.count("w='8u' l='2u' ng='4' m='1'") == 2
+    assert "+ da ga s vdd" in text and "+ db gb s vdd" in text
