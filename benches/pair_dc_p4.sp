@@ -1,0 +1,19 @@
+pair_dc_p4: input offset of the long-L pmos pair lib_pair_p4 (sg13_lv_pmos, l 4 um, double ring) at 2 uA tail
+* Drains held at 0.3 V by sources that read the drain currents; gb at 0.45 V; ga swept.
+* The offset is ga - gb where the two drain currents are equal, in uV.
+Vdd vdd 0 {vdd}
+Itail vdd s 2u
+Vda da 0 0.3
+Vdb db 0 0.3
+Vgb gb 0 0.45
+Vga ga 0 0.45
+Xdut da db ga gb s vdd 0 lib_pair_p4
+* Difference of the drain currents in uA.
+Bdiff diff 0 V = 1e6 * (i(Vda) - i(Vdb))
+.control
+dc Vga 0.35 0.55 10u
+meas dc vx when v(diff)=0
+let off = (vx - 0.45) * 1e6
+echo "offset_uv = $&off"
+.endc
+.end

@@ -18,3 +18,15 @@ Runs named here are `make test` on the commit that carries this table and `signo
 | DR-10 | smallest unit capacitor broke TM1.a | tests/test_record.py::test_cap_plate_limits (2.395 µm refused, 2.4 µm accepted) | record test met; the 2.4 µm unit drawn and DRC clean in primitives.toml not built yet |
 | DR-11 | netlist path in the committed header | tests/test_netlist.py: every cell by both paths, same bytes; the plain path forced where hdl21 is blocked; committed cells/ equal to the generated text | met |
 | DR-12 | OTA gain judged at mid-window only | ota_gain at vout 0.3, 0.6, 0.9 V at three corners | not built yet |
+
+## Second review of the plan
+
+Cases read off the plan and the specification; each held for the plan by its arithmetic, and no simulation
+can show it before the comparator exists. The rules and rows that answer them are in the comparator's
+description (docs/comparator.md).
+
+| case | finding | covered by | state |
+|---|---|---|---|
+| 1 | the comparator's offset changes across the handover between its two pairs; 1.33 mV (0.57 LSB) can hide from every row | own row cmp_offset_line, 40 samples | not built yet (hydroramp:spec:cmp_offset_line) |
+| 2 | a delay that varies by 225 ns along the window passes cmp_delay but moves the trip by 1.15 LSB on a 50 µs ramp | own row cmp_ramp_line under a 12 mV/µs ramp, every corner | not built yet (hydroramp:spec:cmp_ramp_line) |
+| 3 | a 90 µs span needs 93 µs from vstart to 0.9 V, and the next reset starts 93 µs after release | own row conv_time ≤ 91.5 µs, every corner | not built yet (hydroramp:spec:conv_time) |

@@ -1,0 +1,48 @@
+# Interdigitated pair: datasheet
+
+Figures from `signoff run signoff/primitives.toml` (SIGNOFF OPEN: the mirror and caps rows are not built yet)
+on the extracted netlists (Magic, parasitics "rc"), read from build/signoff/primitives/spec/values.csv and
+report.json of that run.
+
+## Structure
+
+- Fingers are SG13_dev `pmos` or `nmos` PCells of one gate each, placed at a pitch of Activ width + 0.4 µm.
+- Every finger has its source strip on the left and its drain strip on the right: all fingers carry current in one direction.
+- Metal2 buses above the row: s (nearest), da, db, then the bulk bus of the dummies; below: ga, gb, then the dummies' gate bus.
+- Dummies: `dummies` fingers at each row end with gate, source and drain on the bulk net; LVS drops them as shorted devices.
+- A pmos row whose innermost ring is not ntap (lib_pair_p4) sits in an NWell island with a full-length ntap well tie under its gate buses (LU.a: every P+ Activ within 20 µm of a tie).
+- Ports, labelled on metal in the top cell: da db ga gb s on Metal2, the ring nets (vdd, vss) on the ring's Metal1.
+
+## Cells
+
+| cell | record | ports | area (µm²) | wiring (fF) |
+|---|---|---|---|---|
+| lib_pair | sg13_lv_pmos, w 2 µm, l 2 µm, ABBA × 2, dummies 1, ntap | da db ga gb s vdd | 314.69 | 36.54 |
+| lib_pair_n | sg13_lv_nmos, w 2 µm, l 1 µm, ABBA × 1, dummies 1, ptap | da db ga gb s vss | 125.58 | 12.90 |
+| lib_pair_p4 | sg13_lv_pmos, w 1 µm, l 4 µm, ABBA × 1, dummies 2, double | da db ga gb s vdd vss | 616.39 | 49.08 |
+
+## Offset
+
+Bench: drains held by voltage sources (pmos 0.3 V, nmos 0.9 V), 2 µA ideal tail, gb fixed, ga swept by DC in
+10 µV steps; the offset is ga − gb where the drain currents are equal (benches/pair_dc.sp, pair_dc_n.sp,
+pair_dc_p4.sp). tests/test_pair_dc.py reads a 1 mV and a −1 mV series source back as +1000 µV and −1000 µV
+within 10 µV.
+
+| cell | systematic offset, tt / slow_cold / fast_hot (µV) | bound | sigma of 40 samples at tt (µV) | predicted sigma (µV) | bound on sigma |
+|---|---|---|---|---|---|
+| lib_pair | 0.3 / 0.3 / 0.3 | ±100 (locked) | 830.8 | 775 | ≤ 1,000 (locked), met |
+| lib_pair_n | −0.4 / −0.4 / −0.4 | ±100 (own) | 2,513.0 | 2,750 | ≤ 2,750 (own stretch), met |
+| lib_pair_p4 | 0.9 / 0.9 / 0.9 | ±100 (own) | 1,345.0 | 1,096 | ≤ 1,096 (own stretch), missed |
+
+Predicted sigma: the pair coefficient over √(W·L) of one device (architecture §6): 3.1 mV·µm for
+sg13_lv_pmos, 5.5 mV·µm for sg13_lv_nmos, with W the sum of one device's fingers. The kit's model gives the
+same coefficient: delvto sigma 2.2 mV·µm (pmos) and 3.9 mV·µm (nmos) a device, times √2 for the pair.
+- lib_pair: 3.1 / √(8 × 2) = 775 µV; measured 7 % above.
+- lib_pair_n: 5.5 / √(4 × 1) = 2,750 µV; measured 9 % below.
+- lib_pair_p4: 3.1 / √(2 × 4) = 1,096 µV; measured 23 % above. The 40-sample sigma has a relative error
+  of about 11 %, so this is two standard errors; the prediction leaves out the width and length mismatch terms
+  (dw, dl) that grow at w = 1 µm. The stretch row stays printed as missed.
+
+The schematic run (`signoff sim signoff/primitives.toml pair_dc --schematic`, one device of ng = 4 a side)
+gave 591.7 µV for lib_pair against 830.8 µV extracted (eight devices of one finger): other seeds on other
+devices, and 1.9 standard errors apart.
