@@ -40,9 +40,9 @@ same coefficient: delvto sigma 2.2 mV·µm (pmos) and 3.9 mV·µm (nmos) a devic
 - lib_pair: 3.1 / √(8 × 2) = 775 µV; measured 7 % above.
 - lib_pair_n: 5.5 / √(4 × 1) = 2,750 µV; measured 9 % below.
 - lib_pair_p4: 3.1 / √(2 × 4) = 1,096 µV; measured 23 % above. The 40-sample sigma has a relative error
-  of about 11 %, so this is two standard errors; the prediction leaves out the width and length mismatch terms
-  (dw, dl) that grow at w = 1 µm. The stretch row stays printed as missed.
+  of about 11 %, so this is about two standard errors. The stretch row stays printed as missed; a run with
+  more samples (`make mc`, not built yet) settles it.
 
 The schematic run (`signoff sim signoff/primitives.toml pair_dc --schematic`, one device of ng = 4 a side)
-gave 591.7 µV for lib_pair against 830.8 µV extracted (eight devices of one finger): other seeds on other
-devices, and 1.9 standard errors apart.
+gave 591.7 µV for lib_pair, 24 % under the prediction, against 830.8 µV extracted (eight devices of one
+finger, other random draws).
