@@ -7,7 +7,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONDONTWRITEBYTECODE := 1
 CONFIGS := $(wildcard signoff/primitives.toml signoff/adc_core.toml)
 
-.PHONY: all venv views commit-views check-geometry pytest signoff test clean
+.PHONY: all venv views commit-views check-geometry pytest signoff test mc clean
 
 all: venv views
 
@@ -45,6 +45,12 @@ test: views
 	$(MAKE) --no-print-directory signoff || rc=1; \
 	echo "== signoff/pending: open items"; grep -v '^#' signoff/pending | grep -v '^\s*$$'; \
 	exit $$rc
+
+# More mismatch samples on every offset bench (fixed seeds from signoff): make mc N=300.
+N ?= 300
+MC_BENCHES := signoff/primitives.toml:pair_dc signoff/primitives.toml:pair_dc_n signoff/primitives.toml:pair_dc_p4
+mc: views
+	@rc=0; for cb in $(MC_BENCHES); do signoff sim $${cb%%:*} $${cb#*:} --samples $(N) || rc=1; done; exit $$rc
 
 clean:
 	rm -rf build

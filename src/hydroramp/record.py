@@ -58,8 +58,7 @@ def _fmt_um(x: Fraction) -> str:
     """Shortest decimal form of a length in µm, for netlists and PCell strings ('2', '0.13')."""
     nm = x * 1000
     assert nm.denominator == 1
-    s = f"{int(nm) / 1000:.3f}".rstrip("0").rstrip(".")
-    return s
+    return f"{int(nm) / 1000:.3f}".rstrip("0").rstrip(".")
 
 
 def motif_rows(pattern: str) -> list[str]:
@@ -110,7 +109,7 @@ class Record:
             lo, hi = LIMITS[kind][name]
             if not lo <= val <= hi:
                 raise RecordError(name, w if name == "w" else l,
-                                  f"{_fmt_frac(lo)} to {_fmt_frac(hi)} µm for {device}")
+                                  f"{_fmt_um(lo)} to {_fmt_um(hi)} µm for {device}")
             if (val * 1000 / GRID_NM).denominator != 1:
                 raise RecordError(name, w if name == "w" else l, f"on the {GRID_NM} nm grid")
         if kind == "mos" and wf < NARROW_W and (wf * 1000 / NARROW_GRID_NM).denominator != 1:
@@ -191,9 +190,4 @@ class Record:
         return cls.from_dict(d)
 
 
-def _fmt_frac(x: Fraction) -> str:
-    return _fmt_um(x)
-
-
-def fmt_um(x: Fraction) -> str:
-    return _fmt_um(x)
+fmt_um = _fmt_um

@@ -50,7 +50,7 @@ def draw(cell, rec, nets, tie_wells: bool, prefix: str) -> Row:
     """Draw the row of `rec` into `cell`.
 
     nets: letter -> (drain net, gate net), plus 'S' (source net) and 'bulk'. Dummies ('D') have
-    every terminal on the bulk net. tie_wells: add an ntap well tie at both row ends (a pmos row
+    every terminal on the bulk net. tie_wells: add a full-length ntap well tie under the gate buses (a pmos row
     whose innermost ring is not ntap).
     """
     layout = cell.layout()

@@ -1,0 +1,37 @@
+"""Same record, same bytes: two KLayout runs give byte-identical GDS (no time stamps), LEF and expectations,
+and the LEF equals the committed lef/."""
+import filecmp
+import os
+import subprocess
+
+from hydroramp import cells
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+def build(out):
+    env = dict(os.environ, KLAYOUT_PATH=os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout"))
+    p = subprocess.run(["klayout", "-zz", "-r", os.path.join(ROOT, "src", "hydroramp", "layout", "build.py"),
+                        "-rd", f"out={out}", "-rd", f"lef={out}/lef"], env=env, capture_output=True, text=True,
+                       timeout=300)
+    assert p.returncode == 0 and "ERROR" not in p.stdout + p.stderr, p.stdout + p.stderr
+
+
+def test_two_runs_same_bytes(tmp_path):
+    a, b = tmp_path / "a", tmp_path / "b"
+    build(a)
+    build(b)
+    for name in cells.CELLS:
+        for rel in (f"gds/{name}.gds", f"gds/{name}.expect.json", f"lef/{name}.lef"):
+            assert filecmp.cmp(a / rel, b / rel, shallow=False), rel
+        assert filecmp.cmp(a / f"lef/{name}.lef", os.path.join(ROOT, "lef", f"{name}.lef"), shallow=False)
+
+
+def test_unknown_cell_fails(tmp_path):
+    env = dict(os.environ, KLAYOUT_PATH=os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout"))
+    p = subprocess.run(["klayout", "-zz", "-r", os.path.join(ROOT, "src", "hydroramp", "layout", "build.py"),
+                        "-rd", f"out={tmp_path}", "-rd", "cells=nokit_cell"], env=env, capture_output=True,
+                       text=True, timeout=300)
+    assert p.returncode != 0
+    assert not (tmp_path / "gds" / "nokit_cell.gds").exists()

@@ -34,15 +34,32 @@ within 10 µV.
 | lib_pair_n | −0.4 / −0.4 / −0.4 | ±100 (own) | 2,513.0 | 2,750 | ≤ 2,750 (own stretch), met |
 | lib_pair_p4 | 0.9 / 0.9 / 0.9 | ±100 (own) | 1,345.0 | 1,096 | ≤ 1,096 (own stretch), missed |
 
-Predicted sigma: the pair coefficient over √(W·L) of one device (architecture §6): 3.1 mV·µm for
-sg13_lv_pmos, 5.5 mV·µm for sg13_lv_nmos, with W the sum of one device's fingers. The kit's model gives the
-same coefficient: delvto sigma 2.2 mV·µm (pmos) and 3.9 mV·µm (nmos) a device, times √2 for the pair.
-- lib_pair: 3.1 / √(8 × 2) = 775 µV; measured 7 % above.
-- lib_pair_n: 5.5 / √(4 × 1) = 2,750 µV; measured 9 % below.
-- lib_pair_p4: 3.1 / √(2 × 4) = 1,096 µV; measured 23 % above. The 40-sample sigma has a relative error
-  of about 11 %, so this is about two standard errors. The stretch row stays printed as missed; a run with
-  more samples (`make mc`, not built yet) settles it.
+Predicted sigma, from the kit's mismatch model (sg13g2_moslv_mod_mismatch.lib), term by term, for the
+extracted netlist, where every finger is a device of its own:
+- threshold: delvto sigma 2.2 mV·µm (pmos) or 3.9 mV·µm (nmos) over √(W·L) of a device, times √2 for the
+  pair; with W the sum of one device's fingers this is the pair coefficient of architecture §6
+  (3.1 mV·µm, 5.5 mV·µm);
+- current factor: factuo sigma 3.3e-3 µm (pmos) or 5e-3 µm (nmos) over √(W·L), times √2, over gm/ID;
+- width: w gets an absolute sigma of 4 nm on every device instance, not scaled by area: a finger of width
+  w_f gives 4 nm / w_f, averaged over n fingers a side (÷ √n), times √2, over gm/ID;
+- length: 2 nm on every instance the same way, negligible at l ≥ 2 µm.
+
+gm/ID from an ngspice operating point of the schematic at tt with the bench's bias: 18.9 /V for lib_pair,
+8.8 /V for lib_pair_p4.
+
+| cell | threshold (µV) | current factor (µV) | width (µV) | length (µV) | all, in quadrature (µV) | measured |
+|---|---|---|---|---|---|---|
+| lib_pair | 775 | 62 | 75 | 37 | 782 | 830.8 (40 samples, +6 %) |
+| lib_pair_p4 | 1,096 | 187 | 450 | 57 | 1,201 | 1,345.0 (40 samples), 1,205.0 (300 samples, +0.3 %) |
+| lib_pair_n | 2,750 | | | | | 2,513.0 (40 samples, −9 % against the threshold term alone) |
+
+The 300-sample figure is from `signoff sim signoff/primitives.toml pair_dc_p4 --samples 300`. The 40-sample
+sigma has a relative error of about 11 %, the 300-sample one about 4 %.
+- The pair coefficient alone (the own stretch row's bound, 1,096 µV) leaves out the width term, which is
+  0.45 mV on lib_pair_p4's 1 µm fingers at gm/ID 8.8 /V: that stretch row is printed as missed.
+- The width term is per instance, so it depends on how the netlist splits a device: the schematic, one device
+  of ng fingers a side, sees 4 nm / (n·w_f) where the extracted netlist sees 4 nm / (√n·w_f). Sizing code
+  that predicts offset from the schematic under-reads narrow, low-gm/ID pairs.
 
 The schematic run (`signoff sim signoff/primitives.toml pair_dc --schematic`, one device of ng = 4 a side)
-gave 591.7 µV for lib_pair, 24 % under the prediction, against 830.8 µV extracted (eight devices of one
-finger, other random draws).
+gave 591.7 µV for lib_pair, 24 % under the prediction, against 830.8 µV extracted.
