@@ -8,12 +8,20 @@ Vdb db 0 0.9
 Vgb gb 0 0.75
 Vga ga 0 0.75
 Xdut da db ga gb s 0 lib_pair_n
-* Difference of the drain currents in uA.
-Bdiff diff 0 V = 1e6 * (i(Vda) - i(Vdb))
 .control
+* The current difference is computed after the sweep: a B source that reads branch currents with
+* a gain of 1e6 let the first sweep points settle on false solutions in some mismatch samples.
 dc Vga 0.65 0.85 10u
-meas dc vx when v(diff)=0
-let off = (vx - 0.75) * 1e6
+* No crossing in the sweep (a broken pair) prints a failing 1e6 uV, never nothing.
+let diff = 1e6 * (i(Vda) - i(Vdb))
+meas dc dmin min diff
+meas dc dmax max diff
+if (dmin < 0) & (dmax > 0)
+  meas dc vx when diff=0
+  let off = (vx - 0.75) * 1e6
+else
+  let off = 1e6
+end
 echo "offset_uv = $&off"
 .endc
 .end

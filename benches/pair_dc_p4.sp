@@ -8,12 +8,20 @@ Vdb db 0 0.3
 Vgb gb 0 0.45
 Vga ga 0 0.45
 Xdut da db ga gb s vdd 0 lib_pair_p4
-* Difference of the drain currents in uA.
-Bdiff diff 0 V = 1e6 * (i(Vda) - i(Vdb))
 .control
+* The current difference is computed after the sweep: a B source that reads branch currents with
+* a gain of 1e6 let the first sweep points settle on false solutions in some mismatch samples.
 dc Vga 0.35 0.55 10u
-meas dc vx when v(diff)=0
-let off = (vx - 0.45) * 1e6
+* No crossing in the sweep (a broken pair) prints a failing 1e6 uV, never nothing.
+let diff = 1e6 * (i(Vda) - i(Vdb))
+meas dc dmin min diff
+meas dc dmax max diff
+if (dmin < 0) & (dmax > 0)
+  meas dc vx when diff=0
+  let off = (vx - 0.45) * 1e6
+else
+  let off = 1e6
+end
 echo "offset_uv = $&off"
 .endc
 .end

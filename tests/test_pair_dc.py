@@ -34,3 +34,9 @@ def run_bench(tmp_path, shift_mv):
 @pytest.mark.parametrize("shift_mv", [1, -1])
 def test_known_shift_reads_back(tmp_path, shift_mv):
     assert run_bench(tmp_path, shift_mv) == pytest.approx(1000 * shift_mv, abs=10)
+
+
+def test_no_crossing_prints_a_failing_number(tmp_path):
+    """A 150 mV shift puts the balance outside the 0.35 V to 0.55 V sweep: the bench prints 1e6 uV,
+    which fails the +-100 uV row, never nothing."""
+    assert run_bench(tmp_path, 150) == 1e6
