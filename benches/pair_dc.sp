@@ -1,6 +1,10 @@
 pair_dc: input offset of the reference pair lib_pair (sg13_lv_pmos, ABBA) at 2 uA tail
 * Drains held at 0.3 V by sources that read the drain currents; gb at 0.45 V; ga swept.
 * The offset is ga - gb where the two drain currents are equal, in uV.
+* KLU: ngspice's default Sparse 1.3 solver returned drain branch currents that break KCL by tens of uA
+* at the first sweep points of some extracted mismatch samples (node voltages sane); KLU returns the
+* currents that the devices carry.
+.option klu
 Vdd vdd 0 {vdd}
 Itail vdd s 2u
 Vda da 0 0.3
@@ -9,8 +13,7 @@ Vgb gb 0 0.45
 Vga ga 0 0.45
 Xdut da db ga gb s vdd lib_pair
 .control
-* The current difference is computed after the sweep: a B source that reads branch currents with
-* a gain of 1e6 let the first sweep points settle on false solutions in some mismatch samples.
+* The drain-current difference (uA) is computed from the swept vectors.
 dc Vga 0.35 0.55 10u
 * No crossing in the sweep (a broken pair) prints a failing 1e6 uV, never nothing.
 let diff = 1e6 * (i(Vda) - i(Vdb))

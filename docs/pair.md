@@ -45,21 +45,32 @@ extracted netlist, where every finger is a device of its own:
 - length: 2 nm on every instance the same way, negligible at l ≥ 2 µm.
 
 gm/ID from an ngspice operating point of the schematic at tt with the bench's bias: 18.9 /V for lib_pair,
-8.8 /V for lib_pair_p4.
+8.8 /V for lib_pair_p4, 25.4 /V for lib_pair_n.
 
-| cell | threshold (µV) | current factor (µV) | width (µV) | length (µV) | all, in quadrature (µV) | measured |
-|---|---|---|---|---|---|---|
-| lib_pair | 775 | 62 | 75 | 37 | 782 | 830.8 (40 samples, +6 %) |
-| lib_pair_p4 | 1,096 | 187 | 450 | 57 | 1,201 | 1,345.0 (40 samples), 1,205.0 (300 samples, +0.3 %) |
-| lib_pair_n | 2,750 | | | | | 2,513.0 (40 samples, −9 % against the threshold term alone) |
+| cell | threshold (µV) | current factor (µV) | width (µV) | length (µV) | all, in quadrature (µV) | 40 samples (µV) | 300 samples (µV) |
+|---|---|---|---|---|---|---|---|
+| lib_pair | 775 | 62 | 75 | 37 | 782 | 830.8 | 825.7 (+5.6 %) |
+| lib_pair_p4 | 1,096 | 187 | 450 | 57 | 1,201 | 1,345.0 | 1,205.0 (+0.3 %) |
+| lib_pair_n | 2,750 | 139 | 79 | 79 | 2,756 | 2,513.0 | 3,071.6 (+11.5 %) |
 
-The 300-sample figure is from `signoff sim signoff/primitives.toml pair_dc_p4 --samples 300`. The 40-sample
-sigma has a relative error of about 11 %, the 300-sample one about 4 %.
-- The pair coefficient alone (the own stretch row's bound, 1,096 µV) leaves out the width term, which is
-  0.45 mV on lib_pair_p4's 1 µm fingers at gm/ID 8.8 /V: that stretch row is printed as missed.
+The 40-sample figures are from `signoff run signoff/primitives.toml`; the 300-sample ones from
+`signoff sim signoff/primitives.toml BENCH --samples 300` (what `make mc N=300` runs). The 40-sample sigma has
+a relative error of about 11 %, the 300-sample one about 4 %.
+- The pair coefficient alone (the own stretch rows' bounds) leaves out the width term, which is 0.45 mV on
+  lib_pair_p4's 1 µm fingers at gm/ID 8.8 /V: that stretch row is printed as missed.
 - The width term is per instance, so it depends on how the netlist splits a device: the schematic, one device
   of ng fingers a side, sees 4 nm / (n·w_f) where the extracted netlist sees 4 nm / (√n·w_f). Sizing code
   that predicts offset from the schematic under-reads narrow, low-gm/ID pairs.
+- lib_pair_n reads 11.5 % over its prediction with 300 samples, about three standard errors. The cause is not
+  found; the row hydroramp:study:pair_n_sigma of signoff/pending holds it.
+
+## Solver
+
+The benches run ngspice with `.option klu`. With the default Sparse 1.3 solver, 5 of 300 extracted mismatch
+samples of lib_pair returned drain branch currents that broke KCL by tens of µA at the first sweep points
+(2 µA of tail; node voltages sane), and the balance search read −99,978 µV: sigma 11,505 µV instead of
+825.7 µV. The same samples under KLU read within the distribution. The 40-sample sign-off run had no such
+sample under either solver; lib_pair_n and lib_pair_p4 read the same under both.
 
 The schematic run (`signoff sim signoff/primitives.toml pair_dc --schematic`, one device of ng = 4 a side)
 gave 591.7 µV for lib_pair, 24 % under the prediction, against 830.8 µV extracted.
