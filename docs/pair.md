@@ -66,10 +66,10 @@ a relative error of about 11 %, the 300-sample one about 4 %.
 
 ## Solver
 
-The benches run ngspice with `.option klu`. With the default Sparse 1.3 solver, 5 of 300 extracted mismatch
+The benches run ngspice with `.option klu`. With the default Sparse 1.3 solver, 4 of 300 extracted mismatch
 samples of lib_pair returned drain branch currents that broke KCL by tens of µA at the first sweep points
 (2 µA of tail; node voltages sane), and the balance search read −99,978 µV: sigma 11,505 µV instead of
-825.7 µV. The same samples under KLU read within the distribution. The 40-sample sign-off run had no such
+825.7 µV. Under KLU all 300 samples read between −2,347 µV and +2,693 µV. The 40-sample sign-off run had no such
 sample under either solver; lib_pair_n and lib_pair_p4 read the same under both.
 
 The schematic run (`signoff sim signoff/primitives.toml pair_dc --schematic`, one device of ng = 4 a side)
