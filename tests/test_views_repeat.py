@@ -10,11 +10,17 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
-def build(out):
+def klayout_build(out, *defs):
+    """One run of the layout build script into `out`, with more -rd definitions."""
     env = dict(os.environ, KLAYOUT_PATH=os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout"))
-    p = subprocess.run(["klayout", "-zz", "-r", os.path.join(ROOT, "src", "hydroramp", "layout", "build.py"),
-                        "-rd", f"out={out}", "-rd", f"lef={out}/lef"], env=env, capture_output=True, text=True,
-                       timeout=300)
+    args = ["klayout", "-zz", "-r", os.path.join(ROOT, "src", "hydroramp", "layout", "build.py"), "-rd", f"out={out}"]
+    for d in defs:
+        args += ["-rd", d]
+    return subprocess.run(args, env=env, capture_output=True, text=True, timeout=300)
+
+
+def build(out):
+    p = klayout_build(out, f"lef={out}/lef")
     assert p.returncode == 0 and "ERROR" not in p.stdout + p.stderr, p.stdout + p.stderr
 
 
@@ -29,9 +35,6 @@ def test_two_runs_same_bytes(tmp_path):
 
 
 def test_unknown_cell_fails(tmp_path):
-    env = dict(os.environ, KLAYOUT_PATH=os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout"))
-    p = subprocess.run(["klayout", "-zz", "-r", os.path.join(ROOT, "src", "hydroramp", "layout", "build.py"),
-                        "-rd", f"out={tmp_path}", "-rd", "cells=nokit_cell"], env=env, capture_output=True,
-                       text=True, timeout=300)
+    p = klayout_build(tmp_path, "cells=nokit_cell")
     assert p.returncode != 0
     assert not (tmp_path / "gds" / "nokit_cell.gds").exists()

@@ -54,7 +54,7 @@ def _int(field: str, value, lo: int, hi: int) -> int:
     return value
 
 
-def _fmt_um(x: Fraction) -> str:
+def fmt_um(x: Fraction) -> str:
     """Shortest decimal form of a length in µm, for netlists and PCell strings ('2', '0.13')."""
     nm = x * 1000
     assert nm.denominator == 1
@@ -109,7 +109,7 @@ class Record:
             lo, hi = LIMITS[kind][name]
             if not lo <= val <= hi:
                 raise RecordError(name, w if name == "w" else l,
-                                  f"{_fmt_um(lo)} to {_fmt_um(hi)} µm for {device}")
+                                  f"{fmt_um(lo)} to {fmt_um(hi)} µm for {device}")
             if (val * 1000 / GRID_NM).denominator != 1:
                 raise RecordError(name, w if name == "w" else l, f"on the {GRID_NM} nm grid")
         if kind == "mos" and wf < NARROW_W and (wf * 1000 / NARROW_GRID_NM).denominator != 1:
@@ -162,7 +162,7 @@ class Record:
     # JSON round trip.
     def to_dict(self) -> dict:
         d = asdict(self)
-        d["w"], d["l"] = _fmt_um(self.w), _fmt_um(self.l)
+        d["w"], d["l"] = fmt_um(self.w), fmt_um(self.l)
         return d
 
     def to_json(self) -> str:
@@ -188,6 +188,3 @@ class Record:
             raise RecordError("record", text if isinstance(text, str) else repr(text),
                               f"valid JSON ({e})") from None
         return cls.from_dict(d)
-
-
-fmt_um = _fmt_um
