@@ -5,9 +5,11 @@ VPY := $(VENV)/bin/python
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONDONTWRITEBYTECODE := 1
-CONFIGS := $(wildcard signoff/primitives.toml signoff/adc_core.toml)
+CONFIGS := $(wildcard signoff/primitives.toml signoff/sweep.toml signoff/adc_core.toml)
+CASES := tests/cases
+SWEEP := $(basename $(notdir $(wildcard $(CASES)/*/*.json)))
 
-.PHONY: all venv views commit-views check-geometry pytest signoff test mc clean
+.PHONY: all venv views commit-views check-geometry pytest signoff test mc crossings clean
 
 all: venv views
 
@@ -18,10 +20,13 @@ $(VENV)/.done: requirements.txt pyproject.toml
 	$(VPY) -m pip install --no-cache-dir -q --no-deps -e .
 	touch $@
 
-# Netlists, GDS, expectations and LEF, all under build/. One KLayout process draws every cell.
+# Netlists, GDS, expectations and LEF, all under build/: the catalogue's cells, and the generator's sweep
+# (the record files under tests/cases) in build/sweep/. One KLayout process draws every cell.
 views: venv
 	$(VPY) -m hydroramp.views --cells build/cells --report build/report.json
-	$(KLAYOUT) -zz -r src/hydroramp/layout/build.py -rd out=build -rd lef=build/lef
+	$(VPY) -m hydroramp.views --cases $(CASES) --cells build/sweep/cells --report build/sweep/report.json
+	$(KLAYOUT) -zz -r src/hydroramp/layout/build.py -rd gds=build/gds -rd lef=build/lef \
+		-rd cases=$(CASES) -rd cases_gds=build/sweep/gds -rd cases_lef=build/sweep/lef
 	$(VPY) -m hydroramp.report build/report.json
 
 # Copy the built SPICE and LEF views to the committed cells/ and lef/ (signoff's rebuilt holds them equal).
@@ -30,7 +35,10 @@ commit-views: views
 	cp build/lef/*.lef lef/
 
 check-geometry: venv
-	$(VPY) -m hydroramp.checks.geometry --gds build/gds
+	@rc=0; \
+	$(VPY) -m hydroramp.checks.geometry --gds build/gds || rc=1; \
+	$(VPY) -m hydroramp.checks.geometry --gds build/sweep/gds $(SWEEP) || rc=1; \
+	exit $$rc
 
 pytest: venv
 	$(VPY) -m pytest -q -p no:cacheprovider tests
@@ -51,6 +59,17 @@ N ?= 300
 MC_BENCHES := signoff/primitives.toml:pair_dc signoff/primitives.toml:pair_dc_n signoff/primitives.toml:pair_dc_p4
 mc: views
 	@rc=0; for cb in $(MC_BENCHES); do signoff sim $${cb%%:*} $${cb#*:} --samples $(N) || rc=1; done; exit $$rc
+
+# Corner crossings of the pair benches, outside CI: fast and slow at 125 °C on a 1.14 V supply, and the
+# passives against the transistors (signoff/crossings.toml)
+PAIR_BENCHES := pair_dc pair_dc_n pair_dc_p4
+crossings: views
+	@rc=0; for b in $(PAIR_BENCHES); do \
+		signoff sim signoff/primitives.toml $$b --corner fast_hot --at temp=125 --at vdd=1.14 || rc=1; \
+		signoff sim signoff/primitives.toml $$b --corner slow_cold --at temp=125 --at vdd=1.14 || rc=1; \
+		signoff sim signoff/crossings.toml $$b --corner slow_cold_passives_fast || rc=1; \
+		signoff sim signoff/crossings.toml $$b --corner fast_hot_passives_slow || rc=1; \
+	done; exit $$rc
 
 clean:
 	rm -rf build

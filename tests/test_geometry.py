@@ -1,4 +1,4 @@
-"""Geometry checks on copies of built GDS: each planted layout error fails its check (design review DR-2)."""
+"""Geometry checks on copies of built GDS: each planted layout error fails its check."""
 import json
 import os
 from fractions import Fraction
@@ -51,18 +51,25 @@ def test_moved_finger_50nm_fails_centroid(built, dx):
     assert not ok and "6.25 nm" in text
 
 
-def test_moved_finger_10nm_fails_centroid(built, miss):
-    """The case of the issue: one finger moved by 10 nm. Group A moves 2.5 nm, the common centroid
-    1.25 nm; 1.25 nm is inside the one-grid-step (5 nm) bound of architecture §4, so the check passes."""
+@pytest.mark.parametrize("dx", [5, -5])
+def test_moved_finger_one_grid_step_fails_centroid(built, dx):
+    """One A finger of lib_pair moved by one 5 nm grid step: group A moves 1.25 nm, the common centroid
+    0.625 nm, so A lies 0.625 nm off it."""
     folder = built("lib_pair")
     e = Edit(os.path.join(folder, "lib_pair.gds"))
-    e.move(e.fingers("A")[0], 10)
+    e.move(e.fingers("A")[0], dx)
     e.save()
     ok, text = run(folder, "lib_pair")["centroid"]
-    if ok:
-        miss(f"a 10 nm move is not caught: {text}")
-    else:
-        assert "1.25 nm" in text
+    assert not ok and "0.62 nm" in text
+
+
+def test_moved_finger_in_y_fails_centroid(built):
+    folder = built("lib_pair")
+    e = Edit(os.path.join(folder, "lib_pair.gds"))
+    e.move(e.fingers("B")[1], 0, 5)
+    e.save()
+    ok, text = run(folder, "lib_pair")["centroid"]
+    assert not ok and "in y" in text
 
 
 def test_swapped_fingers_fail_pattern(built):
@@ -177,20 +184,37 @@ def test_worst_picks_the_largest_in_either_order(order):
     assert centroid.worst(offs) == (big, "y", Fraction(9))
 
 
+class Fingers:
+    def __init__(self, fs):
+        self._fs = fs
+
+    def fingers(self):
+        return self._fs
+
+
 def test_centroid_limit_just_past():
-    """5 nm passes, 5.25 nm fails (one grid step)."""
-    class V:
-        def __init__(self, fs):
-            self._fs = fs
-
-        def fingers(self):
-            return self._fs
-
+    """Exact centroids pass, one database unit off fails: A at x 0 and 20 (centroid 10), B at 10 and 10 + e.
+    For e = 1, S_A = 40 and S_B = 42 (sums of x0 + x1), so n_all·S_A − n_A·S_all = 4·40 − 2·82 = −4 and A lies
+    4 / (2·4·2) = 0.25 nm off the common centroid."""
     from hydroramp.checks.gds import Finger
     exp = {"groups": {"A": {"net": "da"}, "B": {"net": "db"}}}
-    # A at x 0 and 20 (centroid 10); B at 10 and 10 + e (centroid 10 + e/2); the common centroid is
-    # 10 + e/4, so each group lies e/4 off it: e = 20 gives 5 nm, e = 21 gives 5.25 nm.
-    for d2, ok in ((20, True), (21, False)):
+    for e, ok in ((0, True), (1, False)):
         fs = [Finger((0, 0, 0, 0), "ga", "s", "da"), Finger((20, 0, 20, 0), "ga", "s", "da"),
-              Finger((10, 0, 10, 0), "gb", "s", "db"), Finger((10 + d2, 0, 10 + d2, 0), "gb", "s", "db")]
-        assert centroid.check(V(fs), exp)[0] is ok
+              Finger((10, 0, 10, 0), "gb", "s", "db"), Finger((10 + e, 0, 10 + e, 0), "gb", "s", "db")]
+        got, text = centroid.check(Fingers(fs), exp)
+        assert got is ok, text
+        if not ok:
+            assert centroid.mismatches(centroid.sums(fs, exp))["A"] == (-4, 0)
+            assert "0.25 nm" in text
+
+
+def test_centroid_half_unit_centres_exact():
+    """Channels of odd width have half-unit centres; sums of x0 + x1 keep them exact. A at 0..5 and
+    20..25 (centres 2.5, 22.5), B at 10..15 twice: equal centroids (12.5)."""
+    from hydroramp.checks.gds import Finger
+    exp = {"groups": {"A": {"net": "da"}, "B": {"net": "db"}}}
+    fs = [Finger((0, 0, 5, 0), "ga", "s", "da"), Finger((20, 0, 25, 0), "ga", "s", "da"),
+          Finger((10, 0, 15, 0), "gb", "s", "db"), Finger((10, 0, 15, 0), "gb", "s", "db")]
+    assert centroid.check(Fingers(fs), exp)[0] is True
+    fs[3] = Finger((10, 0, 16, 0), "gb", "s", "db")
+    assert centroid.check(Fingers(fs), exp)[0] is False

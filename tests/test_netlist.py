@@ -1,4 +1,4 @@
-"""SPICE views: the Hdl21 path and the plain writer give the same bytes (design review DR-11)."""
+"""SPICE views: the Hdl21 path and the plain writer give the same bytes."""
 import builtins
 import os
 

@@ -1,4 +1,4 @@
-"""The record (architecture §1): limits on both sides, grids, motif balance, dummies, device names, JSON."""
+"""The record: limits on both sides, grids, motif balance, dummies, device names, JSON."""
 import json
 import os
 

@@ -1,6 +1,8 @@
 """The cell catalogue: every cell a name and a record. Names are stable role names, the same in every view."""
 from __future__ import annotations
 
+import os
+
 from .record import Record, RecordError
 from .parts import pair, ring
 
@@ -8,7 +10,7 @@ PARTS = {"pair": pair, "ring": ring}
 
 # name: (part, record)
 CELLS = {
-    # Reference instance (architecture §2).
+    # Reference instance
     "lib_pair": ("pair", Record("sg13_lv_pmos", 2, 2, fingers=2, pattern="ABBA", dummies=1, ring="ntap")),
     # Two more pair sizes for the library's growth.
     "lib_pair_n": ("pair", Record("sg13_lv_nmos", 2, 1, fingers=1, pattern="ABBA", dummies=1, ring="ptap")),
@@ -30,8 +32,36 @@ def record(name: str) -> Record:
 
 def check(name: str) -> None:
     """Part-level rules beyond the record's own."""
-    kind, rec = CELLS[name]
+    check_part(*CELLS[name])
+
+
+def check_part(kind: str, rec: Record) -> None:
+    if kind not in PARTS:
+        raise RecordError("part", kind, "one of " + ", ".join(sorted(PARTS)))
+    if rec.is_cap:
+        raise RecordError("device", rec.device, f"a {kind} takes sg13_lv_nmos or sg13_lv_pmos")
     if kind == "pair" and rec.letters != ["A", "B"]:
         raise RecordError("pattern", rec.pattern, "a pair has the letters A and B")
     if kind == "ring" and rec.ring == "none":
         raise RecordError("ring", rec.ring, "a ring cell needs a ring")
+
+
+def load_cases(folder: str) -> dict:
+    """Cells from record files FOLDER/PART/NAME.json, each checked as a record and against its part."""
+    out = {}
+    if not os.path.isdir(folder):
+        raise RecordError("cases", folder, "a folder of PART/NAME.json record files")
+    for kind in sorted(os.listdir(folder)):
+        sub = os.path.join(folder, kind)
+        if not os.path.isdir(sub):
+            continue
+        for f in sorted(os.listdir(sub)):
+            if not f.endswith(".json"):
+                continue
+            with open(os.path.join(sub, f)) as fh:
+                rec = Record.from_json(fh.read())
+            check_part(kind, rec)
+            out[f[:-len(".json")]] = (kind, rec)
+    if not out:
+        raise RecordError("cases", folder, "at least one PART/NAME.json record file")
+    return out

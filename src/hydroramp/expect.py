@@ -1,4 +1,4 @@
-"""Expectations: what must exist in a cell's GDS, written from its record (architecture §3, §4).
+"""Expectations: what must exist in a cell's GDS, written from its record.
 
 build/gds/CELL.expect.json holds the matched groups (letter -> the drain net that names it), the
 row pattern with its dummies, the bulk net, the rings with kind and net (inside out), the box each

@@ -1,8 +1,8 @@
-"""SPICE views: cells/CELL.spice, one .subckt a file (architecture §3).
+"""SPICE views: CELL.spice, one .subckt a file.
 
 Two paths give the same bytes: Hdl21 7.0.0 with ihp-hdl21 (the part's Hdl21 module, netlisted by
 vlsirtools) and the plain writer, which runs where Hdl21 does not import. The path is not written
-into the file (design review DR-11); build/report.json records it.
+into the file, so that both give the same bytes; build/report.json records it.
 """
 from __future__ import annotations
 
@@ -88,4 +88,4 @@ def text(name: str, path: str = "auto") -> tuple[str, str]:
         why = f"path forced to {path}"
     body = _hdl21_body(name) if path == "hdl21" else _plain_body(name)
     part, rec = cells.CELLS[name]
-    return HEADER.format(name=f"cells/{name}.spice", part=part, json=rec.to_json()) + body, f"{path}: {why}"
+    return HEADER.format(name=f"{name}.spice", part=part, json=rec.to_json()) + body, f"{path}: {why}"

@@ -1,4 +1,4 @@
-"""The parameter record: one record per primitive instance (architecture §1).
+"""The parameter record: one record per primitive instance.
 
 Pure Python with no third-party import, so that the KLayout process can load it too.
 Lengths are in µm on input and held as integer nanometres, so that grid checks are exact
@@ -29,7 +29,7 @@ DUMMIES = (0, 4)
 
 
 class RecordError(ValueError):
-    """A record that breaks a rule of architecture §1. Names the field, the value and the limit."""
+    """A record that breaks a rule. Names the field, the value and the limit."""
 
     def __init__(self, field: str, value, limit: str):
         self.field, self.value, self.limit = field, value, limit

@@ -1,6 +1,7 @@
-"""Write the SPICE views cells/CELL.spice and build/report.json (which netlist path ran, and why).
+"""Write the SPICE views CELL.spice and a report (which netlist path ran, and why).
 
-python -m hydroramp.views [--path auto|hdl21|plain] [--cells DIR] [--report FILE]
+python -m hydroramp.views [--path auto|hdl21|plain] [--cells DIR] [--report FILE] [--cases DIR]
+With --cases, the cells are the record files DIR/PART/NAME.json instead of the catalogue.
 """
 from __future__ import annotations
 
@@ -49,16 +50,25 @@ def main(argv=None) -> int:
     ap.add_argument("--path", default="auto", choices=["auto", "hdl21", "plain"])
     ap.add_argument("--cells", default="cells")
     ap.add_argument("--report", default="build/report.json")
+    ap.add_argument("--cases")
     a = ap.parse_args(argv)
+    names = list(cells.CELLS)
+    if a.cases:
+        cases = cells.load_cases(a.cases)
+        clash = sorted(set(cases) & set(cells.CELLS))
+        if clash:
+            ap.error(f"case {' '.join(clash)} has the name of a catalogue cell")
+        cells.CELLS.update(cases)
+        names = list(cases)
     os.makedirs(a.cells, exist_ok=True)
     paths = {}
-    for name in cells.CELLS:
+    for name in names:
         text, why = netlist.text(name, a.path)
         with open(os.path.join(a.cells, f"{name}.spice"), "w") as f:
             f.write(text)
         paths[name] = why
     os.makedirs(os.path.dirname(a.report) or ".", exist_ok=True)
-    report = {"netlist_path": sorted(set(paths.values())), "cells": sorted(cells.CELLS), "versions": versions()}
+    report = {"netlist_path": sorted(set(paths.values())), "cells": sorted(names), "versions": versions()}
     with open(a.report, "w") as f:
         json.dump(report, f, indent=1, sort_keys=True)
         f.write("\n")

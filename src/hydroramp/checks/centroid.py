@@ -1,4 +1,9 @@
-"""centroid: each matched group's centroid on the common centroid within one 5 nm grid step, in x and y."""
+"""centroid: each matched group's centroid is exactly the common centroid, in x and y.
+
+Compared in integer database units: for groups g with n_g fingers and channel-centre sums S_g, the check
+holds where n_all·S_g = n_g·S_all for every group and axis, so one finger moved by one 5 nm grid step fails.
+Sums are of x0 + x1 (twice the centre), which keeps half-unit centres exact.
+"""
 from __future__ import annotations
 
 from fractions import Fraction
@@ -6,7 +11,6 @@ from fractions import Fraction
 from .classify import letter
 
 NAME = "centroid"
-TOLERANCE_NM = 5
 
 
 def worst(offsets: dict) -> tuple:
@@ -19,29 +23,45 @@ def worst(offsets: dict) -> tuple:
     return best
 
 
-def offsets(fingers, expect: dict) -> dict:
-    groups = {}
+def sums(fingers, expect: dict) -> dict:
+    """group -> (fingers, sum of x0 + x1, sum of y0 + y1), all integers in database units."""
+    out = {}
     for f in fingers:
         c = letter(f, expect)
         if c in expect.get("groups", {}):
-            groups.setdefault(c, []).append(f.centre)
-    pts = [p for ps in groups.values() for p in ps]
-    if not pts:
-        return {}
-    cx = sum(p[0] for p in pts) / len(pts)
-    cy = sum(p[1] for p in pts) / len(pts)
-    return {g: (sum(p[0] for p in ps) / len(ps) - cx, sum(p[1] for p in ps) / len(ps) - cy)
-            for g, ps in groups.items()}
+            x0, y0, x1, y1 = f.box
+            n, sx, sy = out.get(c, (0, 0, 0))
+            out[c] = (n + 1, sx + x0 + x1, sy + y0 + y1)
+    return out
+
+
+def mismatches(s: dict) -> dict:
+    """group -> (n_all·Sx_g − n_g·Sx_all, n_all·Sy_g − n_g·Sy_all): zero where the centroids agree."""
+    n_all = sum(v[0] for v in s.values())
+    sx_all = sum(v[1] for v in s.values())
+    sy_all = sum(v[2] for v in s.values())
+    return {g: (n_all * sx - n * sx_all, n_all * sy - n * sy_all) for g, (n, sx, sy) in s.items()}
+
+
+def offsets(fingers, expect: dict) -> dict:
+    """group -> (dx, dy) of its centroid from the common one, in nm, for the report."""
+    s = sums(fingers, expect)
+    n_all = sum(v[0] for v in s.values())
+    return {g: (Fraction(mx, 2 * n_all * s[g][0]), Fraction(my, 2 * n_all * s[g][0]))
+            for g, (mx, my) in mismatches(s).items()}
 
 
 def check(view, expect: dict) -> tuple[bool, str]:
     want = sorted(expect.get("groups", {}))
     if not want:
         return True, "n/a: no matched group expected"
-    off = offsets(view.fingers(), expect)
-    missing = [g for g in want if g not in off]
+    fingers = view.fingers()
+    s = sums(fingers, expect)
+    missing = [g for g in want if g not in s]
     if missing:
         return False, f"group {', '.join(missing)} has no finger in the layout"
-    g, axis, v = worst(off)
-    text = f"worst group {g} {float(v):.2f} nm off the common centroid in {axis} (limit {TOLERANCE_NM} nm)"
-    return v <= TOLERANCE_NM, text
+    exact = all(m == (0, 0) for m in mismatches(s).values())
+    g, axis, v = worst(offsets(fingers, expect))
+    if exact:
+        return True, "every group exactly on the common centroid"
+    return False, f"worst group {g} {float(v):.2f} nm off the common centroid in {axis} (exact match required)"

@@ -1,1 +1,1 @@
-"""Layout: klayout.db cells of SG13_dev PCells, drawn in one KLayout process (architecture §3)."""
+"""Layout: klayout.db cells of SG13_dev PCells, drawn in one KLayout process."""

@@ -9,8 +9,10 @@ dummy gates) the row.
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from fractions import Fraction
 
-from .shapes import db, box, via1, li
+from ..record import fmt_um
+from .shapes import db, box, via1, li, snap
 from . import layers as L
 from . import rules as R
 
@@ -20,10 +22,11 @@ class Row:
     cell: object                 # the cell the row is drawn into
     top: dict = field(default_factory=dict)      # net -> (y0, y1) of its bus above the row
     bottom: dict = field(default_factory=dict)   # net -> (y0, y1) of its bus below the row
-    x0: int = 0                  # leftmost strip or tie edge
+    x0: int = 0                  # bus extent
     x1: int = 0
     fingers: list = field(default_factory=list)  # (letter, x of Activ left edge)
-    ties: list = field(default_factory=list)     # well-tie Activ boxes
+    taps: list = field(default_factory=list)     # the row's own bulk tap Activ boxes
+    port: object = None          # Metal2 box where the bulk port is labelled, with row taps
 
 
 def _pcell(layout, rec):
@@ -34,7 +37,7 @@ def _pcell(layout, rec):
 
 def _s(nm: int) -> str:
     """PCell parameter string in µm, as the SG13_dev PCells take it ('2u')."""
-    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".") + "u"
+    return fmt_um(Fraction(nm, 1000)) + "u"
 
 
 def _geometry(pc):
@@ -46,12 +49,12 @@ def _geometry(pc):
     return m1[0], m1[-1], gate, act
 
 
-def draw(cell, rec, nets, tie_wells: bool, prefix: str) -> Row:
+def draw(cell, rec, nets, taps: bool, prefix: str) -> Row:
     """Draw the row of `rec` into `cell`.
 
     nets: letter -> (drain net, gate net), plus 'S' (source net) and 'bulk'. Dummies ('D') have
-    every terminal on the bulk net. tie_wells: add a full-length ntap well tie under the gate buses (a pmos row
-    whose innermost ring is not ntap).
+    every terminal on the bulk net. taps: give the row bulk taps of its own (ptap for nmos, ntap for
+    pmos), because no ring of the bulk net lies next to it.
     """
     layout = cell.layout()
     pc = _pcell(layout, rec)
@@ -60,12 +63,12 @@ def draw(cell, rec, nets, tie_wells: bool, prefix: str) -> Row:
     row_str = rec.row()
     letters = [c for c in dict.fromkeys(row_str)]
     bulk = nets["bulk"]
-    # Bus order: nearest the row first. Sources and gates of the matched devices come first.
+
+    # Buses, nearest the row first: sources and drains above, gates below, then the dummies'
     top_nets = [nets["S"]] + [nets[c][0] for c in rec.letters]
     bottom_nets = [nets[c][1] for c in rec.letters]
-    if rec.dummies or tie_wells:
-        top_nets.append(bulk)
     if rec.dummies:
+        top_nets.append(bulk)
         bottom_nets.append(bulk + "_g")
     top = {n: (w + R.BUS_CLEAR + i * R.BUS_PITCH, w + R.BUS_CLEAR + i * R.BUS_PITCH + R.BUS_W)
            for i, n in enumerate(top_nets)}
@@ -74,9 +77,9 @@ def draw(cell, rec, nets, tie_wells: bool, prefix: str) -> Row:
               for i, n in enumerate(bottom_nets)}
 
     def bus_mid(b):
-        return (b[0] + b[1]) // 2
+        return snap((b[0] + b[1]) // 2)
 
-    # One subcell per letter.
+    # One subcell per letter
     sub = {}
     for c in letters:
         if c == "D":
@@ -87,14 +90,18 @@ def draw(cell, rec, nets, tie_wells: bool, prefix: str) -> Row:
         fc = layout.create_cell(f"{prefix}_finger_{c.lower()}")
         fc.insert(db.CellInstArray(pc.cell_index(), db.Trans()))
         for strip, net in ((s_strip, snet), (d_strip, dnet)):
-            xc = strip.center().x
+            xc = snap(strip.center().x)
             yv = bus_mid(top[net])
             box(fc, L.METAL1, strip.left, strip.top, strip.right, yv)
             via1(fc, xc, yv)
-        # Gate: GatPoly pad below the PCell's gate end, one Cont, a Metal1 stub down to the bus.
-        xg = gate.center().x
-        half = max(gate.width(), R.GATE_PAD) // 2
-        box(fc, L.GATPOLY, xg - half, gate_pad_y0, xg + half, gate.bottom)
+
+        # Gate pad below the PCell's gate end, one Cont, a Metal1 stub down to the bus
+        xg = snap(gate.center().x)
+        if gate.width() >= R.GATE_PAD:
+            pad_x0, pad_x1 = gate.left, gate.right
+        else:
+            pad_x0, pad_x1 = xg - R.GATE_PAD // 2, xg + R.GATE_PAD // 2
+        box(fc, L.GATPOLY, pad_x0, gate_pad_y0, pad_x1, gate.bottom)
         yc = gate_pad_y0 + R.GATE_PAD // 2
         hc = R.CONT // 2
         box(fc, L.CONT, xg - hc, yc - hc, xg + hc, yc + hc)
@@ -104,6 +111,7 @@ def draw(cell, rec, nets, tie_wells: bool, prefix: str) -> Row:
         via1(fc, xg, yv)
         sub[c] = fc
 
+    # Fingers at one pitch
     pitch = act.width() + R.FINGER_GAP
     row = Row(cell=cell, top=top, bottom=bottom)
     for i, c in enumerate(row_str):
@@ -112,37 +120,64 @@ def draw(cell, rec, nets, tie_wells: bool, prefix: str) -> Row:
         row.fingers.append((c, x))
     x_first = s_strip.left - R.M1_VIA_END
     x_last = (len(row_str) - 1) * pitch + d_strip.right + R.M1_VIA_END
+    row.x0, row.x1 = x_first, x_last
     if rec.is_pmos:
-        # One pSD over the whole row: the PCells' own pSD stop 0.04 µm apart (pSD.b 0.31).
+        # One pSD over the whole row: the PCells' own pSD stop 0.04 µm apart (pSD.b 0.31)
         p = db.Region(pc.shapes(li(layout, L.PSD))).bbox()
         box(cell, L.PSD, p.left, p.bottom, (len(row_str) - 1) * pitch + p.right, p.top)
-    if tie_wells:
-        # A well tie under the gate buses, the row's whole length: every P+ Activ within
-        # 20 µm of an nSD-NWell tie (LU.a). A Metal2 bus on it takes it out to the bulk ring.
-        y1 = min(b[0] for b in bottom.values()) - R.BUS_PITCH + R.BUS_W if bottom else gate_pad_y0 - R.BUS_CLEAR
-        y0 = y1 - R.TAP_W
-        tie = db.Box(x_first, y0, x_last, y1)
-        row.ties.append(tie)
-        box(cell, L.ACTIV, tie.left, tie.bottom, tie.right, tie.top)
-        box(cell, L.METAL1, tie.left, tie.bottom, tie.right, tie.top)
-        _cont_row(cell, tie)
-        bottom[bulk + "_tie"] = (y0, y1)
-        for x in (tie.left + R.TAP_W // 2, tie.right - R.TAP_W // 2):
-            via1(cell, x, (y0 + y1) // 2)
-    row.x0, row.x1 = x_first, x_last
+
+    # Buses; the dummies' buses reach the row taps
+    bulk_buses = {bulk, bulk + "_g"}
+    tap_x0 = act.left - R.TIE_GAP - R.TAP_W
+    tap_x1 = (len(row_str) - 1) * pitch + act.right + R.TIE_GAP + R.TAP_W
     for net, (y0, y1) in list(top.items()) + list(bottom.items()):
-        box(cell, L.METAL2, x_first, y0, x_last, y1)
+        x0, x1 = (tap_x0, tap_x1) if taps and net in bulk_buses else (x_first, x_last)
+        box(cell, L.METAL2, x0, y0, x1, y1)
+    if taps:
+        _taps(cell, rec, row, bulk_buses, tap_x0, tap_x1, max(y1 for y0, y1 in top.values()))
     return row
 
 
-def _cont_row(cell, tie):
-    """Cont along the middle of a horizontal tap."""
+def _taps(cell, rec, row, bulk_buses, x0, x1, y_top):
+    """Bulk taps of the row: a full-length strip under the gate buses and one at each row end, with a
+    Metal2 strap on each end tap that joins the dummies' buses to it (LU.a, LU.b)."""
+    bottom = row.bottom
+    y1 = min(b[0] for b in bottom.values()) - R.BUS_PITCH + R.BUS_W
+    y0 = y1 - R.TAP_W
+    strip = db.Box(x0, y0, x1, y1)
+    ends = [db.Box(x0, y1, x0 + R.TAP_W, y_top), db.Box(x1 - R.TAP_W, y1, x1, y_top)]
+    for t in [strip] + ends:
+        box(cell, L.ACTIV, t.left, t.bottom, t.right, t.top)
+        box(cell, L.METAL1, t.left, t.bottom, t.right, t.top)
+        if not rec.is_pmos:
+            e = t.enlarged(R.PSD_ENC, R.PSD_ENC)
+            box(cell, L.PSD, e.left, e.bottom, e.right, e.top)
+        row.taps.append(t)
+    _cont_line(cell, strip.left + R.ACT_ENC_CONT, strip.center().y, strip.right - R.ACT_ENC_CONT, horizontal=True)
+    # Above the strip's Conts by Cnt.b
+    first = y1 - R.ACT_ENC_CONT + R.CONT_SPACE
+    for t in ends:
+        _cont_line(cell, first, t.center().x, y_top - R.ACT_ENC_CONT, horizontal=False)
+        box(cell, L.METAL2, t.left, y0, t.right, y_top)
+        via1(cell, t.center().x, strip.center().y)
+        for net, b in list(row.top.items()) + list(bottom.items()):
+            if net in bulk_buses:
+                via1(cell, t.center().x, snap((b[0] + b[1]) // 2))
+    left = ends[0]
+    row.port = db.Box(left.left, y0, left.right, y1)
+
+
+def _cont_line(cell, a, c, b, horizontal: bool):
+    """Cont centred on the line at c, filling a to b (Cont edges) at the Cnt.b pitch."""
     hc = R.CONT // 2
-    yc = tie.center().y
     pitch = R.CONT + R.CONT_SPACE
-    n = max(1, (tie.width() - 2 * R.ACT_ENC_CONT + R.CONT_SPACE) // pitch)
+    n = max(1, (b - a + R.CONT_SPACE) // pitch)
     span = n * R.CONT + (n - 1) * R.CONT_SPACE
-    x = tie.left + (tie.width() - span) // 2
-    for _ in range(n):
-        box(cell, L.CONT, x, yc - hc, x + R.CONT, yc + hc)
-        x += pitch
+    start = a + snap(((b - a) - span) // 2)
+    c = snap(c)
+    for i in range(n):
+        p = start + i * pitch
+        if horizontal:
+            box(cell, L.CONT, p, c - hc, p + R.CONT, c + hc)
+        else:
+            box(cell, L.CONT, c - hc, p, c + hc, p + R.CONT)

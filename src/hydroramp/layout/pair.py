@@ -1,7 +1,7 @@
 """The pair and ring cells: a MOS row inside its rings, with its ports labelled on metal."""
 from __future__ import annotations
 
-from .shapes import db, box, via1, label, region, bbox_of
+from .shapes import db, box, via1, label, bbox_of, snap
 from . import layers as L
 from . import rules as R
 from . import mosrow, ring as ringdraw
@@ -28,45 +28,49 @@ def _rings(cell, rec, contents: "db.Box", island: "db.Box | None"):
 def _ring_ports(cell, rings):
     """Label each ring's net on its Metal1, at the middle of its left side."""
     for kind, net, outer in rings:
-        ym = outer.center().y
+        ym = snap(outer.center().y)
         label(cell, 0, net, outer.left, ym - R.TAP_W // 2, outer.left + R.TAP_W, ym + R.TAP_W // 2)
 
 
 def draw_pair(layout, name, rec):
     cell = layout.create_cell(name)
     kinds = ringpart.kinds(rec)
-    tie = rec.is_pmos and (not kinds or kinds[0] != "ntap")
     bulk = pairpart.bulk(rec)
+    taps = not kinds or ringpart.NET[kinds[0]] != bulk
     nets = {"S": "s", "bulk": bulk}
     for c in rec.letters:
         nets[c] = (f"d{c.lower()}", f"g{c.lower()}")
-    row = mosrow.draw(cell, rec, nets, tie_wells=tie, prefix=name)
+    row = mosrow.draw(cell, rec, nets, taps=taps, prefix=name)
     contents = bbox_of(cell, [L.ACTIV, L.GATPOLY, L.METAL1, L.METAL2, L.PSD])
+
+    # A pmos row with its own taps sits in an NWell island
     island = None
-    if rec.is_pmos and tie:
+    if rec.is_pmos and taps:
         island = bbox_of(cell, [L.NWELL]) + contents
-        for t in row.ties:
+        for t in row.taps:
             island += t.enlarged(R.NW_ENC, R.NW_ENC)
         box(cell, L.NWELL, island.left, island.bottom, island.right, island.top)
         island = bbox_of(cell, [L.NWELL]) + contents
     rings = _rings(cell, rec, contents, island)
-    # Bulk buses (and the dummies' gate bus) run out to the ring of the bulk net, with a Via1 on it.
+
+    # Bulk buses run out to the ring of the bulk net, with a Via1 on it
     target = next((outer for kind, net, outer in rings if net == bulk), None)
-    for side, buses in (("top", row.top), ("bottom", row.bottom)):
-        for net, (y0, y1) in buses.items():
-            if net not in (bulk, bulk + "_g", bulk + "_tie") or target is None:
-                continue
-            xl, xr = target.left + R.TAP_W // 2, target.right - R.TAP_W // 2
-            box(cell, L.METAL2, xl - R.BUS_W // 2, y0, xr + R.BUS_W // 2, y1)
-            for x in (xl, xr):
-                via1(cell, x, (y0 + y1) // 2)
-    # Ports: the signal buses at their left end; the ring nets on the rings.
     for net, (y0, y1) in list(row.top.items()) + list(row.bottom.items()):
-        if net.endswith("_g") or net.endswith("_tie"):
+        if net not in (bulk, bulk + "_g") or target is None:
             continue
-        if net == bulk and target is not None:
+        xl, xr = target.left + R.TAP_W // 2, target.right - R.TAP_W // 2
+        box(cell, L.METAL2, xl - R.BUS_W // 2, y0, xr + R.BUS_W // 2, y1)
+        for x in (xl, xr):
+            via1(cell, x, snap((y0 + y1) // 2))
+
+    # Ports: the signal buses at their left end, the ring nets on the rings, else the bulk on its tap strap
+    for net, (y0, y1) in list(row.top.items()) + list(row.bottom.items()):
+        if net in (bulk, bulk + "_g"):
             continue
         label(cell, 1, net, row.x0, y0, row.x0 + (y1 - y0), y1)
+    if target is None:
+        p = row.port
+        label(cell, 1, bulk, p.left, p.bottom, p.right, p.top)
     _ring_ports(cell, rings)
     return cell, rings, row
 
@@ -76,7 +80,7 @@ def draw_ring(layout, name, rec):
     cell = layout.create_cell(name)
     scratch = layout.create_cell(name + "_scratch")
     nets = {"S": "s", "bulk": "b", "A": ("d", "g")}
-    mosrow.draw(scratch, rec, nets, tie_wells=False, prefix=name + "_scratch")
+    mosrow.draw(scratch, rec, nets, taps=False, prefix=name + "_scratch")
     contents = bbox_of(scratch, [L.ACTIV, L.GATPOLY, L.METAL1, L.METAL2, L.PSD])
     scratch.prune_cell()
     rings = _rings(cell, rec, contents, None)

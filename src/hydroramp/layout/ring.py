@@ -5,7 +5,7 @@ Cont runs the whole loop at the Cnt.b pitch.
 """
 from __future__ import annotations
 
-from .shapes import db, li, box
+from .shapes import db, li, box, snap
 from . import layers as L
 from . import rules as R
 
@@ -25,7 +25,7 @@ def _conts(cell, outer: "db.Box"):
     def run(a, b):
         n = (b - a) // pitch + 1
         span = (n - 1) * pitch
-        start = a + ((b - a) - span) // 2
+        start = a + snap(((b - a) - span) // 2)
         return [start + i * pitch for i in range(n)]
 
     pts = set()

@@ -1,4 +1,5 @@
 """Drawing distances in nm, each at or above an SG13G2 rule (name in the comment)."""
+GRID = 5              # manufacturing grid (OffGrid)
 CONT = 160            # Cnt.a
 CONT_SPACE = 200      # Cnt.b 180
 ACT_ENC_CONT = 70     # Cnt.c
@@ -18,4 +19,4 @@ NW_ENC = 310          # NWell round Activ, p+ inside and n+ tap inside (NW.c, NW
 RING_MARGIN = 400     # contents to a ring's Activ
 ISLAND_MARGIN = 620   # an NWell island's edge to a ptap ring's Activ
 RING_GAP = 1300       # ptap ring to ntap ring (NWell regions 1.8 µm apart, NW.b1)
-TIE_GAP = 500         # a pmos row's last Activ to its well tie
+TIE_GAP = 500         # a row's end Activ to its own bulk tap (pSD.d 180 past the tap's pSD)

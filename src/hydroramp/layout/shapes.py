@@ -14,9 +14,18 @@ def li(layout, lp):
     return layout.layer(lp[0], lp[1])
 
 
+def snap(v) -> int:
+    """Down to the 5 nm grid."""
+    v = int(v)
+    return v - v % R.GRID
+
+
 def box(cell, lp, x0, y0, x1, y1):
     x0, x1 = sorted((int(x0), int(x1)))
     y0, y1 = sorted((int(y0), int(y1)))
+    # Refuse off-grid shapes here, so that a drawing error stops the build instead of reaching DRC
+    if any(v % R.GRID for v in (x0, y0, x1, y1)):
+        raise ValueError(f"shape off the {R.GRID} nm grid on layer {lp}: ({x0}, {y0}; {x1}, {y1})")
     cell.shapes(li(cell.layout(), lp)).insert(db.Box(x0, y0, x1, y1))
 
 
@@ -33,7 +42,7 @@ def label(cell, metal_index, text, x0, y0, x1, y1):
     _, draw, pin, txt = L.METALS[metal_index]
     box(cell, pin, x0, y0, x1, y1)
     layout = cell.layout()
-    t = db.Text(text, db.Trans(db.Point((int(x0) + int(x1)) // 2, (int(y0) + int(y1)) // 2)))
+    t = db.Text(text, db.Trans(db.Point(snap((int(x0) + int(x1)) // 2), snap((int(y0) + int(y1)) // 2))))
     cell.shapes(li(layout, txt)).insert(t)
 
 

@@ -1,5 +1,5 @@
 """Interdigitated pair: devices A and B with a common source, fingers in motif order,
-dummies at both row ends, inside its ring (architecture §2).
+dummies at both row ends, inside its ring.
 
 Ports: da db ga gb s, then the ring nets. The bulk is vdd (sg13_lv_pmos) or vss (sg13_lv_nmos).
 Dummy fingers have gate, source and drain on the bulk net; LVS drops them as shorted devices,

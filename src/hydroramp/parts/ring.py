@@ -1,4 +1,4 @@
-"""Guard ring: one closed loop of tap all round its contents (architecture §2).
+"""Guard ring: one closed loop of tap all round its contents.
 
 ptap: Activ + pSD in the substrate, on VSS. ntap: Activ in NWell, on VDD.
 double: ptap inside ntap. The ring has no device; its nets are ports.

@@ -1,0 +1,262 @@
+Design review
+=============
+
+This is the project's review table. Each row is one finding: the case that fails, its severity, the fix
+or the reason for none, the test or run that covers it, and its state. The findings DR-1 to DR-20 come
+from three review rounds of the architecture; the cases 1 to 3 come from the second review of the plan;
+the rows P-1 onwards are the project's own findings.
+
+Severity is *high* where a signed-off row or the generator's contract would fail on real silicon or in
+sign-off, *medium* where a figure would be misread or a fault go uncaught, and *low* where only effort or
+time is at stake. The states are *met* (the covering test or run passes), *open* (built and failing, with
+a row in signoff/pending) and *not built* (the part does not exist yet, and its rows stay in
+signoff/pending).
+
+The runs named here are ``make test`` on the commit that carries this table, which runs
+``signoff run`` on signoff/primitives.toml and signoff/sweep.toml, and ``make crossings``.
+
+Findings of the architecture review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 25 22 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - DR-1
+     - cmp_step at vin 0.9 V at slow_cold leaves 0.24 V above the input, too little for a pmos pair and its
+       tail, so cmp_out never flips.
+     - high
+     - The nmos pair decides alone over the window 0.25 V to 0.95 V. A pmos pair may be added only for range
+       below it, with its handover under 0.1 V (DR-18).
+     - cmp_delay at vin 0.3, 0.6 and 0.9 V at every corner, on the schematic first; cmp_offset.
+     - not built
+   * - DR-2
+     - The removed_guard_ring patch deletes the input pair's ring. A check that reads only the GDS finds no
+       ring to test and exits 0.
+     - high
+     - Each geometry check takes what must exist from CELL.expect.json, written from the records, and reads
+       what exists from the GDS alone.
+     - tests/test_geometry.py: an absent ring, a cut ring, cut Metal1 alone, a ring on the wrong net, the
+       inner ring of a double ring absent, a finger moved by one grid step, two swapped fingers, missing and
+       garbled files. The locked fault removed_guard_ring.
+     - tests met. The fault is not built, because it needs the OTA.
+   * - DR-3
+     - cells/ota.spice instantiates a cell that only primitives.toml listed, so lvs of the OTA finds no
+       subcircuit. An analog configuration with no [[spec]] row is an error.
+     - high
+     - adc_core.toml lists every cell of the hierarchy. primitives.limits.toml is locked with the reference
+       instances.
+     - signoff run on both configurations in CI.
+     - met for primitives.toml. adc_core.toml is not built.
+   * - DR-4
+     - With switches, caps and OTA in one integrator cell, the tile order cannot hold.
+     - medium
+     - There is no integrator layout cell. adc_core places six block cells in order.
+     - The order check with a swapped-order case. ota_pm at three corners.
+     - not built
+   * - DR-5
+     - The pedestal of a minimum switch on 1.5 pF is about 50 µV, inside ngspice's default tolerance, and
+       the dummy cancels the share that eq. X predicts.
+     - medium
+     - The pedestal bench holds the dummy's gate off and the sink off, at reltol 1e-5. The residual with the
+       dummy on is reported beside it.
+     - pedestal_ratio, schematic and extracted.
+     - not built
+   * - DR-6
+     - A fault given only as a patch leaves the built views as they were. An opened strap floats a plate
+       and ngspice stops, which is no catch.
+     - high
+     - Every locked fault rebuilds with ``make views``. open_integrator_cap removes the MIM shapes in the
+       layout only. Benches print a failing figure, never nothing.
+     - signoff's faults check. tests/test_pair_dc.py reads a failing 1e6 µV where the pair has no balance
+       point.
+     - bench rule met for the pair benches. The faults are not built.
+   * - DR-7
+     - With vstart at 0.3 V the ramp starts at its own first measured point, so the measure fails and the
+       run is void.
+     - high
+     - vstart is 0.28 V, and reset lasts at least 7 µs.
+     - ramp_inl and ramp_span at three corners.
+     - not built
+   * - DR-8
+     - 3 × 2.5 mV + 1.7 mV = 9.2 mV, past the 9 mV bound, and a 40-sample sigma has 11 % error.
+     - high
+     - Sigma budget 1.8 mV (OTA 1.1, comparator 1.4), mean within ±2 mV. Pairs are sized with 3.1 mV·µm
+       (pmos) and 5.5 mV·µm (nmos).
+     - offset_sigma, offset_3sigma, ``make mc N=300``, ota_sys_offset.
+     - not built. The pair coefficients are compared with the kit's model in doc/pair.md.
+   * - DR-9
+     - An nmos of W/L 1 leaks about 23 nA per square at ff 125 °C, so a nanoamp reference diode sits out
+       of saturation and the ramp span falls to about 17 µs.
+     - high
+     - The ramp current is near 8 nA, from stacked long-L units (W/L ≤ 0.02), the reference at least
+       15 times its own leakage at ff 125 °C.
+     - ramp_span at fast_hot and slow_cold. gm/ID tables with leakage per square.
+     - not built
+   * - DR-10
+     - A unit plate under 2.4 µm gets a 1.26 µm TopMetal1 plate, under TM1.a.
+     - high
+     - The unit plate is at least 2.4 µm, and the top plate leaves through TopVia2.
+     - tests/test_record.py: 2.395 µm refused, 2.4 µm accepted. The 2.4 µm unit drawn and DRC clean.
+     - record test met. The unit capacitor is not built.
+   * - DR-11
+     - A header that names the netlist path makes the two paths differ, so ``rebuilt`` fails where CI takes
+       the other path.
+     - medium
+     - Both paths give the same bytes. The path goes to build/report.json.
+     - tests/test_netlist.py: every cell by both paths, the plain path forced, committed views equal.
+     - met
+   * - DR-12
+     - At slow_cold with the ramp at 0.9 V, 0.24 V is left for the OTA's two output pmos and the gain
+       collapses.
+     - high
+     - ota_gain holds at outputs 0.3, 0.6 and 0.9 V. The cascode mirror is sized for VSD,sat ≤ 0.1 V at
+       ss −40 °C.
+     - ota_gain at three outputs and three corners.
+     - not built
+   * - DR-13
+     - One of 16 random legal pair records drew clean. Cont and Metal1 pins fell off the 5 nm grid for odd
+       w and l. Dummies were untied under ring none and under a ptap ring round pmos. Ring none had no
+       bulk tap (LU.b).
+     - high
+     - Every shape the project draws is snapped, and the drawing code refuses an off-grid shape. A row with
+       no ring of its bulk net next to it has its own bulk taps, a strip along the row and one at each end,
+       with the dummies' buses strapped to them and the bulk port labelled there. The centroid check is
+       exact in integer database units.
+     - signoff/sweep.toml, 24 records under tests/cases, in CI: drc, lvs, pex, lef, the geometry checks and
+       the systematic offset of both ring-none pairs. tests/test_geometry.py: one finger moved by 5 nm in x
+       or y fails centroid. tests/test_cell.py for hydroramp-cell.
+     - met (signoff run signoff/sweep.toml: SIGNOFF PASS)
+   * - DR-14
+     - An auto-zeroed comparator stores the OTA's offset with the half-width input, so the locked fault
+       half_width_input never fails the offset row.
+     - high
+     - The auto-zeroed candidate is dropped.
+     - signoff's faults check on half_width_input.
+     - not built
+   * - DR-15
+     - A series coupling capacitor has its Metal5 plate on a signal node, which breaks the shield rule.
+     - medium
+     - The caps primitive serves only capacitors with one plate on ground or virtual ground.
+     - The shield check on every block that places caps.
+     - not built
+   * - DR-16
+     - The auto-zeroed comparator's decision level moves by 0.54 V across the window.
+     - high
+     - The candidate is dropped (DR-14).
+     - cmp_delay at vin 0.3, 0.6 and 0.9 V at every corner.
+     - not built
+   * - DR-17
+     - A full-product sweep of 864 records would take 72 core-minutes, and the corner crossings missed ff at
+       125 °C and 1.14 V.
+     - medium
+     - A covering list of 24 records in CI. The crossings are ff 125 °C 1.14 V, ss 125 °C 1.14 V, and the
+       passives against the transistors.
+     - The sweep's run time in doc/performance.md. The pair's crossings in doc/pair.md (``make crossings``).
+     - met for the pair. The blocks are not built.
+   * - DR-18
+     - A switch gate at a generated 0.15 V moves to 0.26 V at ss, and the pmos pair's handover enters the
+       window.
+     - high
+     - The nmos pair decides alone over the window. An optional pmos pair's switch has its gate on vss.
+     - cmp_ramp_line at every corner, cmp_offset_line at tt, cmp_delay at vin 0.3 V at slow_cold.
+     - not built
+   * - DR-19
+     - At the study's sizes the trip-point sigma is 1.90 mV, past the comparator's 1.4 mV. Width does not
+       reduce the mirror's share.
+     - high
+     - design/comparator.py sizes the pair, the mirror and the folding sources from simulated sensitivities,
+       by length for the load groups, with the cascode bias re-centred.
+     - cmp_offset over 40 samples, cmp_delay at every corner.
+     - not built
+   * - DR-20
+     - Nothing bounded the comparator's systematic offset. A −0.82 mV trip with the OTA's +1.7 mV gives a
+       mean of 2.52 mV, past ±2 mV.
+     - high
+     - Own rows cmp_sys_offset (±1 mV at 0.28 V, no mismatch) and offset_mean (±2 mV, every corner).
+     - Those rows in signoff/adc_core.toml.
+     - not built (hydroramp:spec:cmp_sys_offset, hydroramp:spec:offset_mean)
+
+Cases of the second review of the plan
+--------------------------------------
+
+Each case holds for the plan by its arithmetic. No simulation can show it before the comparator exists.
+The rules and rows that answer them are in doc/comparator.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 25 22 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - 1
+     - The comparator's offset can change along the window by 1.33 mV (0.57 LSB) and pass every locked row.
+     - medium
+     - Own row cmp_offset_line, ±0.28 mV from the end-point line.
+     - cmp_offset_line over 40 samples at tt.
+     - not built (hydroramp:spec:cmp_offset_line)
+   * - 2
+     - A delay that varies by 225 ns along the window passes cmp_delay but moves the trip by 1.15 LSB on a
+       50 µs ramp.
+     - medium
+     - Own row cmp_ramp_line under a 12 mV/µs ramp.
+     - cmp_ramp_line at every corner.
+     - not built (hydroramp:spec:cmp_ramp_line)
+   * - 3
+     - A 90 µs span needs 93 µs from vstart to 0.9 V, and the next reset starts 93 µs after release.
+     - medium
+     - Own row conv_time ≤ 91.5 µs.
+     - conv_time at every corner.
+     - not built (hydroramp:spec:conv_time)
+
+Findings of the project
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 25 22 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - P-1
+     - With ngspice's default Sparse 1.3 solver, 4 of 300 extracted lib_pair samples returned drain
+       currents that broke KCL by tens of µA, and the sigma read 11,505 µV instead of 825.7 µV.
+     - medium
+     - The pair benches run with ``.option klu``.
+     - No test, because its fixture would be extraction output, which is never committed.
+     - fixed, unguarded
+   * - P-2
+     - lib_pair_n's offset sigma over 300 samples is 11.5 % above the kit model's prediction, about three
+       standard errors.
+     - low
+     - None yet. The cause is not found.
+     - ``make mc N=300``.
+     - open (hydroramp:study:pair_n_sigma)
+   * - P-3
+     - signoff's lvs stops on "the schematic holds no device" for a ring cell, which holds none by design.
+     - low
+     - None in the project, because the fault is signoff's. The guard ring check stands in.
+     - ``make check-geometry`` on lib_ring_ptap, lib_ring_ntap and lib_ring_double.
+     - open (tool rows primitives:lvs:lib_ring_*)
+   * - P-4
+     - KLayout exits 0 on a SystemExit that carries a message. The build script stopped that way where
+       the kit's PCell library was not loaded, so ``make views`` went on with no GDS, and only the geometry
+       checks' missing files showed it.
+     - medium
+     - The build script prints the reason and exits 1 on every refusal.
+     - tests/test_views_repeat.py: an unknown cell, and a record file with a catalogue cell's name.
+     - met

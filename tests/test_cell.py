@@ -1,0 +1,72 @@
+"""hydroramp-cell: a user's own record in every view with its checks; a bad record writes nothing."""
+import json
+import os
+import subprocess
+
+import pytest
+
+from hydroramp import cell
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+EXE = os.path.join(ROOT, ".venv", "bin", "hydroramp-cell")
+ODD = {"device": "sg13_lv_pmos", "w": "1.235", "l": "0.345", "fingers": 2, "pattern": "BAAB",
+       "dummies": 2, "ring": "none"}
+
+
+def run(tmp_path, record, name="my_pair", part="pair", env=None):
+    path = tmp_path / "record.json"
+    path.write_text(record if isinstance(record, str) else json.dumps(record))
+    out = tmp_path / "out"
+    p = subprocess.run([EXE, part, str(path), name, "--out", str(out)], capture_output=True, text=True,
+                       timeout=600, env=env)
+    return p, out
+
+
+def test_odd_record_with_ring_none_builds_clean(tmp_path):
+    p, out = run(tmp_path, ODD)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert sorted(os.listdir(out)) == ["my_pair.expect.json", "my_pair.gds", "my_pair.lef", "my_pair.spice"]
+    lines = p.stdout.splitlines()
+    assert sum(line.startswith("wrote ") for line in lines) == 4
+    assert "pass pattern my_pair: rows ['DDBAABBAABDD']" in lines
+    assert "pass centroid my_pair: every group exactly on the common centroid" in lines
+
+
+@pytest.mark.parametrize("record,text", [
+    (dict(ODD, w=10.005), "record field 'w' = 10.005: 0.15 to 10 µm"),
+    (dict(ODD, device="nokit"), "record field 'device' = 'nokit'"),
+    (dict(ODD, pattern="A", dummies=0), "a pair has the letters A and B"),
+    (dict(ODD, device="cap_cmim", w="5", l="5", ring="none"), "a pair takes sg13_lv_nmos or sg13_lv_pmos"),
+    ("{", "valid JSON"),
+])
+def test_bad_record_writes_nothing(tmp_path, record, text):
+    p, out = run(tmp_path, record)
+    assert p.returncode == 2 and text in p.stderr
+    assert not out.exists()
+
+
+def test_bad_name_writes_nothing(tmp_path):
+    p, out = run(tmp_path, ODD, name="My Pair")
+    assert p.returncode == 2 and not out.exists()
+
+
+def test_missing_record_file_writes_nothing(tmp_path):
+    p = subprocess.run([EXE, "pair", str(tmp_path / "absent.json"), "my_pair", "--out", str(tmp_path / "out")],
+                       capture_output=True, text=True, timeout=60)
+    assert p.returncode == 2 and "cannot be read" in p.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_no_kit_path_writes_nothing(tmp_path):
+    env = {k: v for k, v in os.environ.items() if k not in ("PDK_ROOT", "KLAYOUT_PATH")}
+    p, out = run(tmp_path, ODD, env=env)
+    assert p.returncode == 2 and "PDK_ROOT" in p.stderr
+    assert not out.exists()
+
+
+def test_failing_check_exits_nonzero(tmp_path, monkeypatch, capsys):
+    """A geometry check that fails makes the command exit 1 and name the check."""
+    (tmp_path / "record.json").write_text(json.dumps(ODD))
+    monkeypatch.setattr(cell.geometry, "run_cell", lambda folder, name: [("guard ring", False, "planted")])
+    rc = cell.main(["pair", str(tmp_path / "record.json"), "my_pair", "--out", str(tmp_path / "out")])
+    assert rc == 1 and "FAIL guard ring my_pair: planted" in capsys.readouterr().out

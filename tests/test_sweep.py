@@ -1,0 +1,83 @@
+"""The generator's sweep: the case list, its coverage of the record space, and its built cells."""
+import json
+import os
+import tomllib
+
+import pytest
+
+from hydroramp import cells
+from hydroramp.checks import geometry
+from hydroramp.record import RecordError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+SWEEP = cells.load_cases(CASES)
+
+
+def test_signoff_lists_every_case():
+    with open(os.path.join(ROOT, "signoff", "sweep.toml"), "rb") as f:
+        config = tomllib.load(f)
+    assert sorted(config["library"]["cells"]) == sorted(SWEEP)
+
+
+def test_no_case_has_a_catalogue_name():
+    assert not set(SWEEP) & set(cells.CELLS)
+
+
+def test_cases_cover_the_record_space():
+    recs = [rec for kind, rec in SWEEP.values()]
+    values = lambda f: {getattr(r, f) for r in recs}  # noqa: E731
+    from fractions import Fraction as F
+    assert {F("0.15"), F(10)} <= values("w") and {F("0.13"), F(10)} <= values("l")
+    assert any(r.w < F("0.3") for r in recs)
+    # Odd 5 nm values: not on the 10 nm grid
+    assert any(r.w_nm % 10 == 5 for r in recs) and any(r.l_nm % 10 == 5 for r in recs)
+    assert {1, 16} <= values("fingers")
+    assert {"ABBA", "BAAB", "ABBAABBA", "AABBAA"} <= values("pattern")
+    assert {1, 4} <= values("dummies")
+    rings = {(r.device, r.ring) for r in recs}
+    assert {("sg13_lv_nmos", k) for k in ("none", "ptap", "double")} <= rings
+    assert {("sg13_lv_pmos", k) for k in ("none", "ptap", "ntap", "double")} <= rings
+
+
+@pytest.mark.parametrize("name", sorted(SWEEP))
+def test_sweep_cell_passes_geometry(name):
+    gds = os.path.join(ROOT, "build", "sweep", "gds")
+    assert os.path.isfile(os.path.join(gds, f"{name}.gds")), "run make views first"
+    res = geometry.run_cell(gds, name)
+    assert all(ok for _, ok, _ in res), res
+
+
+def write_case(folder, part, name, text):
+    os.makedirs(folder / part, exist_ok=True)
+    (folder / part / f"{name}.json").write_text(text)
+
+
+GOOD = json.dumps({"device": "sg13_lv_nmos", "w": "1", "l": "1", "fingers": 1, "pattern": "ABBA",
+                   "dummies": 1, "ring": "ptap"})
+
+
+def test_load_cases_reads_part_and_name(tmp_path):
+    write_case(tmp_path, "pair", "one_pair", GOOD)
+    assert list(cells.load_cases(str(tmp_path))) == ["one_pair"]
+    assert cells.load_cases(str(tmp_path))["one_pair"][0] == "pair"
+
+
+@pytest.mark.parametrize("part,text,field", [
+    ("pair", "{", "record"),
+    ("pair", GOOD.replace("sg13_lv_nmos", "nokit"), "device"),
+    ("pair", GOOD.replace("ABBA", "A").replace('"dummies": 1', '"dummies": 0'), "pattern"),
+    ("nokit_part", GOOD, "part"),
+])
+def test_load_cases_refuses_a_bad_case(tmp_path, part, text, field):
+    write_case(tmp_path, part, "bad_case", text)
+    with pytest.raises(RecordError) as e:
+        cells.load_cases(str(tmp_path))
+    assert e.value.field == field
+
+
+def test_load_cases_refuses_an_empty_or_missing_folder(tmp_path):
+    with pytest.raises(RecordError):
+        cells.load_cases(str(tmp_path))
+    with pytest.raises(RecordError):
+        cells.load_cases(str(tmp_path / "absent"))

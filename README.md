@@ -17,10 +17,45 @@ On a fresh machine of the `chip` kind (KLayout, ngspice, Magic, Netgen and the k
     make test     # the tests, make check-geometry, signoff run on every configuration, then signoff/pending
 
 Other targets:
-- `make views`: netlists, GDS, expectations and LEF under build/ (one KLayout process draws every cell).
-- `make commit-views`: copies the built SPICE and LEF views to cells/ and lef/.
+- `make views`: netlists, GDS, expectations and LEF under build/ (one KLayout process draws every cell), for the
+  catalogue and, under build/sweep/, for the generator's sweep.
+- `make commit-views`: copies the built SPICE and LEF views of the catalogue to cells/ and lef/.
 - `make check-geometry`: the centroid, pattern and guard ring checks on every built cell, one line a check and a cell.
+- `make mc N=300`: the offset benches with more mismatch samples.
+- `make crossings`: the pair benches at the corner crossings, outside CI (doc/pair.md).
 - `make clean`: removes build/.
+
+## A cell of your own
+
+Every record that the library accepts draws a cell that is clean in DRC and LVS. Write the record as JSON and
+build it with one command, which writes every view, runs the geometry checks and prints one line a file and a check:
+
+    $ cat my_pair.json
+    {"device": "sg13_lv_pmos", "w": "1.235", "l": "0.345", "fingers": 2, "pattern": "BAAB", "dummies": 2, "ring": "none"}
+    $ .venv/bin/hydroramp-cell pair my_pair.json my_pair --out mine
+    wrote mine/my_pair.spice
+    wrote mine/my_pair.gds
+    wrote mine/my_pair.expect.json
+    wrote mine/my_pair.lef
+    pass centroid my_pair: every group exactly on the common centroid
+    pass pattern my_pair: rows ['DDBAABBAABDD']
+    pass ring my_pair: n/a: no ring expected
+
+PART is `pair` or `ring`. The command needs PDK_ROOT (or KLAYOUT_PATH) for the kit's PCells. A record that breaks a
+rule writes nothing and exits 2 with the RecordError text, such as
+`record field 'w' = 10.005: 0.15 to 10 µm for sg13_lv_nmos`. A failing geometry check exits 1.
+
+| field | meaning | allowed |
+|---|---|---|
+| device | kit device | sg13_lv_nmos, sg13_lv_pmos (cap_cmim is accepted by the record; its part is not built yet) |
+| w, l | finger width and channel length, µm | 0.15 to 10 and 0.13 to 10, on the 5 nm grid; a finger under 0.3 µm on the 10 nm grid |
+| fingers | repeats of the motif | 1 to 64 |
+| pattern | the motif, letters A to H | each letter balanced about the centre; a pair has A and B |
+| dummies | dummy fingers at each row end | 0 to 4, at least 1 where letters are matched |
+| ring | guard ring | none, ptap, ntap (not round nmos alone), double (ptap inside ntap) |
+
+Ring `none` draws no closed loop, but the row still has bulk taps of its own, a strip along the row and one at each
+end, with the bulk port labelled on the left one.
 
 ## Sign-off
 
@@ -28,6 +63,9 @@ The project needs the `signoff` command on PATH. It is the project's sign-off: o
 signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of signoff/pending.
 - signoff/primitives.toml: the primitive cells (reference instances lib_pair, lib_mirror, lib_caps and the
   library's growth sizes), with the locked signoff/primitives.limits.toml.
+- signoff/sweep.toml: the generator's sweep, 24 pair records under tests/cases/pair that cover the record space
+  (both limits and odd 5 nm values of w and l, a finger under 0.3 µm, 1 and 16 repeats, four motifs, 1 and 4
+  dummies, every ring kind with both devices). Their views are built, never committed.
 - signoff/adc_core.limits.toml: the locked specification of the core; its configuration comes with the first block.
 - signoff/pending: the one list of open items, printed at the end of `make test`.
 
@@ -41,6 +79,8 @@ signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of s
 | src/hydroramp/netlist.py | the Hdl21 path and the plain writer |
 | src/hydroramp/layout/ | the KLayout drawing code and the LEF writer |
 | src/hydroramp/checks/ | the geometry checks |
+| src/hydroramp/cell.py | hydroramp-cell, one cell from a record file |
 | benches/ | ngspice decks in signoff's form |
 | cells/, lef/ | committed views, generated |
-| docs/ | review table, performance, characterisation |
+| tests/cases/ | the sweep's record files, PART/NAME.json |
+| doc/ | design review (design_review.rst), datasheets, performance |
