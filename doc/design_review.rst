@@ -132,7 +132,9 @@ Findings of the architecture review
      - signoff/sweep.toml, 24 records under tests/cases, in CI: drc, lvs, pex, lef, the geometry checks and
        the systematic offset of both ring-none pairs. tests/test_geometry.py: one finger moved by 5 nm in x
        or y fails centroid. tests/test_cell.py for hydroramp-cell.
-     - met (signoff run signoff/sweep.toml: SIGNOFF PASS)
+     - met (signoff run signoff/sweep.toml: SIGNOFF PASS). A further random draw of 16 legal pair records,
+       from a seed that was not kept and with rows of at most 300 fingers, passed drc, lvs, pex, lef and the
+       geometry checks on all 16 (a score, not a gate).
    * - DR-14
      - An auto-zeroed comparator stores the OTA's offset with the half-width input, so the locked fault
        half_width_input never fails the offset row.

@@ -12,7 +12,10 @@ from one KLayout process in under 30 s, and `make test` under 60 minutes on 2 co
 | one KLayout process drawing all 30 cells, with its start-up | `/usr/bin/time -f "%e s wall" klayout -zz -r src/hydroramp/layout/build.py -rd gds=/tmp/xb/gds -rd lef=/tmp/xb/lef -rd cases=tests/cases -rd cases_gds=/tmp/xb/sg -rd cases_lef=/tmp/xb/sl` | 4.8 s |
 | sign-off of the primitives (drc, lvs, pex, lef, rebuilt, spec with 40 mismatch samples) | `/usr/bin/time -f "%e s wall" signoff run signoff/primitives.toml` | 61.8 s |
 | sign-off of the generator's sweep (drc, lvs, pex, lef on 24 cells, two offset rows at three corners) | `/usr/bin/time -f "%e s wall %U s user %S s sys" signoff run signoff/sweep.toml` | 16.1 s (67.2 s user, 6.6 s sys: about 1.2 core-minutes) |
-| a clean clone's whole CI with an empty HOME, venv install included | `/usr/bin/time -f "CI wall %e s" env HOME= CI=true bash .ci/run` in a fresh clone | see below |
+| a clean clone's whole CI with an empty HOME, venv install included | `/usr/bin/time -f "CI wall %e s" env HOME= CI=true bash .ci/run` in a fresh clone | 152.7 s |
+| drc, lvs, pex and lef of 16 random pair records of up to 300 fingers (`--only drc,lvs,pex,lef -j 4`) | `signoff run signoff/sweep.toml --only drc,lvs,pex,lef -j 4` in a scratch clone with the 16 records as its cases | 801 s, nearly all of it Magic's R/C extraction of the largest rows |
 
-The two sign-off times were taken while a second sign-off of 16 other records ran on the same machine, so they are
-longer than on an idle one (the primitives took 21.6 s before).
+The sign-off times of the primitives and the sweep were taken while the run of 16 random records went on beside them,
+so they are longer than on an idle machine (the primitives took 21.6 s before). Extraction time grows with the
+row: one record of 29 × BBAABB at w 8.15 µm and l 8.185 µm carries 2,689 fF of wiring and took several minutes
+in Magic. The sweep keeps its rows to 16 repeats for that reason.
