@@ -262,3 +262,10 @@ Findings of the project
      - The build script prints the reason and exits 1 on every refusal.
      - tests/test_views_repeat.py: an unknown cell, and a record file with a catalogue cell's name.
      - met
+   * - P-5
+     - In a random draw, Magic's R/C extraction of two nmos rows with a double ring (142 and 198 fingers)
+       took about 9 and 13 minutes, against 15 s for a 180-finger nmos row with ring none.
+     - low
+     - None yet. The cause is not found, and the sweep keeps its rows to 16 repeats.
+     - The random draw's run, read from its file dates (doc/performance.md).
+     - open

@@ -16,6 +16,8 @@ from one KLayout process in under 30 s, and `make test` under 60 minutes on 2 co
 | drc, lvs, pex and lef of 16 random pair records of up to 300 fingers (`--only drc,lvs,pex,lef -j 4`) | `signoff run signoff/sweep.toml --only drc,lvs,pex,lef -j 4` in a scratch clone with the 16 records as its cases | 801 s, nearly all of it Magic's R/C extraction of the largest rows |
 
 The sign-off times of the primitives and the sweep were taken while the run of 16 random records went on beside them,
-so they are longer than on an idle machine (the primitives took 21.6 s before). Extraction time does not follow the row's size alone. Read from the file dates of that run, the two nmos rows with a
-double ring, 142 and 198 fingers, took about 9 and 13 minutes in Magic, while a 180-finger nmos row with ring none
-took 15 s. The cause is not found. The sweep keeps its rows to 16 repeats of the motif.
+so they are longer than on an idle machine (the primitives took 21.6 s before).
+
+Extraction time does not follow the row's size alone. Read from the file dates of the random draw's run, the two
+nmos rows with a double ring, 142 and 198 fingers, took about 9 and 13 minutes in Magic, while a 180-finger nmos row
+with ring none took 15 s. The cause is not found. The sweep keeps its rows to 16 repeats of the motif.
