@@ -3,7 +3,7 @@ Design review
 
 This is the project's review table. Each row is one finding: the case that fails, its severity, the fix
 or the reason for none, the test or run that covers it, and its state. The findings DR-1 to DR-20 come
-from three review rounds of the architecture; the cases 1 to 3 come from the second review of the plan;
+from three review rounds of the architecture; the cases 1 to 3 come from a review of the comparator's rows;
 the rows P-1 onwards are the project's own findings.
 
 Severity is *high* where a signed-off row or the generator's contract would fail on real silicon or in
@@ -185,10 +185,11 @@ Findings of the architecture review
      - Those rows in signoff/adc_core.toml.
      - not built (hydroramp:spec:cmp_sys_offset, hydroramp:spec:offset_mean)
 
-Cases of the second review of the plan
---------------------------------------
+Cases of the review of the comparator's rows
+--------------------------------------------
 
-Each case holds for the plan by its arithmetic. No simulation can show it before the comparator exists.
+Each case holds by the arithmetic of the architecture's figures. No simulation can show it before the
+comparator exists.
 The rules and rows that answer them are in doc/comparator.md.
 
 .. list-table::

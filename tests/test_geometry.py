@@ -51,25 +51,18 @@ def test_moved_finger_50nm_fails_centroid(built, dx):
     assert not ok and "6.25 nm" in text
 
 
-@pytest.mark.parametrize("dx", [5, -5])
-def test_moved_finger_one_grid_step_fails_centroid(built, dx):
-    """One A finger of lib_pair moved by one 5 nm grid step: group A moves 1.25 nm, the common centroid
-    0.625 nm, so A lies 0.625 nm off it."""
+@pytest.mark.parametrize("letter,index,dx,dy,text", [("A", 0, 5, 0, "0.62 nm off the common centroid in x"),
+                                                       ("A", 0, -5, 0, "0.62 nm off the common centroid in x"),
+                                                       ("B", 1, 0, 5, "0.62 nm off the common centroid in y")])
+def test_moved_finger_one_grid_step_fails_centroid(built, letter, index, dx, dy, text):
+    """One finger of lib_pair moved by one 5 nm grid step: its group of 4 moves 1.25 nm, the common centroid
+    of 8 moves 0.625 nm, so each group lies 0.625 nm off it."""
     folder = built("lib_pair")
     e = Edit(os.path.join(folder, "lib_pair.gds"))
-    e.move(e.fingers("A")[0], dx)
+    e.move(e.fingers(letter)[index], dx, dy)
     e.save()
-    ok, text = run(folder, "lib_pair")["centroid"]
-    assert not ok and "0.62 nm" in text
-
-
-def test_moved_finger_in_y_fails_centroid(built):
-    folder = built("lib_pair")
-    e = Edit(os.path.join(folder, "lib_pair.gds"))
-    e.move(e.fingers("B")[1], 0, 5)
-    e.save()
-    ok, text = run(folder, "lib_pair")["centroid"]
-    assert not ok and "in y" in text
+    ok, got = run(folder, "lib_pair")["centroid"]
+    assert not ok and text in got
 
 
 def test_swapped_fingers_fail_pattern(built):

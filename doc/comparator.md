@@ -21,8 +21,8 @@ mirror devices.
 
 code_inl is within ±0.5 LSB; 1 LSB is 0.6 V / 256 = 2.34 mV. Its shares:
 - ramp: 0.1 % of 0.6 V = 0.6 mV = 0.26 LSB, the ramp's INL budget.
-- comparator offset along the window: 0.12 LSB = 0.28 mV (second review, case 1).
-- comparator delay variation along the window: 0.12 LSB = 0.28 mV (second review, case 2).
+- comparator offset along the window: 0.12 LSB = 0.28 mV (review of the comparator's rows, case 1).
+- comparator delay variation along the window: 0.12 LSB = 0.28 mV (review of the comparator's rows, case 2).
 
 ## Rules
 
