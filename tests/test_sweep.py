@@ -73,7 +73,7 @@ def test_load_cases_refuses_a_bad_case(tmp_path, part, text, field):
     write_case(tmp_path, part, "bad_case", text)
     with pytest.raises(RecordError) as e:
         cells.load_cases(str(tmp_path))
-    assert e.value.field == field
+    assert e.value.field == field and "bad_case.json" in str(e.value)
 
 
 def test_load_cases_refuses_an_empty_or_missing_folder(tmp_path):

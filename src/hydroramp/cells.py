@@ -58,9 +58,13 @@ def load_cases(folder: str) -> dict:
         for f in sorted(os.listdir(sub)):
             if not f.endswith(".json"):
                 continue
-            with open(os.path.join(sub, f)) as fh:
-                rec = Record.from_json(fh.read())
-            check_part(kind, rec)
+            path = os.path.join(sub, f)
+            try:
+                with open(path) as fh:
+                    rec = Record.from_json(fh.read())
+                check_part(kind, rec)
+            except RecordError as e:
+                raise RecordError(e.field, e.value, f"{e.limit} (in {path})") from None
             out[f[:-len(".json")]] = (kind, rec)
     if not out:
         raise RecordError("cases", folder, "at least one PART/NAME.json record file")
