@@ -43,9 +43,8 @@ def mismatches(s: dict) -> dict:
     return {g: (n_all * sx - n * sx_all, n_all * sy - n * sy_all) for g, (n, sx, sy) in s.items()}
 
 
-def offsets(fingers, expect: dict) -> dict:
-    """group -> (dx, dy) of its centroid from the common one, in nm, for the report."""
-    s = sums(fingers, expect)
+def offsets(s: dict) -> dict:
+    """group -> (dx, dy) of its centroid from the common one, in nm, for the report; s from sums()."""
     n_all = sum(v[0] for v in s.values())
     return {g: (Fraction(mx, 2 * n_all * s[g][0]), Fraction(my, 2 * n_all * s[g][0]))
             for g, (mx, my) in mismatches(s).items()}
@@ -61,7 +60,7 @@ def check(view, expect: dict) -> tuple[bool, str]:
     if missing:
         return False, f"group {', '.join(missing)} has no finger in the layout"
     exact = all(m == (0, 0) for m in mismatches(s).values())
-    g, axis, v = worst(offsets(fingers, expect))
+    g, axis, v = worst(offsets(s))
     if exact:
         return True, "every group exactly on the common centroid"
     return False, f"worst group {g} {float(v):.2f} nm off the common centroid in {axis} (exact match required)"

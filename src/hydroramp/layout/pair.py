@@ -50,7 +50,6 @@ def draw_pair(layout, name, rec):
         for t in row.taps:
             island += t.enlarged(R.NW_ENC, R.NW_ENC)
         box(cell, L.NWELL, island.left, island.bottom, island.right, island.top)
-        island = bbox_of(cell, [L.NWELL]) + contents
     rings = _rings(cell, rec, contents, island)
 
     # Bulk buses run out to the ring of the bulk net, with a Via1 on it
