@@ -6,7 +6,7 @@ from fractions import Fraction
 import klayout.db as db
 import pytest
 
-from hydroramp.checks import centroid, geometry, pattern, ring
+from hydroramp.checks import centroid, classify, geometry, pattern, ring
 from hydroramp.checks.gds import View
 from hydroramp.layout import layers as L
 from hydroramp import cells
@@ -34,7 +34,7 @@ def test_centroid_hand_calculation(built):
     x_first = fs[0].centre[0]
     with open(os.path.join(folder, "lib_pair.expect.json")) as f:
         expect = json.load(f)
-    a = [f.centre[0] for f in fs if centroid.letter(f, expect) == "A"]
+    a = [f.centre[0] for f in fs if classify.letter(f, expect) == "A"]
     assert len(a) == 4 and len(fs) == 10
     assert sum(a) / 4 - x_first == Fraction(13860)
     assert fs[1].box[2] - fs[1].box[0] == 2000 and fs[1].box[3] - fs[1].box[1] == 2000

@@ -4,9 +4,9 @@ from __future__ import annotations
 import os
 
 from .record import Record, RecordError
-from .parts import pair, ring
+from .parts import mirror, pair, ring
 
-PARTS = {"pair": pair, "ring": ring}
+PARTS = {"pair": pair, "mirror": mirror, "ring": ring}
 
 # name: (part, record)
 CELLS = {
@@ -15,6 +15,10 @@ CELLS = {
     # Two more pair sizes for the library's growth.
     "lib_pair_n": ("pair", Record("sg13_lv_nmos", 2, 1, fingers=1, pattern="ABBA", dummies=1, ring="ptap")),
     "lib_pair_p4": ("pair", Record("sg13_lv_pmos", 1, 4, fingers=1, pattern="ABBA", dummies=2, ring="double")),
+    # Reference cascode mirror, and two more mirrors: a pmos 1:2 and a long nmos in a double ring.
+    "lib_mirror": ("mirror", Record("sg13_lv_nmos", 2, 1, fingers=2, pattern="ABBA", dummies=1, ring="ptap")),
+    "lib_mirror_p2": ("mirror", Record("sg13_lv_pmos", 2, 2, fingers=1, pattern="ABBBBA", dummies=1, ring="ntap")),
+    "lib_mirror_n4": ("mirror", Record("sg13_lv_nmos", 2, 4, fingers=1, pattern="ABBA", dummies=1, ring="double")),
     # A ring alone of each kind, sized round the row its record describes.
     "lib_ring_ptap": ("ring", Record("sg13_lv_nmos", 2, 1, fingers=1, pattern="A", dummies=0, ring="ptap")),
     "lib_ring_ntap": ("ring", Record("sg13_lv_pmos", 2, 1, fingers=1, pattern="A", dummies=0, ring="ntap")),
@@ -40,8 +44,8 @@ def check_part(kind: str, rec: Record) -> None:
         raise RecordError("part", kind, "one of " + ", ".join(sorted(PARTS)))
     if rec.is_cap:
         raise RecordError("device", rec.device, f"a {kind} takes sg13_lv_nmos or sg13_lv_pmos")
-    if kind == "pair" and rec.letters != ["A", "B"]:
-        raise RecordError("pattern", rec.pattern, "a pair has the letters A and B")
+    if kind in ("pair", "mirror") and rec.letters != ["A", "B"]:
+        raise RecordError("pattern", rec.pattern, f"a {kind} has the letters A and B")
     if kind == "ring" and rec.ring == "none":
         raise RecordError("ring", rec.ring, "a ring cell needs a ring")
 

@@ -9,7 +9,7 @@ from __future__ import annotations
 import json
 
 from . import cells
-from .parts import pair, ring
+from .parts import mirror, pair, ring
 
 
 def expectation(name: str, guarded_box=None) -> dict:
@@ -23,6 +23,10 @@ def expectation(name: str, guarded_box=None) -> dict:
         e["groups"] = {c: {"net": net} for c, net in pair.terminals(rec).items()}
         e["bulk"] = pair.bulk(rec)
         e["rows"] = [rec.row()]
+    if kind == "mirror":
+        e["groups"] = {c: {"net": net} for c, net in mirror.terminals(rec).items()}
+        e["bulk"] = mirror.bulk(rec)
+        e["rows"] = [rec.row(), rec.row()]
     return e
 
 

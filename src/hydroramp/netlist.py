@@ -42,6 +42,10 @@ def module(name: str):
     m = h.Module(name=name)
     for p in part.ports(rec):
         m.add(h.Port(name=p))
+    for dev in part.devices(rec):
+        for net in dev.nets:
+            if m.get(net) is None:
+                m.add(h.Signal(name=net))
     kinds = {"sg13_lv_nmos": LV_NMOS, "sg13_lv_pmos": LV_PMOS}
 
     def um(x):

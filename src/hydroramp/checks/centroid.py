@@ -1,4 +1,4 @@
-"""centroid: each matched group's centroid is exactly the common centroid, in x and y.
+"""centroid: in each row, each matched group's centroid is exactly the row's common centroid, in x and y.
 
 Compared in integer database units: for groups g with n_g fingers and channel-centre sums S_g, the check
 holds where n_all·S_g = n_g·S_all for every group and axis, so one finger moved by one 5 nm grid step fails.
@@ -8,7 +8,7 @@ from __future__ import annotations
 
 from fractions import Fraction
 
-from .classify import letter
+from .classify import by_row, letters
 
 NAME = "centroid"
 
@@ -23,11 +23,13 @@ def worst(offsets: dict) -> tuple:
     return best
 
 
-def sums(fingers, expect: dict) -> dict:
-    """group -> (fingers, sum of x0 + x1, sum of y0 + y1), all integers in database units."""
+def sums(fingers, expect: dict, labels=None) -> dict:
+    """group -> (fingers, sum of x0 + x1, sum of y0 + y1), all integers in database units.
+    labels: each finger's letter, where the fingers are one row of a larger set."""
+    if labels is None:
+        labels = letters(fingers, expect)
     out = {}
-    for f in fingers:
-        c = letter(f, expect)
+    for f, c in zip(fingers, labels):
         if c in expect.get("groups", {}):
             x0, y0, x1, y1 = f.box
             n, sx, sy = out.get(c, (0, 0, 0))
@@ -55,12 +57,23 @@ def check(view, expect: dict) -> tuple[bool, str]:
     if not want:
         return True, "n/a: no matched group expected"
     fingers = view.fingers()
-    s = sums(fingers, expect)
-    missing = [g for g in want if g not in s]
-    if missing:
-        return False, f"group {', '.join(missing)} has no finger in the layout"
-    exact = all(m == (0, 0) for m in mismatches(s).values())
-    g, axis, v = worst(offsets(s))
-    if exact:
-        return True, "every group exactly on the common centroid"
-    return False, f"worst group {g} {float(v):.2f} nm off the common centroid in {axis} (exact match required)"
+    label = dict(zip(map(id, fingers), letters(fingers, expect)))
+    rows = [r for r in by_row(fingers) if any(label[id(f)] in want for f in r)]
+    if not rows:
+        return False, f"group {', '.join(want)} has no finger in the layout"
+    worst_row = None
+    for i, row in enumerate(rows, 1):
+        s = sums(row, expect, [label[id(f)] for f in row])
+        missing = [g for g in want if g not in s]
+        if missing:
+            return False, f"row {i}: group {', '.join(missing)} has no finger"
+        if all(m == (0, 0) for m in mismatches(s).values()):
+            continue
+        g, axis, v = worst(offsets(s))
+        if worst_row is None or v > worst_row[3]:
+            worst_row = (i, g, axis, v)
+    if worst_row is None:
+        each = f" in each of {len(rows)} rows" if len(rows) > 1 else ""
+        return True, "every group exactly on the common centroid" + each
+    i, g, axis, v = worst_row
+    return False, f"row {i}: worst group {g} {float(v):.2f} nm off the common centroid in {axis} (exact match required)"

@@ -16,7 +16,7 @@ class ViewError(Exception):
 @dataclass(frozen=True)
 class Finger:
     box: tuple           # channel (GatPoly over Activ) x0, y0, x1, y1 in nm
-    gate: str | None     # net names from labels, None where unlabelled
+    gate: str | None     # net names from labels, '$N' where unlabelled, None where no net
     left: str | None
     right: str | None
 
@@ -73,7 +73,8 @@ class View:
         net = self.l2n.probe_net(layer, db.Point(int(x), int(y)))
         if net is None:
             return None
-        return net.name or None
+        # An unlabelled net is named by its cluster, so that two fingers on one inner net compare equal
+        return net.name or f"${net.cluster_id}"
 
     def fingers(self) -> list[Finger]:
         chan = (self.region(L.ACTIV) & self.region(L.GATPOLY)).merged()

@@ -1,20 +1,15 @@
 """pattern: each row's fingers, read left to right, follow the motif with its dummies at both ends."""
 from __future__ import annotations
 
-from .classify import letter
+from .classify import by_row, letters
 
 NAME = "pattern"
 
 
 def rows(fingers, expect: dict) -> list[str]:
-    """Fingers grouped into rows by their channel's y span, bottom row first, each read left to right."""
-    out = []
-    for f in sorted(fingers, key=lambda f: (f.box[1], f.box[0])):
-        if out and out[-1][0] == (f.box[1], f.box[3]):
-            out[-1][1].append(f)
-        else:
-            out.append(((f.box[1], f.box[3]), [f]))
-    return ["".join(letter(f, expect) for f in sorted(fs, key=lambda f: f.box[0])) for _, fs in out]
+    """Each row's letters left to right, bottom row first."""
+    label = dict(zip(map(id, fingers), letters(fingers, expect)))
+    return ["".join(label[id(f)] for f in row) for row in by_row(fingers)]
 
 
 def check(view, expect: dict) -> tuple[bool, str]:

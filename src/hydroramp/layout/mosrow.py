@@ -27,6 +27,18 @@ class Row:
     fingers: list = field(default_factory=list)  # (letter, x of Activ left edge)
     taps: list = field(default_factory=list)     # the row's own bulk tap Activ boxes
     port: object = None          # Metal2 box where the bulk port is labelled, with row taps
+    tap_x: tuple = ()            # x ranges of the row's end taps, left and right
+    gaps: list = field(default_factory=list)     # x of the middle of each gap between fingers
+
+    def moved(self, dy: int, cell) -> "Row":
+        """The same row seen from `cell`, where it is placed dy higher."""
+        def up(b):
+            return b.moved(db.Vector(0, dy))
+        return Row(cell=cell, top={n: (a + dy, b + dy) for n, (a, b) in self.top.items()},
+                   bottom={n: (a + dy, b + dy) for n, (a, b) in self.bottom.items()},
+                   x0=self.x0, x1=self.x1, fingers=list(self.fingers), taps=[up(t) for t in self.taps],
+                   port=up(self.port) if self.port is not None else None, tap_x=self.tap_x,
+                   gaps=list(self.gaps))
 
 
 def _pcell(layout, rec):
@@ -52,9 +64,9 @@ def _geometry(pc):
 def draw(cell, rec, nets, taps: bool, prefix: str) -> Row:
     """Draw the row of `rec` into `cell`.
 
-    nets: letter -> (drain net, gate net), plus 'S' (source net) and 'bulk'. Dummies ('D') have
-    every terminal on the bulk net. taps: give the row bulk taps of its own (ptap for nmos, ntap for
-    pmos), because no ring of the bulk net lies next to it.
+    nets: letter -> (drain net, gate net, source net), plus 'bulk'. Dummies ('D') have every
+    terminal on the bulk net. A net that two terminals share has one bus. taps: give the row bulk
+    taps of its own (ptap for nmos, ntap for pmos), because no ring of the bulk net lies next to it.
     """
     layout = cell.layout()
     pc = _pcell(layout, rec)
@@ -65,11 +77,12 @@ def draw(cell, rec, nets, taps: bool, prefix: str) -> Row:
     bulk = nets["bulk"]
 
     # Buses, nearest the row first: sources and drains above, gates below, then the dummies'
-    top_nets = [nets["S"]] + [nets[c][0] for c in rec.letters]
+    top_nets = [nets[c][2] for c in rec.letters] + [nets[c][0] for c in rec.letters]
     bottom_nets = [nets[c][1] for c in rec.letters]
     if rec.dummies:
         top_nets.append(bulk)
         bottom_nets.append(bulk + "_g")
+    top_nets, bottom_nets = list(dict.fromkeys(top_nets)), list(dict.fromkeys(bottom_nets))
     top = {n: (w + R.BUS_CLEAR + i * R.BUS_PITCH, w + R.BUS_CLEAR + i * R.BUS_PITCH + R.BUS_W)
            for i, n in enumerate(top_nets)}
     gate_pad_y0 = -R.GATE_EXT - R.GATE_PAD
@@ -85,8 +98,7 @@ def draw(cell, rec, nets, taps: bool, prefix: str) -> Row:
         if c == "D":
             dnet, gnet, snet = bulk, bulk + "_g", bulk
         else:
-            dnet, gnet = nets[c]
-            snet = nets["S"]
+            dnet, gnet, snet = nets[c]
         fc = layout.create_cell(f"{prefix}_finger_{c.lower()}")
         fc.insert(db.CellInstArray(pc.cell_index(), db.Trans()))
         for strip, net in ((s_strip, snet), (d_strip, dnet)):
@@ -118,6 +130,7 @@ def draw(cell, rec, nets, taps: bool, prefix: str) -> Row:
         x = i * pitch
         cell.insert(db.CellInstArray(sub[c].cell_index(), db.Trans(db.Point(x, 0))))
         row.fingers.append((c, x))
+    row.gaps = [snap(i * pitch + act.right + R.FINGER_GAP // 2) for i in range(len(row_str) - 1)]
     x_first = s_strip.left - R.M1_VIA_END
     x_last = (len(row_str) - 1) * pitch + d_strip.right + R.M1_VIA_END
     row.x0, row.x1 = x_first, x_last
@@ -165,6 +178,7 @@ def _taps(cell, rec, row, bulk_buses, x0, x1, y_top):
                 via1(cell, t.center().x, snap((b[0] + b[1]) // 2))
     left = ends[0]
     row.port = db.Box(left.left, y0, left.right, y1)
+    row.tap_x = tuple((t.left, t.right) for t in ends)
 
 
 def _cont_line(cell, a, c, b, horizontal: bool):

@@ -9,7 +9,7 @@ from ..parts import ring as ringpart
 from ..parts import pair as pairpart
 
 
-def _rings(cell, rec, contents: "db.Box", island: "db.Box | None"):
+def draw_rings(cell, rec, contents: "db.Box", island: "db.Box | None"):
     """Draw the record's rings round `contents`; return [(kind, net, Activ outer box)], inside out."""
     out = []
     kinds = ringpart.kinds(rec)
@@ -25,11 +25,32 @@ def _rings(cell, rec, contents: "db.Box", island: "db.Box | None"):
     return out
 
 
-def _ring_ports(cell, rings):
+def label_rings(cell, rings):
     """Label each ring's net on its Metal1, at the middle of its left side."""
     for kind, net, outer in rings:
         ym = snap(outer.center().y)
         label(cell, 0, net, outer.left, ym - R.TAP_W // 2, outer.left + R.TAP_W, ym + R.TAP_W // 2)
+
+
+def island(cell, rows, contents: "db.Box") -> "db.Box":
+    """One NWell island over pmos rows with taps of their own; returns its box."""
+    b = bbox_of(cell, [L.NWELL]) + contents
+    for row in rows:
+        for t in row.taps:
+            b += t.enlarged(R.NW_ENC, R.NW_ENC)
+    box(cell, L.NWELL, b.left, b.bottom, b.right, b.top)
+    return b
+
+
+def bulk_to_ring(cell, row, bulk: str, target: "db.Box") -> None:
+    """Run the row's bulk buses out to the ring `target` of the bulk net, with a Via1 on it."""
+    for net, (y0, y1) in list(row.top.items()) + list(row.bottom.items()):
+        if net not in (bulk, bulk + "_g"):
+            continue
+        xl, xr = target.left + R.TAP_W // 2, target.right - R.TAP_W // 2
+        box(cell, L.METAL2, xl - R.BUS_W // 2, y0, xr + R.BUS_W // 2, y1)
+        for x in (xl, xr):
+            via1(cell, x, snap((y0 + y1) // 2))
 
 
 def draw_pair(layout, name, rec):
@@ -37,30 +58,20 @@ def draw_pair(layout, name, rec):
     kinds = ringpart.kinds(rec)
     bulk = pairpart.bulk(rec)
     taps = not kinds or ringpart.NET[kinds[0]] != bulk
-    nets = {"S": "s", "bulk": bulk}
+    nets = {"bulk": bulk}
     for c in rec.letters:
-        nets[c] = (f"d{c.lower()}", f"g{c.lower()}")
+        nets[c] = (f"d{c.lower()}", f"g{c.lower()}", "s")
     row = mosrow.draw(cell, rec, nets, taps=taps, prefix=name)
     contents = bbox_of(cell, [L.ACTIV, L.GATPOLY, L.METAL1, L.METAL2, L.PSD])
 
     # A pmos row with its own taps sits in an NWell island
-    island = None
-    if rec.is_pmos and taps:
-        island = bbox_of(cell, [L.NWELL]) + contents
-        for t in row.taps:
-            island += t.enlarged(R.NW_ENC, R.NW_ENC)
-        box(cell, L.NWELL, island.left, island.bottom, island.right, island.top)
-    rings = _rings(cell, rec, contents, island)
+    well = island(cell, [row], contents) if rec.is_pmos and taps else None
+    rings = draw_rings(cell, rec, contents, well)
 
-    # Bulk buses run out to the ring of the bulk net, with a Via1 on it
+    # Bulk buses run out to the ring of the bulk net
     target = next((outer for kind, net, outer in rings if net == bulk), None)
-    for net, (y0, y1) in list(row.top.items()) + list(row.bottom.items()):
-        if net not in (bulk, bulk + "_g") or target is None:
-            continue
-        xl, xr = target.left + R.TAP_W // 2, target.right - R.TAP_W // 2
-        box(cell, L.METAL2, xl - R.BUS_W // 2, y0, xr + R.BUS_W // 2, y1)
-        for x in (xl, xr):
-            via1(cell, x, snap((y0 + y1) // 2))
+    if target is not None:
+        bulk_to_ring(cell, row, bulk, target)
 
     # Ports: the signal buses at their left end, the ring nets on the rings, else the bulk on its tap strap
     for net, (y0, y1) in list(row.top.items()) + list(row.bottom.items()):
@@ -70,7 +81,7 @@ def draw_pair(layout, name, rec):
     if target is None:
         p = row.port
         label(cell, 1, bulk, p.left, p.bottom, p.right, p.top)
-    _ring_ports(cell, rings)
+    label_rings(cell, rings)
     return cell, rings, row
 
 
@@ -78,10 +89,10 @@ def draw_ring(layout, name, rec):
     """A ring alone, sized round the row its record describes (the row is drawn to measure it, then removed)."""
     cell = layout.create_cell(name)
     scratch = layout.create_cell(name + "_scratch")
-    nets = {"S": "s", "bulk": "b", "A": ("d", "g")}
+    nets = {"bulk": "b", "A": ("d", "g", "s")}
     mosrow.draw(scratch, rec, nets, taps=False, prefix=name + "_scratch")
     contents = bbox_of(scratch, [L.ACTIV, L.GATPOLY, L.METAL1, L.METAL2, L.PSD])
     scratch.prune_cell()
-    rings = _rings(cell, rec, contents, None)
-    _ring_ports(cell, rings)
+    rings = draw_rings(cell, rec, contents, None)
+    label_rings(cell, rings)
     return cell, rings, contents

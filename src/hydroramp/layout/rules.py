@@ -20,3 +20,7 @@ RING_MARGIN = 400     # contents to a ring's Activ
 ISLAND_MARGIN = 620   # an NWell island's edge to a ptap ring's Activ
 RING_GAP = 1300       # ptap ring to ntap ring (NWell regions 1.8 µm apart, NW.b1)
 TIE_GAP = 500         # a row's end Activ to its own bulk tap (pSD.d 180 past the tap's pSD)
+VIA2 = 190            # V2.a
+VIA2_END = 50         # V2.c1, M3.c1
+STRAP_W = 300         # Metal3 strap width (M3.a 200)
+ROW_GAP = 700         # a row's top bus to the next row's lowest shape (pSD.b 310 between two rows' ptaps)

@@ -37,6 +37,14 @@ def via1(cell, x, y):
     box(cell, L.METAL2, x - h - R.M1_VIA_END, y - h - 5, x + h + R.M1_VIA_END, y + h + 5)
 
 
+def via2(cell, x, y):
+    """A Via2 centred on (x, y) with its Metal2 pad along x and its Metal3 pad along y (V2.c1, M3.c1)."""
+    h = R.VIA2 // 2
+    box(cell, L.VIA2, x - h, y - h, x + h, y + h)
+    box(cell, L.METAL2, x - h - R.VIA2_END, y - h - 5, x + h + R.VIA2_END, y + h + 5)
+    box(cell, L.METAL3, x - h - 5, y - h - R.VIA2_END, x + h + 5, y + h + R.VIA2_END)
+
+
 def label(cell, metal_index, text, x0, y0, x1, y1):
     """A port: pin shape and text on one metal (Metal1 8/2 + 8/25, Metal2 10/2 + 10/25)."""
     _, draw, pin, txt = L.METALS[metal_index]
