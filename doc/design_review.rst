@@ -13,7 +13,7 @@ a row in signoff/pending) and *not built* (the part does not exist yet, and its 
 signoff/pending).
 
 The runs named here are ``make test`` on the commit that carries this table, which runs
-``signoff run`` on signoff/primitives.toml and signoff/sweep.toml, and ``make crossings``.
+``signoff run`` on signoff/primitives.toml and signoff/sweep.toml, ``make crossings`` and ``make studies``.
 
 Findings of the architecture review
 -----------------------------------
@@ -270,3 +270,28 @@ Findings of the project
      - None yet. The cause is not found, and the sweep keeps its rows to 16 repeats.
      - The random draw's run, read from its file dates (doc/performance.md).
      - open
+   * - P-6
+     - lib_mirror misses mirror_error at 0.9 V at every corner and at both outputs at fast_hot: 2.72 % at tt,
+       1.95 % at slow_cold and 22.71 % at fast_hot on the extracted cell.
+     - high
+     - None within the locked record. ±1 % at 0.9 V needs about 68 MΩ with ref at 0.22 V, and an l 1 µm
+       cascode at 1 µA gives 19 to 39 MΩ. At fast_hot the mirror device's VGS (0.09 V) is below the two
+       saturation voltages that the reference side needs. Three attempts, and their figures, are in the
+       mirror datasheet, section Current error of lib_mirror.
+     - mirror_dc in ``signoff run signoff/primitives.toml``; mirror_vcas and mirror_forms in ``make studies``.
+     - open (primitives:spec:mirror_error)
+   * - P-7
+     - The pmos 1:2 mirror at w 2 µm read −1.45 % at 0.9 V at ss, 125 °C and 1.14 V, past its own ±1 % row,
+       because the output leaves only 0.24 V across the two pmos there.
+     - medium
+     - Twice the finger width (w 4 µm), and a cascode bias diode (pmos w 1 µm, l 3 µm) centred in the bias
+       window of every corner and crossing.
+     - ``make crossings`` (−0.56 % there now) and mirror_vcas_p2 in ``make studies``.
+     - met
+   * - P-8
+     - The pattern and centroid checks grouped fingers into rows by equal channel spans. A finger moved 5 nm
+       up formed a row of its own, and the centroid check reported a missing group instead of the offset.
+     - medium
+     - A finger joins a row whose channel span it overlaps in height.
+     - tests/test_geometry.py: a B finger of lib_pair moved 5 nm in y reads 0.62 nm off in y; rows by overlap.
+     - met

@@ -14,10 +14,11 @@ class Edit:
     def save(self):
         self.layout.write(self.path)
 
-    def fingers(self, letter):
-        """Top-level instances of one finger subcell, left to right."""
-        name = f"{self.top.name}_finger_{letter.lower()}"
-        insts = [i for i in self.top.each_inst() if i.cell.name == name]
+    def fingers(self, letter, row=None):
+        """Instances of one finger subcell, left to right. row: the row's prefix after the cell name
+        ('mirror' or 'cascode' in a mirror cell); none for a pair."""
+        name = f"{self.top.name}_{row}_finger_{letter.lower()}" if row else f"{self.top.name}_finger_{letter.lower()}"
+        insts = [i for c in self.layout.each_cell() for i in c.each_inst() if i.cell.name == name]
         return sorted(insts, key=lambda i: i.trans.disp.x)
 
     def move(self, inst, dx, dy=0):

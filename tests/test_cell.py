@@ -32,6 +32,16 @@ def test_odd_record_with_ring_none_builds_clean(tmp_path):
     assert "pass centroid my_pair: every group exactly on the common centroid" in lines
 
 
+def test_odd_mirror_record_with_ring_none_builds_clean(tmp_path):
+    """A pmos 1:2 mirror with odd sizes and its own row taps in an NWell island."""
+    rec = dict(ODD, pattern="ABBBBA", fingers=1, dummies=1)
+    p, out = run(tmp_path, rec, name="my_mirror", part="mirror")
+    assert p.returncode == 0, p.stdout + p.stderr
+    lines = p.stdout.splitlines()
+    assert "pass pattern my_mirror: rows ['DABBBBAD', 'DABBBBAD']" in lines
+    assert "pass centroid my_mirror: every group exactly on the common centroid in each of 2 rows" in lines
+
+
 @pytest.mark.parametrize("record,text", [
     (dict(ODD, w=10.005), "record field 'w' = 10.005: 0.15 to 10 µm"),
     (dict(ODD, device="nokit"), "record field 'device' = 'nokit'"),

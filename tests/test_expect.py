@@ -19,3 +19,11 @@ def test_double_ring_inside_out():
 def test_ring_cell_expects_its_guarded_box():
     e = expect.expectation("lib_ring_ptap", (1, 2, 3, 4))
     assert e["guards"] == [1, 2, 3, 4] and "groups" not in e
+
+
+def test_mirror_expects_two_rows_named_by_the_cascode_drains():
+    e = expect.expectation("lib_mirror")
+    assert e["groups"] == {"A": {"net": "ref"}, "B": {"net": "out"}}
+    assert e["rows"] == ["DABBAABBAD", "DABBAABBAD"]
+    assert e["ports"] == ["ref", "out", "cas", "vss"]
+    assert e["bulk"] == "vss"

@@ -211,3 +211,100 @@ def test_centroid_half_unit_centres_exact():
     assert centroid.check(Fingers(fs), exp)[0] is True
     fs[3] = Finger((10, 0, 16, 0), "gb", "s", "db")
     assert centroid.check(Fingers(fs), exp)[0] is False
+
+
+@pytest.mark.parametrize("row,letter,dx,text", [("cascode", "A", 5, "row 2: worst group"),
+                                                 ("cascode", "B", -5, "row 2: worst group"),
+                                                 ("mirror", "B", 5, "row 1: worst group")])
+def test_moved_mirror_finger_fails_centroid_in_its_row(built, row, letter, dx, text):
+    """lib_mirror: one finger of one row moved by one grid step fails centroid, in that row."""
+    folder = built("lib_mirror")
+    e = Edit(os.path.join(folder, "lib_mirror.gds"))
+    e.move(e.fingers(letter, row)[0], dx)
+    e.save()
+    ok, got = run(folder, "lib_mirror")["centroid"]
+    assert not ok and text in got and "0.62 nm" in got
+
+
+def test_ratio_motif_passes_centroid(built):
+    """lib_mirror_p2, ABBBBA: A at 1 and 6 and B at 2 to 5 of DABBBBAD share the centroid 3.5 in both rows."""
+    folder = built("lib_mirror_p2")
+    res = run(folder, "lib_mirror_p2")
+    assert res["centroid"] == (True, "every group exactly on the common centroid in each of 2 rows")
+    assert res["pattern"] == (True, "rows ['DABBBBAD', 'DABBBBAD']")
+
+
+@pytest.mark.parametrize("row,index", [("mirror", 0), ("cascode", 3)])
+def test_ratio_motif_moved_b_finger_fails_centroid(built, row, index):
+    """lib_mirror_p2: one of the four B fingers moved 5 nm moves B's centroid 1.25 nm and the common one
+    (six fingers) 0.83 nm, so B lies 0.42 nm off it and A 0.83 nm: A is the worst group."""
+    folder = built("lib_mirror_p2")
+    e = Edit(os.path.join(folder, "lib_mirror_p2.gds"))
+    e.move(e.fingers("B", row)[index], 5)
+    e.save()
+    ok, got = run(folder, "lib_mirror_p2")["centroid"]
+    assert not ok and "worst group A 0.83 nm off the common centroid in x" in got
+
+
+def test_swapped_cascode_fingers_fail_pattern(built):
+    folder = built("lib_mirror")
+    e = Edit(os.path.join(folder, "lib_mirror.gds"))
+    e.swap(e.fingers("A", "cascode")[0], e.fingers("B", "cascode")[0])
+    e.save()
+    res = run(folder, "lib_mirror")
+    assert not res["pattern"][0] and "'DBAB" in res["pattern"][1]
+
+
+def test_mirror_fingers_found_through_their_cascodes(built):
+    """The mirror row's drains are unlabelled inner nets: each finger takes the group of the cascode
+    fingers on the same net."""
+    folder = built("lib_mirror")
+    view = View(os.path.join(folder, "lib_mirror.gds"))
+    with open(os.path.join(folder, "lib_mirror.expect.json")) as f:
+        expect = json.load(f)
+    fs = view.fingers()
+    rows = classify.by_row(fs)
+    label = dict(zip(map(id, fs), classify.letters(fs, expect)))
+    assert [classify.letter(f, expect) for f in rows[0]] == list("D????????D")
+    assert ["".join(label[id(f)] for f in r) for r in rows] == ["DABBAABBAD"] * 2
+    assert rows[0][1].right.startswith("$") and rows[0][1].right == rows[1][1].left
+
+
+def test_cut_strap_leaves_mirror_fingers_unknown(built):
+    """lib_mirror with the Metal3 straps removed: the mirror row's drains reach no cascode, so its fingers
+    are neither group and pattern fails."""
+    folder = built("lib_mirror")
+    e = Edit(os.path.join(folder, "lib_mirror.gds"))
+    e.top.shapes(e.layer(L.METAL3)).clear()
+    e.save()
+    ok, got = run(folder, "lib_mirror")["pattern"]
+    assert not ok and "'D????????D'" in got
+
+
+def F(x, gate, left, right, y=0):
+    from hydroramp.checks.gds import Finger
+    return Finger((x, y, x + 10, y + 10), gate, left, right)
+
+
+def test_second_pass_refuses_a_net_of_two_groups():
+    """A finger whose only link is a net that both groups touch stays unknown."""
+    exp = {"groups": {"A": {"net": "da"}, "B": {"net": "db"}}, "bulk": "vss"}
+    fs = [F(0, "g", "$1", "da"), F(20, "g", "$1", "db"), F(40, "g", "vss", "$1"), F(60, "g", "vss", "$2")]
+    assert classify.letters(fs, exp) == ["A", "B", "?", "?"]
+
+
+def test_rows_by_overlap():
+    fs = [F(0, "g", "a", "b"), F(20, "g", "a", "b", y=5), F(0, "g", "a", "b", y=30)]
+    assert [len(r) for r in classify.by_row(fs)] == [2, 1]
+
+
+@pytest.mark.parametrize("order", [(7, 3), (3, 7)])
+def test_worst_row_picked_in_either_order(order):
+    """Two rows, each with one B finger off by a different amount: the larger offset is reported."""
+    exp = {"groups": {"A": {"net": "da"}, "B": {"net": "db"}}, "bulk": "vss"}
+    fs = []
+    for y, e in zip((0, 100), order):
+        fs += [F(0, "g", "s", "da", y), F(30, "g", "s", "da", y), F(10, "g", "s", "db", y), F(20 + e, "g", "s", "db", y)]
+    ok, text = centroid.check(Fingers(fs), exp)
+    worst = 1 if order[0] > order[1] else 2
+    assert not ok and text.startswith(f"row {worst}: ")

@@ -50,3 +50,25 @@ def test_pair_devices_sized_from_the_record():
     # ABBA x 2: four fingers of 2 µm each per device.
     assert text.count("w='8u' l='2u' ng='4' m='1'") == 2
     assert "+ da ga s vdd" in text and "+ db gb s vdd" in text
+
+
+def test_hdl21_module_has_the_mirror():
+    m = netlist.module("lib_mirror")
+    assert sorted(m.ports) == ["cas", "out", "ref", "vss"]
+    assert sorted(m.signals) == ["mid_a", "mid_b"]
+    assert sorted(m.instances) == ["ca", "cb", "ma", "mb"]
+
+
+def test_mirror_devices_wired_as_a_low_voltage_cascode():
+    """Mirror gates on ref, the reference cascode's drain; cascode gates on cas; bulk on vss."""
+    text = netlist.text("lib_mirror")[0]
+    assert text.count("w='8u' l='1u' ng='4' m='1'") == 4
+    for nets in ("mid_a ref vss vss", "mid_b ref vss vss", "ref cas mid_a vss", "out cas mid_b vss"):
+        assert f"+ {nets} \n" in text
+
+
+def test_ratio_mirror_sized_by_letter_count():
+    """ABBBBA, fingers 1: A has 2 fingers of 4 µm, B 4, in both rows; the bulk and sources of a pmos are vdd."""
+    text = netlist.text("lib_mirror_p2")[0]
+    assert text.count("w='8u' l='2u' ng='2' m='1'") == 2 and text.count("w='16u' l='2u' ng='4' m='1'") == 2
+    assert "+ mid_b ref vdd vdd \n" in text

@@ -141,3 +141,11 @@ def test_bad_record_writes_no_file(tmp_path, bad):
     assert os.listdir(tmp_path) == []
     views.write_cell("good_pair", "pair", json.dumps(PMOS), str(tmp_path), path="plain")
     assert os.listdir(tmp_path) == ["good_pair.spice"]
+
+
+@pytest.mark.parametrize("pattern", ["A", "ABCCBA"])
+def test_mirror_takes_the_letters_a_and_b(pattern):
+    from hydroramp import cells
+    rec = Record("sg13_lv_nmos", 2, 1, pattern=pattern, dummies=1)
+    with pytest.raises(RecordError, match="a mirror has the letters A and B"):
+        cells.check_part("mirror", rec)

@@ -25,7 +25,7 @@ def test_no_case_has_a_catalogue_name():
 
 
 def test_cases_cover_the_record_space():
-    recs = [rec for kind, rec in SWEEP.values()]
+    recs = [rec for kind, rec in SWEEP.values() if kind == "pair"]
     values = lambda f: {getattr(r, f) for r in recs}  # noqa: E731
     from fractions import Fraction as F
     assert {F("0.15"), F(10)} <= values("w") and {F("0.13"), F(10)} <= values("l")
@@ -35,6 +35,20 @@ def test_cases_cover_the_record_space():
     assert {1, 16} <= values("fingers")
     assert {"ABBA", "BAAB", "ABBAABBA", "AABBAA"} <= values("pattern")
     assert {1, 4} <= values("dummies")
+    rings = {(r.device, r.ring) for r in recs}
+    assert {("sg13_lv_nmos", k) for k in ("none", "ptap", "double")} <= rings
+    assert {("sg13_lv_pmos", k) for k in ("none", "ptap", "ntap", "double")} <= rings
+
+
+def test_mirror_cases_cover_the_record_space():
+    from fractions import Fraction as F
+    recs = [rec for kind, rec in SWEEP.values() if kind == "mirror"]
+    values = lambda f: {getattr(r, f) for r in recs}  # noqa: E731
+    assert {F("0.15"), F(10)} <= values("w") and {F("0.13"), F(10)} <= values("l")
+    assert any(r.w < F("0.3") and r.w > F("0.15") for r in recs)
+    assert any(r.w_nm % 10 == 5 for r in recs) and any(r.l_nm % 10 == 5 for r in recs)
+    assert {1, 16} <= values("fingers") and {1, 4} <= values("dummies")
+    assert {"ABBA", "BAAB", "ABBBBA", "AABBAA"} <= values("pattern")
     rings = {(r.device, r.ring) for r in recs}
     assert {("sg13_lv_nmos", k) for k in ("none", "ptap", "double")} <= rings
     assert {("sg13_lv_pmos", k) for k in ("none", "ptap", "ntap", "double")} <= rings
