@@ -295,3 +295,11 @@ Findings of the project
      - A finger joins a row whose channel span it overlaps in height.
      - tests/test_geometry.py: a B finger of lib_pair moved 5 nm in y reads 0.62 nm off in y; rows by overlap.
      - met
+   * - P-9
+     - hydroramp-cell drew the whole catalogue into build/ of the folder it was run from. The build script's
+       import of the catalogue module under the name catalogue rebound the -rd catalogue=no option, so the
+       option never held.
+     - medium
+     - The build script reads its -rd options before its imports.
+     - tests/test_cell.py: hydroramp-cell run from an empty folder leaves it empty.
+     - met

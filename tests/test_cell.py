@@ -13,13 +13,24 @@ ODD = {"device": "sg13_lv_pmos", "w": "1.235", "l": "0.345", "fingers": 2, "patt
        "dummies": 2, "ring": "none"}
 
 
-def run(tmp_path, record, name="my_pair", part="pair", env=None):
+def run(tmp_path, record, name="my_pair", part="pair", env=None, cwd=None):
     path = tmp_path / "record.json"
     path.write_text(record if isinstance(record, str) else json.dumps(record))
     out = tmp_path / "out"
     p = subprocess.run([EXE, part, str(path), name, "--out", str(out)], capture_output=True, text=True,
-                       timeout=600, env=env)
+                       timeout=600, env=env, cwd=cwd)
     return p, out
+
+
+def test_writes_nothing_outside_its_folder(tmp_path):
+    """The build script once took -rd catalogue=no for the module of that name and drew the whole
+    catalogue into build/ of the working folder."""
+    work = tmp_path / "work"
+    work.mkdir()
+    p, out = run(tmp_path, ODD, cwd=work)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert os.listdir(work) == []
+    assert len(os.listdir(out)) == 4
 
 
 def test_odd_record_with_ring_none_builds_clean(tmp_path):

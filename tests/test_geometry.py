@@ -18,6 +18,12 @@ def run(folder, name):
     return {c: (ok, text) for c, ok, text in geometry.run_cell(folder, name)}
 
 
+def edit(built, name):
+    """A copy of one built cell, and an editor on its GDS."""
+    folder = built(name)
+    return folder, Edit(os.path.join(folder, f"{name}.gds"))
+
+
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
 def test_built_cells_pass(built, name):
     res = run(built(name), name)
@@ -43,8 +49,7 @@ def test_centroid_hand_calculation(built):
 @pytest.mark.parametrize("dx", [50, -50])
 def test_moved_finger_50nm_fails_centroid(built, dx):
     """One A finger of lib_pair moved 50 nm: group A moves 12.5 nm, the common centroid 6.25 nm."""
-    folder = built("lib_pair")
-    e = Edit(os.path.join(folder, "lib_pair.gds"))
+    folder, e = edit(built, "lib_pair")
     e.move(e.fingers("A")[0], dx)
     e.save()
     ok, text = run(folder, "lib_pair")["centroid"]
@@ -57,8 +62,7 @@ def test_moved_finger_50nm_fails_centroid(built, dx):
 def test_moved_finger_one_grid_step_fails_centroid(built, letter, index, dx, dy, text):
     """One finger of lib_pair moved by one 5 nm grid step: its group of 4 moves 1.25 nm, the common centroid
     of 8 moves 0.625 nm, so each group lies 0.625 nm off it."""
-    folder = built("lib_pair")
-    e = Edit(os.path.join(folder, "lib_pair.gds"))
+    folder, e = edit(built, "lib_pair")
     e.move(e.fingers(letter)[index], dx, dy)
     e.save()
     ok, got = run(folder, "lib_pair")["centroid"]
@@ -66,8 +70,7 @@ def test_moved_finger_one_grid_step_fails_centroid(built, letter, index, dx, dy,
 
 
 def test_swapped_fingers_fail_pattern(built):
-    folder = built("lib_pair")
-    e = Edit(os.path.join(folder, "lib_pair.gds"))
+    folder, e = edit(built, "lib_pair")
     e.swap(e.fingers("A")[0], e.fingers("B")[0])
     e.save()
     res = run(folder, "lib_pair")
@@ -75,8 +78,7 @@ def test_swapped_fingers_fail_pattern(built):
 
 
 def test_cut_ring_fails(built):
-    folder = built("lib_pair")
-    e = Edit(os.path.join(folder, "lib_pair.gds"))
+    folder, e = edit(built, "lib_pair")
     b = e.ring_box()
     # A 1 µm gap through the bottom side of the ring, Activ and Metal1 alike.
     e.cut([L.ACTIV, L.METAL1, L.CONT], db.Box(b.center().x, b.bottom - 10, b.center().x + 1000, b.bottom + 400))
@@ -86,8 +88,7 @@ def test_cut_ring_fails(built):
 
 
 def test_cut_metal1_only_fails(built):
-    folder = built("lib_pair_n")
-    e = Edit(os.path.join(folder, "lib_pair_n.gds"))
+    folder, e = edit(built, "lib_pair_n")
     b = e.ring_box()
     e.cut([L.METAL1], db.Box(b.left - 10, b.center().y + 1000, b.left + 400, b.center().y + 2000))
     e.save()
@@ -96,8 +97,7 @@ def test_cut_metal1_only_fails(built):
 
 
 def test_absent_ring_fails(built):
-    folder = built("lib_pair")
-    e = Edit(os.path.join(folder, "lib_pair.gds"))
+    folder, e = edit(built, "lib_pair")
     e.remove_ring()
     e.save()
     ok, text = run(folder, "lib_pair")["guard ring"]
@@ -105,8 +105,7 @@ def test_absent_ring_fails(built):
 
 
 def test_ring_on_wrong_net_fails(built):
-    folder = built("lib_pair_n")
-    e = Edit(os.path.join(folder, "lib_pair_n.gds"))
+    folder, e = edit(built, "lib_pair_n")
     e.relabel("vss", "vdd")
     e.save()
     ok, text = run(folder, "lib_pair_n")["guard ring"]
@@ -115,8 +114,7 @@ def test_ring_on_wrong_net_fails(built):
 
 def test_double_ring_inner_absent_fails(built):
     """lib_ring_double with its ptap ring's pSD removed: the inner ring is no ptap ring any more."""
-    folder = built("lib_ring_double")
-    e = Edit(os.path.join(folder, "lib_ring_double.gds"))
+    folder, e = edit(built, "lib_ring_double")
     e.top.shapes(e.layer(L.PSD)).clear()
     e.save()
     ok, text = run(folder, "lib_ring_double")["guard ring"]
@@ -153,8 +151,7 @@ def test_garbled_gds_fails(built):
 
 
 def test_main_exits_nonzero_and_names_the_check(built, capsys):
-    folder = built("lib_pair")
-    e = Edit(os.path.join(folder, "lib_pair.gds"))
+    folder, e = edit(built, "lib_pair")
     e.remove_ring()
     e.save()
     assert geometry.main(["--gds", folder, "lib_pair"]) == 1
@@ -218,8 +215,7 @@ def test_centroid_half_unit_centres_exact():
                                                  ("mirror", "B", 5, "row 1: worst group")])
 def test_moved_mirror_finger_fails_centroid_in_its_row(built, row, letter, dx, text):
     """lib_mirror: one finger of one row moved by one grid step fails centroid, in that row."""
-    folder = built("lib_mirror")
-    e = Edit(os.path.join(folder, "lib_mirror.gds"))
+    folder, e = edit(built, "lib_mirror")
     e.move(e.fingers(letter, row)[0], dx)
     e.save()
     ok, got = run(folder, "lib_mirror")["centroid"]
@@ -238,8 +234,7 @@ def test_ratio_motif_passes_centroid(built):
 def test_ratio_motif_moved_b_finger_fails_centroid(built, row, index):
     """lib_mirror_p2: one of the four B fingers moved 5 nm moves B's centroid 1.25 nm and the common one
     (six fingers) 0.83 nm, so B lies 0.42 nm off it and A 0.83 nm: A is the worst group."""
-    folder = built("lib_mirror_p2")
-    e = Edit(os.path.join(folder, "lib_mirror_p2.gds"))
+    folder, e = edit(built, "lib_mirror_p2")
     e.move(e.fingers("B", row)[index], 5)
     e.save()
     ok, got = run(folder, "lib_mirror_p2")["centroid"]
@@ -247,8 +242,7 @@ def test_ratio_motif_moved_b_finger_fails_centroid(built, row, index):
 
 
 def test_swapped_cascode_fingers_fail_pattern(built):
-    folder = built("lib_mirror")
-    e = Edit(os.path.join(folder, "lib_mirror.gds"))
+    folder, e = edit(built, "lib_mirror")
     e.swap(e.fingers("A", "cascode")[0], e.fingers("B", "cascode")[0])
     e.save()
     res = run(folder, "lib_mirror")
@@ -273,8 +267,7 @@ def test_mirror_fingers_found_through_their_cascodes(built):
 def test_cut_strap_leaves_mirror_fingers_unknown(built):
     """lib_mirror with the Metal3 straps removed: the mirror row's drains reach no cascode, so its fingers
     are neither group and pattern fails."""
-    folder = built("lib_mirror")
-    e = Edit(os.path.join(folder, "lib_mirror.gds"))
+    folder, e = edit(built, "lib_mirror")
     e.top.shapes(e.layer(L.METAL3)).clear()
     e.save()
     ok, got = run(folder, "lib_mirror")["pattern"]

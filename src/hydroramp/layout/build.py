@@ -9,6 +9,10 @@ import os
 import sys
 import time
 
+# The -rd options, read before the imports below can rebind a name such as catalogue
+OPTIONS = {k: v for k, v in globals().items()
+           if k in ("gds", "lef", "cells", "cases", "cases_gds", "cases_lef", "catalogue") and isinstance(v, str)}
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 
 from hydroramp import cells as catalogue, expect  # noqa: E402
@@ -67,24 +71,24 @@ def build_one(name, gdsdir, lefdir):
 
 def main():
     jobs = []
-    if globals().get("catalogue", "yes") == "no":
+    if OPTIONS.get("catalogue", "yes") == "no":
         catalogue.CELLS.clear()
     else:
-        gdsdir = globals().get("gds", os.path.join("build", "gds"))
-        lefdir = globals().get("lef", os.path.join("build", "lef"))
-        names = globals().get("cells", "").split() or list(catalogue.CELLS)
+        gdsdir = OPTIONS.get("gds", os.path.join("build", "gds"))
+        lefdir = OPTIONS.get("lef", os.path.join("build", "lef"))
+        names = OPTIONS.get("cells", "").split() or list(catalogue.CELLS)
         unknown = [n for n in names if n not in catalogue.CELLS]
         if unknown:
             fail(f"no cell {' '.join(unknown)} in the catalogue")
         jobs += [(n, gdsdir, lefdir) for n in names]
-    if "cases" in globals():
-        cases = catalogue.load_cases(globals()["cases"])
+    if "cases" in OPTIONS:
+        cases = catalogue.load_cases(OPTIONS["cases"])
         clash = sorted(set(cases) & set(catalogue.CELLS))
         if clash:
             fail(f"case {' '.join(clash)} has the name of a catalogue cell")
         catalogue.CELLS.update(cases)
-        gdsdir = globals().get("cases_gds", os.path.join("build", "sweep", "gds"))
-        lefdir = globals().get("cases_lef", os.path.join("build", "sweep", "lef"))
+        gdsdir = OPTIONS.get("cases_gds", os.path.join("build", "sweep", "gds"))
+        lefdir = OPTIONS.get("cases_lef", os.path.join("build", "sweep", "lef"))
         jobs += [(n, gdsdir, lefdir) for n in cases]
     if db.Library.library_by_name("SG13_dev") is None:
         fail("the SG13_dev PCell library is not loaded (KLAYOUT_PATH at the kit's libs.tech/klayout?)")

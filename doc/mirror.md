@@ -80,7 +80,7 @@ at 1 µA). It stays in signoff/pending with the figures of this section.
 
 The output current equals the reference current only where V(out) equals V(ref), so the error at vout is about
 (vout − V(ref)) / (Rout · Iref). V(ref) is the VGS of ma: 0.22 V at tt, 0.32 V at slow_cold and 0.09 V at fast_hot
-on the schematic with the bench's bias. For ±1 % at 0.9 V at tt, Rout must be at least
+on the extracted cell (vref_v of mirror_dc). For ±1 % at 0.9 V at tt, Rout must be at least
 (0.9 − 0.22) V / (0.01 · 1 µA) = 68 MΩ over the range. The extracted cascode gives 19.1 MΩ at 0.3 V and 39.5 MΩ at
 0.9 V (the hand calculation below), because sg13_lv_nmos has gm/gds of only 20 to 45 at l 1 µm and 1 µA. The
 error therefore rises by 2.2 % from 0.3 V to 0.9 V at tt, more than the 2 % that the row allows over the range
@@ -136,15 +136,35 @@ and the passives against the transistors (signoff/crossings.toml). Each figure i
 | ff 125 °C, res and cap wcs | 19.90 / 22.71 | 0.26 / 0.16 | 5.90 / 7.90 |
 
 The pmos 1:2 mirror meets its row at every crossing. Its first size, w 2 µm and l 2 µm with its cascode gate
-from a pmos diode of w 0.5 µm and l 4 µm, read −1.45 % at 0.9 V at ss, 125 °C and 1.14 V, where the output leaves
-only 0.24 V across the two pmos. Twice the width and a diode of w 1 µm and l 3 µm, centred in the bias window
-below, mended it. The passives crossings give the same figures as slow_cold and fast_hot, because a DC current
+from a pmos diode of w 0.5 µm and l 4 µm, read −1.45 % at 0.9 V at ss, 125 °C and 1.14 V in `make crossings`,
+where the output leaves only 0.24 V across the two pmos. Twice the width and a diode of w 1 µm and l 3 µm, centred
+in the bias window below, mended it. The passives crossings give the same figures as slow_cold and fast_hot, because a DC current
 sees no wiring capacitance and the wiring resistance carries microamperes.
 
 ## Biasing the cascode
 
-A block that places a mirror must hold cas inside the window where both sides stay in saturation. For
-lib_mirror_p2, the bias window for ±0.8 % at both outputs, from a sweep of cas on the schematic, is 0.375 V to
-0.6 V at slow_cold and 0.575 V to 0.95 V at fast_hot, and 0.45 V to 0.675 V at slow_cold at 125 °C on 1.14 V.
-A fixed voltage therefore does not serve every corner. A diode-connected pmos of w 1 µm and l 3 µm at the
-reference current lies inside the window at every corner and crossing.
+A block that places a mirror must hold cas inside the window where both sides stay in saturation. The window of
+lib_mirror_p2, where the error is within ±1 % at both 0.3 V and 0.9 V, is read by mirror_vcas_p2 in
+`make studies` on the extracted cell, which sweeps cas in 5 mV steps. The bench's diode gives the voltage in the
+last column (vcas_v of mirror_dc_p2 at the corners, and of `make crossings` at 125 °C on 1.14 V).
+
+| condition | window (V) | best bias (V) | least worst error (%) | diode, w 1 µm, l 3 µm (V) |
+|---|---|---|---|---|
+| tt | 0.170 to 0.760 | 0.605 | 0.03 | 0.607 |
+| slow_cold | 0.335 to 0.610 | 0.505 | 0.09 | 0.495 |
+| fast_hot | 0.520 to 0.905 | 0.765 | 0.25 | 0.746 |
+| ff, 125 °C, 1.14 V | 0.400 to 0.795 | 0.645 | 0.32 | 0.626 |
+| ss, 125 °C, 1.14 V | 0.345 to 0.715 | 0.560 | 0.51 | 0.515 |
+
+No fixed voltage lies in every window (slow_cold ends at 0.61 V, fast_hot starts at 0.52 V, which leaves 90 mV
+and no room for the supply's own spread), so the bias must follow the process as a diode does. lib_mirror has no
+window at any corner (attempt 2 above).
+
+## Every record draws clean
+
+The sweep's ten mirror records (tests/cases/mirror) are signed off in CI with the pair records: drc, lvs, pex and
+lef pass on each, and so do the geometry checks. Outside CI, 16 further mirror records were drawn at random (seed
+20261223, both devices, w and l over their whole ranges on the grid, the motifs ABBA, BAAB, ABBBBA, AABBAA,
+ABBAABBA and BBAABB, 1 to 4 repeats, 1 to 4 dummies, every legal ring) and built in a scratch clone, and
+`signoff run signoff/sweep.toml --only drc,lvs,pex,lef -j 3` passed on all 16, as did `make check-geometry`. This is
+a score, not a gate, and the script that drew them is not kept in the project.
