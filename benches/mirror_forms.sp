@@ -2,7 +2,8 @@ mirror_forms: the part's low-voltage cascode beside the classic stacked-diode ca
 * Low-voltage form: lib_mirror, cascode gate from a diode-connected sg13_lv_nmos (w 1 um, l 4 um) at 1 uA,
 * as in mirror_dc. Classic form: the four devices of lib_mirror (sg13_lv_nmos, w 8 um, l 1 um, ng 4 each)
 * with the mirror gates on the reference mirror device's own drain and the cascode gates on ref.
-* 1 uA into each ref; out held at 0.3 V and 0.9 V in two copies of each. Figures are (Iout/Iref - 1) x 100.
+* 1 uA into each ref; out held at 0.3 V and 0.9 V in two copies of each. The _pct figures are
+* (Iout/Iref - 1) x 100; the _vref_v figures are the ref voltage of each form with out at 0.3 V.
 .option klu
 Vdd vdd 0 {vdd}
 Ibias vdd cas 1u
@@ -37,5 +38,9 @@ echo "low_voltage_0v3_pct = $&lv_low"
 echo "low_voltage_0v9_pct = $&lv_high"
 echo "classic_0v3_pct = $&cl_low"
 echo "classic_0v9_pct = $&cl_high"
+let vref_lv = v(ref_lv_low)
+let vref_cl = v(ref_cl_low)
+echo "low_voltage_vref_v = $&vref_lv"
+echo "classic_vref_v = $&vref_cl"
 .endc
 .end

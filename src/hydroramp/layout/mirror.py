@@ -38,6 +38,8 @@ def draw_mirror(layout, name, rec):
     upper = upper.moved(dy, cell)
 
     # Straps between the rows
+    if len(lower.gaps) < len(LINKS):
+        raise ValueError(f"{name}: {len(lower.gaps)} gaps between fingers, {len(LINKS)} straps to place")
     for net, x in zip(LINKS, lower.gaps):
         ys = [snap(sum(_bus(lower, net)) // 2), snap(sum(_bus(upper, net)) // 2)]
         for y in ys:

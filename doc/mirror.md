@@ -8,7 +8,7 @@ another run.
 ## Circuit
 
 Letter A is the reference side and B the output side. The ratio is B's count in the motif over A's: ABBA is
-1:1 and ABBBBA is 1:2. Each letter is one device a row, of `count` fingers.
+1:1 and ABBBBA is 1:2. Each letter is one device in each row, with the letter's count of fingers.
 
 | device | row | drain | gate | source | bulk |
 |---|---|---|---|---|---|
@@ -17,8 +17,8 @@ Letter A is the reference side and B the output side. The ratio is B's count in 
 | ca | cascode | ref | cas | mid_a | bulk net |
 | cb | cascode | out | cas | mid_b | bulk net |
 
-The mirror devices' gates are tied to ref, the drain of the reference cascode, so that the mirror devices sit
-one saturation voltage above the rail and the output stays in saturation down to two saturation voltages. The
+The mirror devices' gates are tied to ref, the drain of the reference cascode, so that the mirror devices' drains
+sit about one saturation voltage from the rail and the output stays in saturation down to two. The
 cascode gate is a port, and the block that places the mirror biases it. The bias must keep the reference side
 in saturation: V(cas) − VGS(ca) must exceed the saturation voltage of ma, and V(ref) − V(mid_a) that of ca.
 Because V(ref) is the VGS of ma, this needs VGS(ma) above two saturation voltages.
@@ -138,8 +138,8 @@ and the passives against the transistors (signoff/crossings.toml). Each figure i
 The pmos 1:2 mirror meets its row at every crossing. Its first size, w 2 µm and l 2 µm with its cascode gate
 from a pmos diode of w 0.5 µm and l 4 µm, read −1.45 % at 0.9 V at ss, 125 °C and 1.14 V in `make crossings`,
 where the output leaves only 0.24 V across the two pmos. Twice the width and a diode of w 1 µm and l 3 µm, centred
-in the bias window below, mended it. The passives crossings give the same figures as slow_cold and fast_hot, because a DC current
-sees no wiring capacitance and the wiring resistance carries microamperes.
+in the bias window below, mended it. The passives crossings give the same figures as slow_cold and fast_hot,
+because a DC current sees no wiring capacitance and drops only microvolts on the wiring resistance.
 
 ## Biasing the cascode
 
@@ -156,9 +156,10 @@ last column (vcas_v of mirror_dc_p2 at the corners, and of `make crossings` at 1
 | ff, 125 °C, 1.14 V | 0.400 to 0.795 | 0.645 | 0.32 | 0.626 |
 | ss, 125 °C, 1.14 V | 0.345 to 0.715 | 0.560 | 0.51 | 0.515 |
 
-No fixed voltage lies in every window (slow_cold ends at 0.61 V, fast_hot starts at 0.52 V, which leaves 90 mV
-and no room for the supply's own spread), so the bias must follow the process as a diode does. lib_mirror has no
-window at any corner (attempt 2 above).
+A fixed voltage from 0.52 V to 0.61 V lies in every window, because slow_cold's ends at 0.61 V and fast_hot's
+starts at 0.52 V. That leaves 45 mV on either side of 0.565 V, while the diode lies 115 mV or more inside each
+window, so a bias that follows the process as a diode does is the safer choice. lib_mirror has no window at any
+corner (attempt 2 above).
 
 ## Every record draws clean
 

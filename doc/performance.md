@@ -14,6 +14,10 @@ from one KLayout process in under 30 s, and `make test` under 60 minutes on 2 co
 | sign-off of the generator's sweep (drc, lvs, pex, lef on 24 cells, two offset rows at three corners) | `/usr/bin/time -f "%e s wall %U s user %S s sys" signoff run signoff/sweep.toml` | 16.1 s (67.2 s user, 6.6 s sys: about 1.2 core-minutes) |
 | a clean clone's whole CI with an empty HOME, venv install included | `/usr/bin/time -f "CI wall %e s" env HOME= CI=true bash .ci/run` in a fresh clone | 152.7 s |
 | drc, lvs, pex and lef of 16 random pair records of up to 300 fingers (`--only drc,lvs,pex,lef -j 4`) | `signoff run signoff/sweep.toml --only drc,lvs,pex,lef -j 4` in a scratch clone with the 16 records as its cases | 801 s, nearly all of it Magic's R/C extraction of the largest rows |
+| every view of the 9 catalogue cells and the 34 sweep cells (netlists, GDS, expectations, LEF), after the mirror came in | `rm -rf build && /usr/bin/time -f "%e s wall" make views` | 4.5 s |
+| sign-off of the primitives with the three mirrors (drc, lvs, pex, lef, rebuilt, spec with 40 mismatch samples), after the mirror came in | `/usr/bin/time -f "%e s wall" signoff run signoff/primitives.toml` | 34.1 s |
+| sign-off of the sweep of 24 pair and 10 mirror records, after the mirror came in | `/usr/bin/time -f "%e s wall %U s user %S s sys" signoff run signoff/sweep.toml` | 12.3 s (58.1 s user, 6.2 s sys) |
+| a clean clone's whole CI with an empty HOME, after the mirror came in | `env HOME= bash -c "/usr/bin/time -f 'CI wall %e s' bash .ci/run"` in a fresh clone | 105.7 s |
 
 The sign-off times of the primitives and the sweep were taken while the run of 16 random records went on beside them,
 so they are longer than on an idle machine (the primitives took 21.6 s before).
