@@ -101,7 +101,7 @@ output swing that the OTA's load and folding sinks need. Length helps the gain b
 lib_mirror_n4 (l 4 µm) reads 1.27 % at tt and 7.90 % at fast_hot. The pmos 1:2 mirror meets ±1 % everywhere,
 because sg13_lv_pmos has gm/gds of 100 or more and a higher threshold.
 
-## Output resistance by hand
+## Output resistance from the operating point
 
 From `make studies` (mirror_op on the schematic at tt, the circuit of mirror_dc), the operating point of the
 output side, with c the output cascode cb and m the output mirror device mb:
