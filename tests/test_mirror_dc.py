@@ -1,15 +1,8 @@
 """The mirror benches' measurements against stand-in mirrors of known output current and resistance, on
 ngspice at tt: error_pct must read back sign and scale, and rout_mohm the stand-in's resistor."""
-import os
-import re
-import shutil
-import subprocess
-
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-NGSPICE = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice")
+import ngspice
 
 # Stand-ins: ref held by a source that takes the reference current; out carries an ideal current
 # and a resistor to the rail.
@@ -27,26 +20,17 @@ Rout out vdd {rout}meg
 """
 
 
-def run_bench(tmp_path, bench, cell, standin, vout):
-    with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as f:
-        deck = f.read().replace("{vdd}", "1.2").replace("{vout}", str(vout))
-    title, body = deck.split("\n", 1)
-    deck = "\n".join([title, f".lib {NGSPICE}/models/cornerMOSlv.lib mos_tt", standin, body])
-    (tmp_path / "bench.sp").write_text(deck)
-    shutil.copy(os.path.join(NGSPICE, ".spiceinit"), tmp_path / ".spiceinit")
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, env=env, capture_output=True, text=True,
-                       timeout=300)
-    figures = dict(re.findall(r"^(\w+) = (\S+)", p.stdout, re.M))
-    assert p.returncode == 0 and "error_pct" in figures, p.stdout[-2000:] + p.stderr[-2000:]
-    return {k: float(v) for k, v in figures.items()}
+def run_bench(tmp_path, bench, standin, vout):
+    figures = ngspice.run(tmp_path, ngspice.deck(bench, vout=vout), standin)
+    assert "error_pct" in figures, figures
+    return figures
 
 
 @pytest.mark.parametrize("iout,want", [(0.98, 1.0), (0.96, -1.0)])
 def test_mirror_dc_reads_error_and_rout(tmp_path, iout, want):
     """1 uA in; out at 0.3 V carries iout plus 0.3 V / 10 Mohm = 0.03 uA."""
     standin = NMOS.format(cell="lib_mirror", rails="vss", iout=iout, rout=10)
-    got = run_bench(tmp_path, "mirror_dc", "lib_mirror", standin, 0.3)
+    got = run_bench(tmp_path, "mirror_dc", standin, 0.3)
     assert got["error_pct"] == pytest.approx(want, abs=1e-3)
     assert got["rout_mohm"] == pytest.approx(10, rel=1e-3)
 
@@ -56,12 +40,12 @@ def test_mirror_dc_p2_reads_against_twice_the_reference(tmp_path, iout, want):
     """A pmos stand-in sourcing iout into out at 0.9 V, and 0.3 nA more through 1 Gohm from vdd,
     which reads 0.015 % over 2 uA."""
     standin = PMOS.format(cell="lib_mirror_p2", iout=iout, rout=1000)
-    got = run_bench(tmp_path, "mirror_dc_p2", "lib_mirror_p2", standin, 0.9)
+    got = run_bench(tmp_path, "mirror_dc_p2", standin, 0.9)
     assert got["error_pct"] == pytest.approx(want + 0.015, abs=1e-3)
 
 
 @pytest.mark.parametrize("iout,want", [(1.01, 1.0), (0.99, -1.0)])
 def test_mirror_dc_n4_reads_error(tmp_path, iout, want):
     standin = NMOS.format(cell="lib_mirror_n4", rails="vdd vss", iout=iout, rout=1e6)
-    got = run_bench(tmp_path, "mirror_dc_n4", "lib_mirror_n4", standin, 0.9)
+    got = run_bench(tmp_path, "mirror_dc_n4", standin, 0.9)
     assert got["error_pct"] == pytest.approx(want, abs=1e-3)

@@ -8,7 +8,7 @@ from __future__ import annotations
 
 from fractions import Fraction
 
-from .classify import by_row, letters
+from .classify import labelled_rows, letters
 
 NAME = "centroid"
 
@@ -57,13 +57,12 @@ def check(view, expect: dict) -> tuple[bool, str]:
     if not want:
         return True, "n/a: no matched group expected"
     fingers = view.fingers()
-    label = dict(zip(map(id, fingers), letters(fingers, expect)))
-    rows = [r for r in by_row(fingers) if any(label[id(f)] in want for f in r)]
+    rows = [r for r in labelled_rows(fingers, expect) if any(c in want for _, c in r)]
     if not rows:
         return False, f"group {', '.join(want)} has no finger in the layout"
     worst_row = None
     for i, row in enumerate(rows, 1):
-        s = sums(row, expect, [label[id(f)] for f in row])
+        s = sums([f for f, _ in row], expect, [c for _, c in row])
         missing = [g for g in want if g not in s]
         if missing:
             return False, f"row {i}: group {', '.join(missing)} has no finger"

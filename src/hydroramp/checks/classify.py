@@ -50,3 +50,9 @@ def by_row(fingers) -> list[list]:
         else:
             out.append([f.box[3], [f]])
     return [sorted(fs, key=lambda f: f.box[0]) for _, fs in out]
+
+
+def labelled_rows(fingers, expect: dict) -> list[list]:
+    """by_row() with each finger's letters() label: rows of (finger, letter)."""
+    label = dict(zip(map(id, fingers), letters(fingers, expect)))
+    return [[(f, label[id(f)]) for f in row] for row in by_row(fingers)]

@@ -1,15 +1,14 @@
 """pattern: each row's fingers, read left to right, follow the motif with its dummies at both ends."""
 from __future__ import annotations
 
-from .classify import by_row, letters
+from .classify import labelled_rows
 
 NAME = "pattern"
 
 
 def rows(fingers, expect: dict) -> list[str]:
     """Each row's letters left to right, bottom row first."""
-    label = dict(zip(map(id, fingers), letters(fingers, expect)))
-    return ["".join(label[id(f)] for f in row) for row in by_row(fingers)]
+    return ["".join(c for _, c in row) for row in labelled_rows(fingers, expect)]
 
 
 def check(view, expect: dict) -> tuple[bool, str]:
