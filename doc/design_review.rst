@@ -103,8 +103,9 @@ Findings of the architecture review
      - A unit plate under 2.4 µm gets a 1.26 µm TopMetal1 plate, under TM1.a.
      - high
      - The unit plate is at least 2.4 µm, and the top plate leaves through TopVia2.
-     - tests/test_record.py: 2.395 µm refused, 2.4 µm accepted. The 2.4 µm unit drawn and DRC clean.
-     - record test met. The unit capacitor is not built.
+     - tests/test_record.py: 2.395 µm refused, 2.4 µm accepted. lib_caps_min (2.4 µm units) drawn, clean in
+       drc, lvs and pex of ``signoff run signoff/primitives.toml``, and caps_min_ratio met.
+     - met
    * - DR-11
      - A header that names the netlist path makes the two paths differ, so ``rebuilt`` fails where CI takes
        the other path.
@@ -303,3 +304,40 @@ Findings of the project
      - The build script reads its -rd options before its imports.
      - tests/test_cell.py: hydroramp-cell run from an empty folder leaves it empty.
      - met
+   * - P-10
+     - A cap motif with the letter D did not draw. The array's rows marked dummy units with D, so letter D's
+       units were taken for dummies, got no wire, and the build stopped. Its netlist counted them as dummies.
+     - high
+     - Dummy units are marked '.' in the rows.
+     - tests/cases/caps/sweep_caps_four_letter_odd.json (AB/CD/DC/BA) in the sweep; tests/test_record.py: the
+       rows mark dummies apart from letter D.
+     - met
+   * - P-11
+     - Arrays of 30 µm plates failed M5.f (0.6 µm beside Metal5 wider than 5 µm over a 10 µm run). The 2 µm
+       bottom-plate tongue ran 0.53 µm from the plates beside it.
+     - high
+     - The tongue is 1 µm wide, 1.03 µm or more from any plate.
+     - tests/cases/caps/sweep_caps_quad_largest.json and sweep_caps_single_largest.json in the sweep.
+     - met
+   * - P-12
+     - With two dummy rings and plates of 2.52 µm, the stubs of two dummy columns side by side stood 1.9 µm
+       apart (TM2.b 2 µm).
+     - high
+     - The bar across is 4.72 µm minus the plate, and at least 2 µm, so 2.2 µm for those plates.
+     - tests/cases/caps/sweep_caps_four_letter_odd.json (dummies 2, 2.52 µm plates) in the sweep.
+     - met
+   * - P-13
+     - signoff stops the locked row caps_ratio because its bench caps_ac never uses {vdd}, and asks for a
+       reason in the row. The locked file cannot carry one, and the array is passive.
+     - low
+     - None in the project, because the row is locked. The own row lib_caps_ratio, with the same figure,
+       bounds and cell and that reason, stands in.
+     - lib_caps_ratio in ``signoff run signoff/primitives.toml``.
+     - open (tool row primitives:spec:caps_ratio)
+   * - P-14
+     - lib_caps_a16, the integrating capacitor's form at 6 µm units (886.9 fF), covers 4,507.6 µm², 13 % over
+       the int_cap budget of 4,000 µm². Twenty dummy units surround sixteen matched ones.
+     - low
+     - None in the caps part. The int_cap block must size its unit against the budget.
+     - lib_caps_a16.area_um2 of ``signoff run signoff/primitives.toml``.
+     - open (hydroramp:block:int_cap)

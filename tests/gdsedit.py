@@ -21,6 +21,12 @@ class Edit:
         insts = [i for c in self.layout.each_cell() for i in c.each_inst() if i.cell.name == name]
         return sorted(insts, key=lambda i: i.trans.disp.x)
 
+    def units(self, kind):
+        """Instances of one cap unit subcell ('above', 'below' or a dummy's side), bottom row first."""
+        name = f"{self.top.name}_unit_{kind}"
+        insts = [i for i in self.top.each_inst() if i.cell.name == name]
+        return sorted(insts, key=lambda i: (i.trans.disp.y, i.trans.disp.x))
+
     def move(self, inst, dx, dy=0):
         inst.transform(db.Trans(db.Vector(dx, dy)))
 
@@ -50,7 +56,7 @@ class Edit:
         m1.insert(keep)
 
     def relabel(self, old, new):
-        for lp in (L.METAL1_TEXT, L.METAL2_TEXT):
+        for lp in [txt for _, _, _, txt in L.METALS]:
             for s in self.top.shapes(self.layer(lp)).each():
                 if s.is_text() and s.text_string == old:
                     s.text_string = new

@@ -53,11 +53,28 @@ def test_odd_mirror_record_with_ring_none_builds_clean(tmp_path):
     assert "pass centroid my_mirror: every group exactly on the common centroid in each of 2 rows" in lines
 
 
+def test_odd_caps_record_builds_clean(tmp_path):
+    """A four-wide two-row cap motif of odd plates, 16 units a letter, in one dummy ring."""
+    rec = {"device": "cap_cmim", "w": "4.005", "l": "3.335", "fingers": 2, "pattern": "ABBA/BAAB",
+           "dummies": 1, "ring": "none"}
+    p, out = run(tmp_path, rec, name="my_caps", part="caps")
+    assert p.returncode == 0, p.stdout + p.stderr
+    lines = p.stdout.splitlines()
+    assert "pass centroid my_caps: every group exactly on the common centroid of 32 units" in lines
+    assert "pass shield my_caps: 60 top plates each in a closed ring on vss; bottom plates on bottom" in lines
+
+
+def test_mos_record_refused_as_caps(tmp_path):
+    p, out = run(tmp_path, ODD, name="my_caps", part="caps")
+    assert p.returncode == 2 and "a caps array takes cap_cmim" in p.stderr
+    assert not os.path.exists(out)
+
+
 @pytest.mark.parametrize("record,text", [
     (dict(ODD, w=10.005), "record field 'w' = 10.005: 0.15 to 10 µm"),
     (dict(ODD, device="nokit"), "record field 'device' = 'nokit'"),
     (dict(ODD, pattern="A", dummies=0), "a pair has the letters A and B"),
-    (dict(ODD, device="cap_cmim", w="5", l="5", ring="none"), "a pair takes sg13_lv_nmos or sg13_lv_pmos"),
+    (dict(ODD, device="cap_cmim", w="5", l="5", fingers=4, ring="none"), "a pair takes sg13_lv_nmos or sg13_lv_pmos"),
     ("{", "valid JSON"),
 ])
 def test_bad_record_writes_nothing(tmp_path, record, text):

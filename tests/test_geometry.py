@@ -125,7 +125,7 @@ def test_missing_gds_fails_every_check(built):
     folder = built("lib_pair")
     os.remove(os.path.join(folder, "lib_pair.gds"))
     res = run(folder, "lib_pair")
-    assert len(res) == 3 and not any(ok for ok, _ in res.values())
+    assert len(res) == 4 and not any(ok for ok, _ in res.values())
     assert all("missing" in text for _, text in res.values())
 
 

@@ -1,24 +1,25 @@
-"""The record: limits on both sides, grids, motif balance, dummies, device names, JSON."""
+"""The record: limits on both sides, grids, motif balance, dummies, device names, JSON, the cap rules."""
 import json
 import os
+from fractions import Fraction
 
 import pytest
 
-from hydroramp.record import Record, RecordError
+from hydroramp.record import MIM_AREA_UM2, Record, RecordError
 from hydroramp import views
 
 PMOS = dict(device="sg13_lv_pmos", w=2, l=2, fingers=2, pattern="ABBA", dummies=1, ring="ntap")
 
 
-def make(**kw):
-    d = dict(PMOS)
+def make(base=None, **kw):
+    d = dict(base or PMOS)
     d.update(kw)
     return Record(**d)
 
 
-def refused(field, limit_word, **kw):
+def refused(field, limit_word, base=None, **kw):
     with pytest.raises(RecordError) as e:
-        make(**kw)
+        make(base, **kw)
     assert e.value.field == field
     assert limit_word in str(e.value)
     return e.value
@@ -149,3 +150,116 @@ def test_mirror_takes_the_letters_a_and_b(pattern):
     rec = Record("sg13_lv_nmos", 2, 1, pattern=pattern, dummies=1)
     with pytest.raises(RecordError, match="a mirror has the letters A and B"):
         cells.check_part("mirror", rec)
+
+
+CAP = dict(device="cap_cmim", w=5, l=5, fingers=3, pattern="AB/BA", dummies=1, ring="none")
+
+
+def make_cap(**kw):
+    return make(CAP, **kw)
+
+
+def cap_refused(field, limit_word, **kw):
+    return refused(field, limit_word, CAP, **kw)
+
+
+@pytest.mark.parametrize("v,ok", [(2.4, True), (2.395, False), (30, True), (30.005, False)])
+def test_cap_plate_length_limits(v, ok):
+    if ok:
+        assert make_cap(l=v).l_nm == round(v * 1000)
+    else:
+        cap_refused("l", "2.4 to 30 µm", l=v)
+
+
+def test_cap_plate_off_grid_refused():
+    cap_refused("w", "5 nm grid", w=5.002)
+    assert make_cap(w=7.335, l=2.405).w_nm == 7335
+
+
+@pytest.mark.parametrize("pattern,fingers,units", [("AB/BA", 3, 18), ("ABBA/BAAB", 2, 16)])
+def test_matched_cap_letter_at_16_units_accepted(pattern, fingers, units):
+    rec = make_cap(pattern=pattern, fingers=fingers)
+    assert rec.count("A") == rec.count("B") == units
+
+
+@pytest.mark.parametrize("pattern,fingers,units", [("AB/BA", 2, 8), ("ABBA/BAAB", 1, 4)])
+def test_matched_cap_letter_under_16_units_refused(pattern, fingers, units):
+    e = cap_refused("fingers", "at least 16", pattern=pattern, fingers=fingers)
+    assert f"{units} units" in str(e)
+
+
+def test_single_cap_has_no_unit_minimum():
+    assert make_cap(pattern="A", fingers=1, dummies=0).count("A") == 1
+
+
+def test_cap_row_of_three_letters_refused():
+    cap_refused("pattern", "at most 2 letters", pattern="ABC/CBA")
+
+
+def test_four_letter_motif_must_be_balanced():
+    assert make_cap(pattern="AB/CD/DC/BA").letters == ["A", "B", "C", "D"]
+    cap_refused("pattern", "not balanced", pattern="AB/CD/BA/DC")
+
+
+@pytest.mark.parametrize("ring", ["ptap", "ntap", "double"])
+def test_cap_ring_refused(ring):
+    cap_refused("ring", "none for cap_cmim", ring=ring)
+
+
+@pytest.mark.parametrize("l,ok", [("29.725", True), ("29.73", False)])
+def test_mim_area_limit(l, ok):
+    """AB/BA tiled 6 times in one dummy ring: 196 units of 30 µm x l, one 5 nm step either side of the limit."""
+    units = (2 * 6 + 2 * 1) * (2 * 6 + 2 * 1)
+    assert (units * 30 * Fraction(l) <= MIM_AREA_UM2) == ok
+    if ok:
+        assert make_cap(w=30, l=l, fingers=6).fingers == 6
+    else:
+        cap_refused("fingers", "over 174800", w=30, l=l, fingers=6)
+
+
+def test_mim_area_counts_the_dummies():
+    """AB/BA tiled 3 times at 30 µm x 30 µm: 64 units with one dummy ring, 196 with four."""
+    assert make_cap(w=30, l=30, dummies=1).dummies == 1
+    e = cap_refused("fingers", "over 174800", w=30, l=30, dummies=4)
+    assert "196 units" in str(e)
+
+
+@pytest.mark.parametrize("pattern,fingers,units", [("AB/BA", 3, 2 * 9), ("ABBA/BAAB", 2, 4 * 4),
+                                                   ("AB/CD/DC/BA", 3, 2 * 9), ("A", 5, 25)])
+def test_cap_count_is_pattern_count_times_fingers_squared(pattern, fingers, units):
+    rec = make_cap(pattern=pattern, fingers=fingers, dummies=1)
+    assert all(rec.count(c) == units for c in rec.letters)
+
+
+def test_mos_count_is_pattern_count_times_fingers():
+    assert make().count("A") == 2 * 2
+
+
+def test_cap_array_rings_the_tiled_motif_top_row_first():
+    rec = make_cap(pattern="AB/BA", fingers=3, dummies=1)
+    assert rec.array() == ["........",
+                           ".ABABAB.",
+                           ".BABABA.",
+                           ".ABABAB.",
+                           ".BABABA.",
+                           ".ABABAB.",
+                           ".BABABA.",
+                           "........"]
+
+
+def test_cap_array_with_two_dummy_rings():
+    rows = make_cap(pattern="ABBA/BAAB", fingers=2, dummies=2).array()
+    assert len(rows) == 2 * 2 + 4 and all(len(r) == 4 * 2 + 4 for r in rows)
+    assert rows[:2] == rows[-2:] == ["." * 12] * 2
+    assert rows[2:6] == [".." + m + ".." for m in ("ABBAABBA", "BAABBAAB", "ABBAABBA", "BAABBAAB")]
+
+
+def test_cap_array_marks_dummies_apart_from_letter_d():
+    rows = make_cap(pattern="AB/CD/DC/BA", fingers=3, dummies=1).array()
+    assert sum(r.count("D") for r in rows) == 18 and sum(r.count(".") for r in rows) == 8 * 14 - 72
+    assert rows[1] == ".ABABAB."
+
+
+def test_single_cap_array_without_dummies():
+    assert make_cap(pattern="A", fingers=1, dummies=0).array() == ["A"]
+    assert make_cap(pattern="A", fingers=2, dummies=0).array() == ["AA", "AA"]

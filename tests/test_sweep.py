@@ -54,6 +54,24 @@ def test_mirror_cases_cover_the_record_space():
     assert {("sg13_lv_pmos", k) for k in ("none", "ptap", "ntap", "double")} <= rings
 
 
+def test_caps_cases_cover_the_record_space():
+    from fractions import Fraction as F
+    recs = [rec for kind, rec in SWEEP.values() if kind == "caps"]
+    values = lambda f: {getattr(r, f) for r in recs}  # noqa: E731
+    assert {F("2.4"), F(30)} <= values("w") and {F("2.4"), F(30)} <= values("l")
+    assert any(r.w_nm % 10 == 5 for r in recs) and any(r.l_nm % 10 == 5 for r in recs)
+    assert any(r.w != r.l for r in recs)
+    assert {"A", "AB/BA", "ABBA/BAAB", "AB/CD/DC/BA"} <= values("pattern")
+    single = [r for r in recs if r.pattern == "A"]
+    assert any(r.fingers == 1 and r.dummies == 0 for r in single)
+    assert any(r.fingers >= 8 for r in single)
+    assert {0, 1, 4} <= values("dummies")
+    assert values("device") == {"cap_cmim"} and values("ring") == {"none"}
+
+    # Moderate sizes, each extracted in signoff
+    assert max(len(r.array()) * len(r.array()[0]) for r in recs) <= 300
+
+
 @pytest.mark.parametrize("name", sorted(SWEEP))
 def test_sweep_cell_passes_geometry(name):
     gds = os.path.join(ROOT, "build", "sweep", "gds")

@@ -4,9 +4,9 @@ from __future__ import annotations
 import os
 
 from .record import Record, RecordError
-from .parts import mirror, pair, ring
+from .parts import caps, mirror, pair, ring
 
-PARTS = {"pair": pair, "mirror": mirror, "ring": ring}
+PARTS = {"pair": pair, "mirror": mirror, "ring": ring, "caps": caps}
 
 # name: (part, record)
 CELLS = {
@@ -23,6 +23,10 @@ CELLS = {
     "lib_ring_ptap": ("ring", Record("sg13_lv_nmos", 2, 1, fingers=1, pattern="A", dummies=0, ring="ptap")),
     "lib_ring_ntap": ("ring", Record("sg13_lv_pmos", 2, 1, fingers=1, pattern="A", dummies=0, ring="ntap")),
     "lib_ring_double": ("ring", Record("sg13_lv_nmos", 2, 1, fingers=1, pattern="A", dummies=0, ring="double")),
+    # Reference unit-capacitor array; the one-capacitor form of the integrating capacitor; the smallest unit.
+    "lib_caps": ("caps", Record("cap_cmim", 5, 5, fingers=3, pattern="AB/BA", dummies=1)),
+    "lib_caps_a16": ("caps", Record("cap_cmim", 6, 6, fingers=4, pattern="A", dummies=1)),
+    "lib_caps_min": ("caps", Record("cap_cmim", 2.4, 2.4, fingers=3, pattern="AB/BA", dummies=1)),
 }
 
 
@@ -42,6 +46,10 @@ def check(name: str) -> None:
 def check_part(kind: str, rec: Record) -> None:
     if kind not in PARTS:
         raise RecordError("part", kind, "one of " + ", ".join(sorted(PARTS)))
+    if kind == "caps":
+        if not rec.is_cap:
+            raise RecordError("device", rec.device, "a caps array takes cap_cmim")
+        return
     if rec.is_cap:
         raise RecordError("device", rec.device, f"a {kind} takes sg13_lv_nmos or sg13_lv_pmos")
     if kind in ("pair", "mirror") and rec.letters != ["A", "B"]:

@@ -1,15 +1,16 @@
 """Expectations: what must exist in a cell's GDS, written from its record.
 
-build/gds/CELL.expect.json holds the matched groups (letter -> the drain net that names it), the
-row pattern with its dummies, the bulk net, the rings with kind and net (inside out), the box each
-ring guards, and the ports. The geometry checks read what must exist from here only.
+build/gds/CELL.expect.json holds the matched groups (letter -> the drain or top-plate net that names it),
+the row pattern with its dummies (a cap array's rows, top first), the bulk net, the rings with kind and net
+(inside out), the box each ring guards, a cap array's shield net and the nets its bottom plate may be on,
+and the ports. The geometry checks read what must exist from here only.
 """
 from __future__ import annotations
 
 import json
 
 from . import cells
-from .parts import mirror, pair, ring
+from .parts import caps, mirror, pair, ring
 
 
 def expectation(name: str, guarded_box=None) -> dict:
@@ -27,6 +28,11 @@ def expectation(name: str, guarded_box=None) -> dict:
         e["groups"] = {c: {"net": net} for c, net in mirror.terminals(rec).items()}
         e["bulk"] = mirror.bulk(rec)
         e["rows"] = [rec.row(), rec.row()]
+    if kind == "caps":
+        e["groups"] = {c: {"net": net} for c, net in caps.terminals(rec).items()}
+        e["array"] = rec.array()
+        e["shield"] = caps.GROUND
+        e["bottom"] = [caps.BOTTOM]
     return e
 
 

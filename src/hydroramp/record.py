@@ -26,6 +26,11 @@ NARROW_GRID_NM = 10          # a MOS finger under 0.3 µm: the PCell places no c
 NARROW_W = Fraction("0.3")
 FINGERS = (1, 64)
 DUMMIES = (0, 4)
+CAP_MIN_UNITS = 16           # the smallest capacitor of a matched array
+CAP_ROW_LETTERS = 2          # letters a cap motif row may hold: one top-plate wire above the row, one below
+CAP_RINGS = ("none",)
+CAP_DUMMY = "."              # a dummy unit in a cap array's rows; D is a letter there
+MIM_AREA_UM2 = 174800        # MIM.gR, the kit's recommended total MIM area, which sign-off's DRC applies
 
 
 class RecordError(ValueError):
@@ -90,6 +95,27 @@ def _check_pattern(pattern: str, is_cap: bool, matched: bool) -> None:
                               f"letter {letter} is not balanced about the motif's centre")
 
 
+def _check_cap(w: Fraction, l: Fraction, fingers: int, pattern: str, dummies: int, ring: str,
+               matched: bool) -> None:
+    rows = motif_rows(pattern)
+    for r in rows:
+        if len(set(r)) > CAP_ROW_LETTERS:
+            raise RecordError("pattern", pattern, f"at most {CAP_ROW_LETTERS} letters in a cap motif row")
+    if matched:
+        for letter in sorted(set(pattern) - {"/"}):
+            n = pattern.count(letter) * fingers * fingers
+            if n < CAP_MIN_UNITS:
+                raise RecordError("fingers", fingers, f"letter {letter} has {n} units; every capacitor of a "
+                                                      f"matched array at least {CAP_MIN_UNITS}")
+    if ring not in CAP_RINGS:
+        raise RecordError("ring", ring, "none for cap_cmim: the array is shielded by its TopMetal1 rings")
+    units = (len(rows[0]) * fingers + 2 * dummies) * (len(rows) * fingers + 2 * dummies)
+    area = units * w * l
+    if area > MIM_AREA_UM2:
+        raise RecordError("fingers", fingers, f"{units} units of {fmt_um(w)} x {fmt_um(l)} µm hold "
+                                              f"{float(area):.0f} µm² of MIM, over {MIM_AREA_UM2} (MIM.gR)")
+
+
 @dataclass(frozen=True, init=False)
 class Record:
     device: str
@@ -126,6 +152,8 @@ class Record:
         _check_pattern(pattern, kind == "cap", matched)
         if matched and d < 1:
             raise RecordError("dummies", dummies, "at least 1 where the part promises matching")
+        if kind == "cap":
+            _check_cap(wf, lf, f, pattern, d, ring, matched)
         for k, v in (("device", device), ("w", wf), ("l", lf), ("fingers", f),
                      ("pattern", pattern), ("dummies", d), ("ring", ring)):
             object.__setattr__(self, k, v)
@@ -157,7 +185,17 @@ class Record:
         return "D" * self.dummies + self.pattern * self.fingers + "D" * self.dummies
 
     def count(self, letter: str) -> int:
-        return self.pattern.count(letter) * self.fingers
+        """Fingers of a letter in a MOS row, or units of a letter in a cap array."""
+        n = self.pattern.count(letter) * self.fingers
+        return n * self.fingers if self.is_cap else n
+
+    def array(self) -> list[str]:
+        """A cap array's rows, top row first as the motif is written, with '.' for each dummy unit."""
+        assert self.is_cap
+        rows = [r * self.fingers for r in motif_rows(self.pattern)] * self.fingers
+        width = len(rows[0]) + 2 * self.dummies
+        edge = [CAP_DUMMY * width] * self.dummies
+        return edge + [CAP_DUMMY * self.dummies + r + CAP_DUMMY * self.dummies for r in rows] + edge
 
     # JSON round trip.
     def to_dict(self) -> dict:

@@ -8,7 +8,7 @@ from __future__ import annotations
 
 from fractions import Fraction
 
-from .classify import labelled_rows, letters
+from .classify import labelled_rows, letters, unit_letter
 
 NAME = "centroid"
 
@@ -52,10 +52,25 @@ def offsets(s: dict) -> dict:
             for g, (mx, my) in mismatches(s).items()}
 
 
+def check_units(view, expect: dict, want: list) -> tuple[bool, str]:
+    """A cap array: each group's units on the common centroid of the whole array."""
+    units = view.units()
+    s = sums(units, expect, [unit_letter(u, expect) for u in units])
+    missing = [g for g in want if g not in s]
+    if missing:
+        return False, f"group {', '.join(missing)} has no unit in the layout"
+    if all(m == (0, 0) for m in mismatches(s).values()):
+        return True, f"every group exactly on the common centroid of {sum(v[0] for v in s.values())} units"
+    g, axis, v = worst(offsets(s))
+    return False, f"worst group {g} {float(v):.2f} nm off the common centroid in {axis} (exact match required)"
+
+
 def check(view, expect: dict) -> tuple[bool, str]:
     want = sorted(expect.get("groups", {}))
     if not want:
         return True, "n/a: no matched group expected"
+    if "array" in expect:
+        return check_units(view, expect, want)
     fingers = view.fingers()
     rows = [r for r in labelled_rows(fingers, expect) if any(c in want for _, c in r)]
     if not rows:

@@ -1,6 +1,8 @@
 """Which matched group a finger belongs to, found by net, and which row it stands in."""
 from __future__ import annotations
 
+from ..record import CAP_DUMMY
+
 
 def letter(finger, expect: dict) -> str:
     """The group letter whose named net the finger's source or drain touches; 'D' for a dummy (every
@@ -56,3 +58,20 @@ def labelled_rows(fingers, expect: dict) -> list[list]:
     """by_row() with each finger's letters() label: rows of (finger, letter)."""
     label = dict(zip(map(id, fingers), letters(fingers, expect)))
     return [[(f, label[id(f)]) for f in row] for row in by_row(fingers)]
+
+
+def unit_letter(unit, expect: dict) -> str:
+    """The group letter whose top-plate net a cap unit is on; '.' for a dummy (both plates on the shield
+    net); '?' for anything else."""
+    hits = [c for c, g in sorted(expect.get("groups", {}).items()) if g["net"] == unit.top]
+    if len(hits) == 1:
+        return hits[0]
+    shield = expect.get("shield")
+    if not hits and shield and unit.top == shield and unit.bottom == shield:
+        return CAP_DUMMY
+    return "?"
+
+
+def unit_rows(units, expect: dict) -> list[str]:
+    """A cap array read as text: each row's unit letters left to right, top row first."""
+    return ["".join(unit_letter(u, expect) for u in row) for row in by_row(units)][::-1]

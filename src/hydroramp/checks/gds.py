@@ -26,8 +26,21 @@ class Finger:
         return Fraction(x0 + x1, 2), Fraction(y0 + y1, 2)
 
 
+@dataclass(frozen=True)
+class Unit:
+    box: tuple           # MIM x0, y0, x1, y1 in nm
+    top: str | None      # net of the TopMetal1 plate over the MIM's centre
+    bottom: str | None   # net of the Metal5 under it
+
+    @property
+    def centre(self) -> tuple:
+        x0, y0, x1, y1 = self.box
+        return Fraction(x0 + x1, 2), Fraction(y0 + y1, 2)
+
+
 class View:
-    """One cell's GDS, flattened for shapes and extracted for nets."""
+    """One cell's GDS, flattened for shapes and extracted for nets. Nets are named by the top cell's
+    labels only, so that a block's own names win over the port names of the cells it places."""
 
     def __init__(self, path: str):
         self.layout = db.Layout()
@@ -62,7 +75,11 @@ class View:
             l2n.connect(a, b)
         metal_of = {lp: stack[i] for i, lp in enumerate(L.STACK)}
         for name, draw, pin, txt in L.METALS:
-            t = l2n.make_text_layer(ly.layer(*txt), f"t_{name}")
+            own = ly.layer()
+            for shape in top.shapes(ly.layer(*txt)).each():
+                if shape.is_text():
+                    top.shapes(own).insert(shape.text)
+            t = l2n.make_text_layer(own, f"t_{name}")
             l2n.connect(metal_of[draw], t)
         l2n.extract_netlist()
         self.l2n, self._diff, self._gat = l2n, diff, gat
@@ -87,3 +104,13 @@ class View:
                               self.net_at("diff", b.left - 1, cy),
                               self.net_at("diff", b.right + 1, cy)))
         return sorted(out, key=lambda f: (f.box[1], f.box[0]))
+
+    def units(self) -> list[Unit]:
+        """Every MIM shape, bottom row first and left to right, with the nets of its two plates."""
+        out = []
+        for poly in self.region(L.MIM).each():
+            b = poly.bbox()
+            c = b.center()
+            out.append(Unit((b.left, b.bottom, b.right, b.top), self.net_at(L.TOPMETAL1, c.x, c.y),
+                            self.net_at(L.METAL5, c.x, c.y)))
+        return sorted(out, key=lambda u: (u.box[1], u.box[0]))

@@ -11,11 +11,11 @@ import os
 import sys
 
 from .. import cells
-from . import centroid, pattern, ring
+from . import centroid, pattern, ring, shield
 from .gds import View, ViewError
 
-CHECKS = [centroid, pattern, ring]
-SHORT = {"centroid": "centroid", "pattern": "pattern", "guard ring": "ring"}
+CHECKS = [centroid, pattern, ring, shield]
+SHORT = {"centroid": "centroid", "pattern": "pattern", "guard ring": "ring", "shield": "shield"}
 
 
 def run_cell(gds_dir: str, name: str) -> list[tuple[str, bool, str]]:

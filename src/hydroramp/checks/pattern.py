@@ -1,7 +1,8 @@
-"""pattern: each row's fingers, read left to right, follow the motif with its dummies at both ends."""
+"""pattern: each row's fingers, read left to right, follow the motif with its dummies at both ends; a cap
+array's units, row by row, follow its tiled motif inside its dummy rings."""
 from __future__ import annotations
 
-from .classify import labelled_rows
+from .classify import labelled_rows, unit_rows
 
 NAME = "pattern"
 
@@ -12,6 +13,11 @@ def rows(fingers, expect: dict) -> list[str]:
 
 
 def check(view, expect: dict) -> tuple[bool, str]:
+    if "array" in expect:
+        want, got = expect["array"], unit_rows(view.units(), expect)
+        if got != want:
+            return False, f"array reads {got}, expected {want}"
+        return True, f"array of {len(want)} rows as expected"
     want = expect.get("rows")
     if not want:
         return True, "n/a: no row expected"

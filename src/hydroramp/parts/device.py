@@ -20,3 +20,18 @@ class Mos:
     @property
     def nets(self) -> tuple[str, str, str, str]:
         return (self.d, self.g, self.s, self.b)
+
+
+@dataclass(frozen=True)
+class Cap:
+    name: str            # instance name without the 'x' that the SPICE writer adds
+    model: str           # cap_cmim
+    plus: str            # top plate (MIM and TopMetal1), the kit's first terminal
+    minus: str           # bottom plate (Metal5)
+    w: Fraction          # one unit's plate, µm
+    l: Fraction
+    m: int               # units in parallel
+
+    @property
+    def nets(self) -> tuple[str, str]:
+        return (self.plus, self.minus)

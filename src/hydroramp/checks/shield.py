@@ -1,0 +1,73 @@
+"""shield: every cap_cmim unit's top plate lies alone in a hole of a TopMetal1 polygon on the shield net, and
+every bottom plate is on a net that the expectation allows (the array's port, or where a block binds it, vss
+or the OTA's inverting input). Dummy units have both plates on the shield net."""
+from __future__ import annotations
+
+import klayout.db as db
+
+from ..layout import layers as L
+from .classify import unit_letter
+
+NAME = "shield"
+
+
+def _inside(poly) -> "db.Point":
+    """A point inside a polygon that may have holes: the vertex mean of its first trapezoid, which is convex."""
+    pts = list(poly.decompose_trapezoids()[0].each_point())
+    return db.Point(sum(p.x for p in pts) // len(pts), sum(p.y for p in pts) // len(pts))
+
+
+def holes(view) -> list:
+    """(hole polygon, its area, the polygon that has it) for every hole of every TopMetal1 polygon."""
+    out = []
+    for poly in view.region(L.TOPMETAL1).each():
+        for k in range(poly.holes()):
+            hole = db.Polygon(list(poly.each_point_hole(k)))
+            out.append((hole, hole.area(), poly))
+    return out
+
+
+def _at(unit) -> str:
+    x0, y0, x1, y1 = unit.box
+    return f"unit at ({x0 / 1000:.3f}, {y0 / 1000:.3f}) µm"
+
+
+def check(view, expect: dict) -> tuple[bool, str]:
+    shield = expect.get("shield")
+    if not shield:
+        return True, "n/a: no cap array expected"
+    units = view.units()
+    if not units:
+        return False, "no cap_cmim unit (MIM shape) in the layout"
+    tm1 = view.region(L.TOPMETAL1)
+    found = holes(view)
+    centres = [db.Point(int((u.box[0] + u.box[2]) // 2), int((u.box[1] + u.box[3]) // 2)) for u in units]
+    allowed = expect.get("bottom", [])
+    for u, c in zip(units, centres):
+        plate = next((p for p in tm1.each() if p.bbox().contains(c) and p.inside(c)), None)
+        if plate is None:
+            return False, f"{_at(u)} has no TopMetal1 plate over it"
+
+        # The smallest hole round the plate's centre, from another polygon
+        round_ = sorted((h for h in found if h[2] != plate and h[0].bbox().contains(c) and h[0].inside(c)),
+                        key=lambda h: h[1])
+        if not round_:
+            return False, f"{_at(u)}: its top plate has no closed TopMetal1 ring round it (cut or open)"
+        hole, _, ring = round_[0]
+        shared = sum(1 for other in centres if hole.bbox().contains(other) and hole.inside(other))
+        if shared != 1:
+            return False, f"{_at(u)}: its ring holds {shared} top plates (a ring segment is cut)"
+        if not db.Region(hole).covering(db.Region(plate)).count():
+            return False, f"{_at(u)}: its top plate is not wholly inside its ring"
+        p = _inside(ring)
+        net = view.net_at(L.TOPMETAL1, p.x, p.y)
+        if net != shield:
+            return False, f"{_at(u)}: its ring is on net {net}, expected {shield}"
+
+        # Plates of a dummy on the shield net, of a matched unit's bottom on an allowed net
+        letter = unit_letter(u, expect)
+        if u.top == shield and u.bottom != shield:
+            return False, f"dummy {_at(u)} has its bottom plate on {u.bottom}, expected {shield}"
+        if letter in expect.get("groups", {}) and u.bottom not in allowed:
+            return False, f"{_at(u)} has its bottom plate on {u.bottom}, expected one of {', '.join(allowed)}"
+    return True, f"{len(units)} top plates each in a closed ring on {shield}; bottom plates on {', '.join(allowed)}"

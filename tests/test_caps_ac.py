@@ -1,0 +1,66 @@
+"""The caps_ac bench against stand-in arrays of known capacitance, on ngspice at tt."""
+import os
+import tomllib
+
+import pytest
+
+import ngspice
+
+# Stand-in: each top plate to the bottom plate, and each top plate to vss
+STANDIN = """.subckt lib_caps top_a top_b bottom vss
+{ca}
+Cb top_b bottom {cb}f
+Cav top_a vss {cav}f
+Cbv top_b vss {cbv}f
+.ends
+"""
+
+
+def run_bench(tmp_path, ca, cb, cav=0, cbv=0):
+    """ca None leaves top_a open to the bottom plate."""
+    line = f"Ca top_a bottom {ca}f" if ca is not None else "* no Ca"
+    standin = STANDIN.format(ca=line, cb=cb, cav=cav, cbv=cbv)
+    figures = ngspice.run(tmp_path, ngspice.deck("caps_ac"), standin)
+    assert "ratio_error_pct" in figures, figures
+    return figures
+
+
+@pytest.mark.parametrize("scale,want", [(1.005, 0.5), (0.995, -0.5)])
+@pytest.mark.parametrize("cb", [1000, 250])
+def test_ratio_error_reads_sign_and_scale(tmp_path, scale, want, cb):
+    got = run_bench(tmp_path, scale * cb, cb, cav=300, cbv=500)
+    assert got["ratio_error_pct"] == pytest.approx(want, abs=1e-3)
+
+
+def test_each_capacitor_reads_its_own_value(tmp_path):
+    got = run_bench(tmp_path, 1200, 800)
+    assert got["ca_ff"] > 0 and got["cb_ff"] > 0
+    assert got["ca_ff"] == pytest.approx(1200, rel=1e-5)
+    assert got["cb_ff"] == pytest.approx(800, rel=1e-5)
+
+
+def test_top_plate_to_vss_enters_only_the_port_figures(tmp_path):
+    got = run_bench(tmp_path, 1000, 1000, cav=300, cbv=50)
+    assert got["ca_ff"] == pytest.approx(1000, rel=1e-5)
+    assert got["cb_ff"] == pytest.approx(1000, rel=1e-5)
+    assert got["ca_port_ff"] == pytest.approx(1300, rel=1e-5)
+    assert got["cb_port_ff"] == pytest.approx(1050, rel=1e-5)
+    assert got["ratio_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert got["port_ratio_error_pct"] == pytest.approx((1300 / 1050 - 1) * 100, abs=1e-3)
+
+
+def ratio_row():
+    with open(os.path.join(ngspice.ROOT, "signoff", "primitives.limits.toml"), "rb") as f:
+        rows = tomllib.load(f)["spec"]
+    return next(r for r in rows if r["name"] == "caps_ratio")
+
+
+def test_missing_capacitor_reads_as_a_failure(tmp_path):
+    """top_a open to the bottom plate, still loaded to vss: no charge reaches the bottom plate from A."""
+    got = run_bench(tmp_path, None, 1000, cav=300)
+    assert got["ca_ff"] == pytest.approx(0, abs=1e-6)
+    assert got["ratio_error_pct"] == pytest.approx(-100, abs=1e-3)
+    assert got["ca_port_ff"] == pytest.approx(300, rel=1e-5)
+    row = ratio_row()
+    assert row["figure"] == "caps_ac.ratio_error_pct"
+    assert not row["min"] <= got["ratio_error_pct"] <= row["max"]

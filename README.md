@@ -20,7 +20,7 @@ Other targets:
 - `make views`: netlists, GDS, expectations and LEF under build/ (one KLayout process draws every cell), for the
   catalogue and, under build/sweep/, for the generator's sweep.
 - `make commit-views`: copies the built SPICE and LEF views of the catalogue to cells/ and lef/.
-- `make check-geometry`: the centroid, pattern and guard ring checks on every built cell, one line a check and a cell.
+- `make check-geometry`: the centroid, pattern, guard ring and shield checks on every built cell, one line a check and a cell.
 - `make mc N=300`: the offset benches with more mismatch samples.
 - `make crossings`: the pair and mirror benches at the corner crossings, outside CI (doc/pair.md, doc/mirror.md).
 - `make studies`: studies of the mirror on the schematic and the extracted cell, outside CI (doc/mirror.md).
@@ -42,22 +42,26 @@ build it with one command, which writes every view, runs the geometry checks and
     pass pattern my_pair: rows ['DDBAABBAABDD']
     pass ring my_pair: n/a: no ring expected
 
-PART is `pair`, `mirror` or `ring`. The command needs PDK_ROOT (or KLAYOUT_PATH) for the kit's PCells. A record that breaks a
+PART is `pair`, `mirror`, `ring` or `caps`. The command needs PDK_ROOT (or KLAYOUT_PATH) for the kit's PCells. A record that breaks a
 rule writes nothing and exits 2 with the RecordError text, such as
 `record field 'w' = 10.005: 0.15 to 10 µm for sg13_lv_nmos`. A failing geometry check exits 1.
 
 | field | meaning | allowed |
 |---|---|---|
-| device | kit device | sg13_lv_nmos, sg13_lv_pmos (cap_cmim is accepted by the record; its part is not built yet) |
-| w, l | finger width and channel length, µm | 0.15 to 10 and 0.13 to 10, on the 5 nm grid; a finger under 0.3 µm on the 10 nm grid |
-| fingers | repeats of the motif | 1 to 64 |
-| pattern | the motif, letters A to H | each letter balanced about the centre; a pair and a mirror have A and B |
-| dummies | dummy fingers at each row end | 0 to 4, at least 1 where letters are matched |
-| ring | guard ring | none, ptap, ntap (not round nmos alone), double (ptap inside ntap) |
+| device | kit device | sg13_lv_nmos, sg13_lv_pmos; cap_cmim for caps |
+| w, l | finger width and channel length, or a cap unit's plate, µm | MOS 0.15 to 10 and 0.13 to 10, on the 5 nm grid; a finger under 0.3 µm on the 10 nm grid. Cap 2.4 to 30 on the 5 nm grid |
+| fingers | repeats of the motif, along each axis for caps | 1 to 64; each capacitor of a matched cap array at least 16 units |
+| pattern | the motif, letters A to H; a cap motif's rows split by '/' | each letter balanced about the centre; a pair and a mirror have A and B; at most two letters in a cap row |
+| dummies | dummy fingers at each row end, or dummy rings round a cap array | 0 to 4, at least 1 where letters are matched |
+| ring | guard ring | none, ptap, ntap (not round nmos alone), double (ptap inside ntap); none for caps |
 
 A mirror's letter A is the reference side and B the output, in a mirror row and a cascode row of the same record;
 the ratio is B's count in the motif over A's (ABBA is 1:1, ABBBBA is 1:2). Its ports are ref, out and cas, the
 cascode gate, which the block that places the mirror biases (doc/mirror.md).
+
+A caps array holds one capacitor a letter between the letter's top plate (top_a, top_b, ...) and the common
+bottom plate (bottom), each unit's top plate in a closed TopMetal1 ring on vss, inside dummy rings of grounded
+units. The block that places it wires bottom to vss or to a virtual ground (doc/caps.md).
 
 Ring `none` draws no closed loop, but the row still has bulk taps of its own, a strip along the row and one at each
 end, with the bulk port labelled on the left one.
@@ -68,10 +72,11 @@ The project needs the `signoff` command on PATH. It is the project's sign-off: o
 signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of signoff/pending.
 - signoff/primitives.toml: the primitive cells (reference instances lib_pair, lib_mirror, lib_caps and the
   library's growth sizes), with the locked signoff/primitives.limits.toml.
-- signoff/sweep.toml: the generator's sweep, 24 pair records under tests/cases/pair and 10 mirror records under
-  tests/cases/mirror, each list covering the record space (both limits and odd 5 nm values of w and l, a finger
-  under 0.3 µm, 1 and 16 repeats, four motifs, 1 and 4 dummies, every ring kind with both devices). Their views
-  are built, never committed.
+- signoff/sweep.toml: the generator's sweep, 24 pair records under tests/cases/pair, 10 mirror records under
+  tests/cases/mirror and 9 caps records under tests/cases/caps, each list covering the record space (both limits
+  and odd 5 nm values of w and l, a finger under 0.3 µm, 1 and 16 repeats, four motifs, 1 and 4 dummies, every
+  ring kind with both devices; for caps, plates of 2.4 and 30 µm, four motifs and 0 to 4 dummy rings). Their
+  views are built, never committed.
 - signoff/adc_core.limits.toml: the locked specification of the core; its configuration comes with the first block.
 - signoff/pending: the one list of open items, printed at the end of `make test`.
 
@@ -81,7 +86,7 @@ signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of s
 |---|---|
 | src/hydroramp/record.py | the parameter record and RecordError |
 | src/hydroramp/cells.py | the cell catalogue: every cell a name and a record |
-| src/hydroramp/parts/ | each part's ports and devices (ring, pair, mirror) |
+| src/hydroramp/parts/ | each part's ports and devices (ring, pair, mirror, caps) |
 | src/hydroramp/netlist.py | the Hdl21 path and the plain writer |
 | src/hydroramp/layout/ | the KLayout drawing code and the LEF writer |
 | src/hydroramp/checks/ | the geometry checks |
