@@ -341,3 +341,12 @@ Findings of the project
      - None in the caps part. The int_cap block must size its unit against the budget.
      - lib_caps_a16.area_um2 of ``signoff run signoff/primitives.toml``.
      - open (hydroramp:block:int_cap)
+   * - P-15
+     - hydroramp-cell took 101 s for the largest array of 2.4 µm units (A × 64, 4,356 units). The drawing cut
+       the mesh's holes one at a time, and the shield check scanned every hole for every unit.
+     - low
+     - The mesh is cut in one step, and the shield check finds a unit's plate and ring among the shapes of its
+       grid square. The same record takes 7.6 s. Every catalogue and sweep GDS is byte-identical before and
+       after.
+     - The timing in doc/performance.md. No test fails on a time.
+     - met

@@ -27,6 +27,31 @@ def holes(view) -> list:
     return out
 
 
+class Squares:
+    """Items by the grid squares their boxes touch, so that a point finds its candidates without a scan."""
+
+    def __init__(self, items, box_of, step: int):
+        self.step = max(step, 1)
+        self.squares = {}
+        for item in items:
+            b = box_of(item)
+            for gx in range(b.left // self.step, b.right // self.step + 1):
+                for gy in range(b.bottom // self.step, b.top // self.step + 1):
+                    self.squares.setdefault((gx, gy), []).append(item)
+
+    def at(self, p) -> list:
+        return self.squares.get((p.x // self.step, p.y // self.step), [])
+
+    def under(self, box) -> list:
+        """Each item once whose squares a box touches."""
+        found = {}
+        for gx in range(box.left // self.step, box.right // self.step + 1):
+            for gy in range(box.bottom // self.step, box.top // self.step + 1):
+                for item in self.squares.get((gx, gy), []):
+                    found[id(item)] = item
+        return list(found.values())
+
+
 def _at(unit) -> str:
     x0, y0, x1, y1 = unit.box
     return f"unit at ({x0 / 1000:.3f}, {y0 / 1000:.3f}) µm"
@@ -39,28 +64,35 @@ def check(view, expect: dict) -> tuple[bool, str]:
     units = view.units()
     if not units:
         return False, "no cap_cmim unit (MIM shape) in the layout"
-    tm1 = view.region(L.TOPMETAL1)
+    tm1 = list(view.region(L.TOPMETAL1).each())
     found = holes(view)
     centres = [db.Point(int((u.box[0] + u.box[2]) // 2), int((u.box[1] + u.box[3]) // 2)) for u in units]
+    step = min(u.box[2] - u.box[0] for u in units)
+    plates = Squares(tm1, lambda p: p.bbox(), step)
+    rings = Squares(found, lambda h: h[0].bbox(), step)
+    points = Squares(centres, lambda c: db.Box(c, c), step)
     allowed = expect.get("bottom", [])
+    nets = {}
     for u, c in zip(units, centres):
-        plate = next((p for p in tm1.each() if p.bbox().contains(c) and p.inside(c)), None)
+        plate = next((p for p in plates.at(c) if p.bbox().contains(c) and p.inside(c)), None)
         if plate is None:
             return False, f"{_at(u)} has no TopMetal1 plate over it"
 
         # The smallest hole round the plate's centre, from another polygon
-        round_ = sorted((h for h in found if h[2] != plate and h[0].bbox().contains(c) and h[0].inside(c)),
+        round_ = sorted((h for h in rings.at(c) if h[2] != plate and h[0].bbox().contains(c) and h[0].inside(c)),
                         key=lambda h: h[1])
         if not round_:
             return False, f"{_at(u)}: its top plate has no closed TopMetal1 ring round it (cut or open)"
         hole, _, ring = round_[0]
-        shared = sum(1 for other in centres if hole.bbox().contains(other) and hole.inside(other))
+        shared = sum(1 for other in points.under(hole.bbox()) if hole.bbox().contains(other) and hole.inside(other))
         if shared != 1:
             return False, f"{_at(u)}: its ring holds {shared} top plates (a ring segment is cut)"
         if not db.Region(hole).covering(db.Region(plate)).count():
             return False, f"{_at(u)}: its top plate is not wholly inside its ring"
-        p = _inside(ring)
-        net = view.net_at(L.TOPMETAL1, p.x, p.y)
+        if id(ring) not in nets:
+            p = _inside(ring)
+            nets[id(ring)] = view.net_at(L.TOPMETAL1, p.x, p.y)
+        net = nets[id(ring)]
         if net != shield:
             return False, f"{_at(u)}: its ring is on net {net}, expected {shield}"
 

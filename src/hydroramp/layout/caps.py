@@ -60,6 +60,11 @@ class Grid:
     def origin(self, i, j):
         return i * self.px, j * self.py
 
+    def mim(self, i, j):
+        """Where unit (i, j)'s PCell is placed: its MIM's lower left corner."""
+        x, y = self.origin(i, j)
+        return x + self.bx + R.SHIELD_GAP - self.plate0.left, y + self.by + R.SHIELD_GAP - self.plate0.bottom
+
     def plate(self, i, j):
         x, y = self.origin(i, j)
         x0, y0 = x + self.bx + R.SHIELD_GAP, y + self.by + R.SHIELD_GAP
@@ -100,9 +105,7 @@ def _unit(layout, name, pc, g, kind):
     """One unit in its frame: the PCell, the TopVia2 on its plate and its TopMetal2 stub. kind: 'above' or
     'below' for a matched unit, or a dummy's side, where it also gets a Metal5 tab and a TopVia1."""
     cell = layout.create_cell(f"{name}_unit_{kind}")
-    mim_x = g.bx + R.SHIELD_GAP - g.plate0.left
-    mim_y = g.by + R.SHIELD_GAP - g.plate0.bottom
-    cell.insert(db.CellInstArray(pc.cell_index(), db.Trans(db.Point(mim_x, mim_y))))
+    cell.insert(db.CellInstArray(pc.cell_index(), db.Trans(db.Point(*g.mim(0, 0)))))
     cx, cy, h, s = g.cx, g.cy, R.TV2 // 2, R.TM2_W // 2
     box(cell, L.TOPVIA2, cx - h, cy - h, cx + h, cy + h)
     if kind == "above":
@@ -142,10 +145,11 @@ def draw_caps(layout, name, rec):
             cell.insert(db.CellInstArray(kinds[kind].cell_index(), db.Trans(db.Point(x, y))))
 
     # Shield mesh: one TopMetal1 polygon with a hole round each plate
-    mesh = db.Region(db.Box(0, 0, g.width, g.height))
+    holes = db.Region()
     for j in range(g.ny):
         for i in range(g.nx):
-            mesh -= db.Region(g.hole(i, j))
+            holes.insert(g.hole(i, j))
+    mesh = db.Region(db.Box(0, 0, g.width, g.height)) - holes
     cell.shapes(li(layout, L.TOPMETAL1)).insert(mesh)
 
     _wires(cell, g)
@@ -170,7 +174,7 @@ def _spine_x(g, index):
 def _wires(cell, g):
     """Each row's letter wires over the bars, from the spine to the letter's farthest stub; the spines."""
     letters = g.rec.letters
-    spans = {c: [] for c in letters}
+    lowest = g.height
     s, h = R.TM2_W // 2, R.TV2 // 2
     for j in range(g.ny):
         for letter, (y0, y1) in zip(g.row_letters(j), (g.lower_wire(j + 1), g.upper_wire(j))):
@@ -186,12 +190,12 @@ def _wires(cell, g):
             box(cell, L.TOPMETAL2, x0, y0, x1, y1)
             xm, ym = (sx0 + sx1) // 2, (y0 + y1) // 2
             box(cell, L.TOPVIA2, xm - h, ym - h, xm + h, ym + h)
-            spans[letter].append((y0, y1))
+            lowest = min(lowest, y0)
+
     # Every spine spans from the lowest wire of any letter, so that the spines load their ports alike
-    y0 = min(a for c in letters for a, _ in spans[c])
     for k, c in enumerate(letters):
         sx0, sx1 = _spine_x(g, k)
-        box(cell, L.TOPMETAL1, sx0, y0, sx1, g.height)
+        box(cell, L.TOPMETAL1, sx0, lowest, sx1, g.height)
         label(cell, MESH_METAL, capspart.top(c), sx0, g.height - R.SPINE_W, sx1, g.height)
 
 
@@ -201,9 +205,7 @@ def _bottom(cell, g, m5):
     d = g.rec.dummies
 
     def plate5(i, j):
-        x, y = g.origin(i, j)
-        mx = x + g.bx + R.SHIELD_GAP - g.plate0.left
-        my = y + g.by + R.SHIELD_GAP - g.plate0.bottom
+        mx, my = g.mim(i, j)
         return db.Box(mx + m5.left, my + m5.bottom, mx + m5.right, my + m5.top)
 
     for j in range(d, g.ny - d):
