@@ -12,14 +12,15 @@ STANDIN = """.subckt lib_caps top_a top_b bottom vss
 Cb top_b bottom {cb}f
 Cav top_a vss {cav}f
 Cbv top_b vss {cbv}f
+Cbottom bottom vss {cbottom}f
 .ends
 """
 
 
-def run_bench(tmp_path, ca, cb, cav=0, cbv=0):
+def run_bench(tmp_path, ca, cb, cav=0, cbv=0, cbottom=0):
     """ca None leaves top_a open to the bottom plate."""
     line = f"Ca top_a bottom {ca}f" if ca is not None else "* no Ca"
-    standin = STANDIN.format(ca=line, cb=cb, cav=cav, cbv=cbv)
+    standin = STANDIN.format(ca=line, cb=cb, cav=cav, cbv=cbv, cbottom=cbottom)
     figures = ngspice.run(tmp_path, ngspice.deck("caps_ac"), standin)
     assert "ratio_error_pct" in figures, figures
     return figures
@@ -49,6 +50,12 @@ def test_top_plate_to_vss_enters_only_the_port_figures(tmp_path):
     assert got["port_ratio_error_pct"] == pytest.approx((1300 / 1050 - 1) * 100, abs=1e-3)
 
 
+def test_bottom_plate_load_reads_apart_from_the_capacitors(tmp_path):
+    got = run_bench(tmp_path, 700, 650, cav=100, cbv=100, cbottom=120)
+    assert got["bottom_vss_ff"] == pytest.approx(120, rel=1e-5)
+    assert got["ca_ff"] == pytest.approx(700, rel=1e-5) and got["cb_ff"] == pytest.approx(650, rel=1e-5)
+
+
 def ratio_row():
     with open(os.path.join(ngspice.ROOT, "signoff", "primitives.limits.toml"), "rb") as f:
         rows = tomllib.load(f)["spec"]
@@ -64,3 +71,23 @@ def test_missing_capacitor_reads_as_a_failure(tmp_path):
     row = ratio_row()
     assert row["figure"] == "caps_ac.ratio_error_pct"
     assert not row["min"] <= got["ratio_error_pct"] <= row["max"]
+
+
+def test_smallest_unit_bench_reads_its_own_cell(tmp_path):
+    standin = STANDIN.replace("lib_caps ", "lib_caps_min ").format(ca="Ca top_a bottom 171f", cb=170,
+                                                                       cav=0, cbv=0, cbottom=0)
+    got = ngspice.run(tmp_path, ngspice.deck("caps_ac_min"), standin)
+    assert got["ratio_error_pct"] == pytest.approx((171 / 170 - 1) * 100, abs=1e-4)
+
+
+def test_integrating_form_bench_reads_value_port_and_bottom_load(tmp_path):
+    standin = """.subckt lib_caps_a16 top_a bottom vss
+Ca top_a bottom 887f
+Cav top_a vss 60f
+Cbottom bottom vss 43f
+.ends
+"""
+    got = ngspice.run(tmp_path, ngspice.deck("caps_ac_a16"), standin)
+    assert got["c_ff"] == pytest.approx(887, rel=1e-5)
+    assert got["c_port_ff"] == pytest.approx(947, rel=1e-5)
+    assert got["bottom_vss_ff"] == pytest.approx(43, rel=1e-5)

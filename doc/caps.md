@@ -84,9 +84,12 @@ Each bench holds the bottom plate at 0 V with a source that reads the current in
 1 V of AC at 100 kHz and holds the others at 0 V. C = Im(I)/(2πf) is the charge that a virtual ground receives,
 wiring included. caps_ac and caps_ac_min use two copies of the array, one for each letter, and print
 ratio_error_pct = (C(A)/C(B) − 1) × 100. The port figures read the current out of the driving source, which also
-holds the top plate's capacitance to vss. tests/test_caps_ac.py runs the benches on stand-in arrays of ideal
-capacitors and reads +0.5 % and −0.5 % back within 0.001 %, the stand-ins' values with their sign, and a ratio
-of −100 % where A's capacitor is missing.
+holds the top plate's capacitance to vss. One more copy drives the bottom plate with every top plate at 0 V, and
+bottom_vss_ff is what its source reads less the capacitors, the bottom plate's own load on a virtual ground.
+
+tests/test_caps_ac.py runs the benches on stand-in arrays of ideal capacitors. It reads +0.5 % and −0.5 % back
+within 0.001 %, the stand-ins' values with their sign, a ratio of −100 % where A's capacitor is missing, and the
+bottom plate's load apart from the capacitors.
 
 | cell | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|---|
@@ -95,10 +98,18 @@ of −100 % where A's capacitor is missing.
 | lib_caps | port ratio (%) | −0.016 | −0.014 | −0.017 | |
 | lib_caps_min | C(A), C(B) (fF) | 170.92, 170.90 | 186.43, 186.41 | 155.42, 155.40 | |
 | lib_caps_min | ratio_error_pct (%) | 0.014 | 0.013 | 0.016 | caps_min_ratio ±0.5 %, met |
-| lib_caps_a16 | C (fF) | 886.91 | | | caps_a16_value, met |
+| lib_caps | bottom_vss_ff (fF) | 120.57 | 120.57 | 120.57 | |
+| lib_caps_min | bottom_vss_ff (fF) | 94.35 | 94.35 | 94.35 | |
+| lib_caps_a16 | C (fF) | 886.91 | 973.08 | 800.80 | caps_a16_value at tt, met |
+| lib_caps_a16 | bottom_vss_ff (fF) | 43.37 | 43.37 | 43.37 | |
+
+lib_caps_a16's figures at slow_cold and fast_hot are from `signoff sim signoff/primitives.toml caps_ac_a16 --corner
+CORNER`, because its row runs at tt only.
 
 The corners move the capacitance by the cap library, 1.1 times at wcs and 0.9 times at bcs. The ratio does
-not move, because every unit scales alike. The corner crossings of `make crossings` hold no new case for a
+not move, because every unit scales alike. The bottom plate's load is the same at every corner, because the
+extraction gives it as fixed capacitors. On lib_caps_a16 it is 4.9 % of the capacitor, which the integrator's
+feedback factor must allow for. The corner crossings of `make crossings` hold no new case for a
 passive array, because the cap library's two extremes are already at slow_cold and fast_hot and the MIM's
 temperature coefficient is 3.6 ppm/K.
 
