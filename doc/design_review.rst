@@ -350,3 +350,13 @@ Findings of the project
        after.
      - The timing in doc/performance.md. No test fails on a time.
      - met
+   * - P-16
+     - In a random draw of 16 legal cap records, drc failed on every cell on MIM.gR. signoff's drc runs all
+       listed cells in one layout, and the kit's rule limits a chip's total MIM to 174,800 µm². The 16 cells
+       held 283,748 µm² together, while each record holds the limit alone.
+     - medium
+     - None in the record, because the limit is on the sum of what one run lists. Each configuration keeps its
+       cap cells' sum under the limit.
+     - tests/test_sweep.py: the cap cells of signoff/primitives.toml and signoff/sweep.toml each under
+       174,800 µm² together. The draw in two groups under the limit passed drc on all 16.
+     - met

@@ -113,3 +113,15 @@ def test_load_cases_refuses_an_empty_or_missing_folder(tmp_path):
         cells.load_cases(str(tmp_path))
     with pytest.raises(RecordError):
         cells.load_cases(str(tmp_path / "absent"))
+
+
+@pytest.mark.parametrize("config", ["primitives.toml", "sweep.toml"])
+def test_cells_of_one_signoff_run_stay_under_the_chip_mim_area(config):
+    """signoff's drc runs every listed cell in one layout, so MIM.gR (174,800 µm² a chip) holds for their sum."""
+    from hydroramp.record import MIM_AREA_UM2
+    with open(os.path.join(ROOT, "signoff", config), "rb") as f:
+        names = tomllib.load(f)["library"]["cells"]
+    known = dict(cells.CELLS, **SWEEP)
+    recs = [known[n][1] for n in names if known[n][1].is_cap]
+    area = sum(len(r.array()) * len(r.array()[0]) * r.w * r.l for r in recs)
+    assert recs and area <= MIM_AREA_UM2

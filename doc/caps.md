@@ -74,9 +74,9 @@ the motif are split by '/', written top row first.
 Wiring is signoff's figure for the extracted cell, the sum of its parasitic capacitances. Of lib_caps' 445.83 fF,
 each top plate holds 105 fF to vss (the port figure less C(A) at tt, below).
 
-lib_caps_a16 is the form of the integrating capacitor. Note that its area is 13 % over the int_cap budget of
-4,000 µm² (hydro-ramp architecture, §9), because 20 dummy units surround 16 matched ones. The int_cap block must size its unit
-against that budget.
+lib_caps_a16 is the form of the integrating capacitor. Note that its area is 13 % over the int_cap budget of 4,000
+µm² (hydro-ramp architecture, §9), because 20 dummy units surround 16 matched ones. The int_cap block must size
+its unit against that budget.
 
 ## Capacitance and ratio
 
@@ -165,3 +165,14 @@ tests/cases/caps holds nine records that cover the cap record space: plates of 2
 values, plates with w ≠ l, the motifs A, AB/BA, ABBA/BAAB and AB/CD/DC/BA, one unit alone, and 0, 1, 2 and 4
 dummy rings. They are signed off in CI in signoff/sweep.toml (drc, lvs, pex and lef) and pass the geometry
 checks.
+
+signoff's drc runs every cell of a configuration in one layout, so the kit's MIM.gR (174,800 µm² of MIM a chip)
+holds for the sum of the cells listed together, not only for each record. The sweep's caps records hold
+85,653 µm² and the catalogue's 3,265 µm². tests/test_sweep.py keeps each configuration's sum under the limit.
+
+A random draw of 16 legal cap records (seed 20261224, plates of 2.4 to 30 µm, the motifs A, ABBA, AB/BA, BA/AB,
+ABBA/BAAB, BAAB/ABBA, AABB/BBAA, AB/BA/BA/AB and AB/CD/DC/BA, 1 to 6 repeats, 0 to 4 dummy rings, at most 400
+units each; the drawing script is not kept in the project) passed lvs, pex, lef and the geometry checks in a
+scratch copy of commit 7d1b7cb. drc failed on all 16 as one run, only on MIM.gR, because together they hold
+283,748 µm² of MIM. Run as two groups of 172,147 µm² and 111,601 µm², all 16 passed drc. The draw is a score, not
+a gate.
