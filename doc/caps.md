@@ -74,9 +74,9 @@ the motif are split by '/', written top row first.
 Wiring is signoff's figure for the extracted cell, the sum of its parasitic capacitances. Of lib_caps' 445.83 fF,
 each top plate holds 105 fF to vss (the port figure less C(A) at tt, below).
 
-lib_caps_a16 is the form of the integrating capacitor. Note that its area is 13 % over the int_cap budget of 4,000
-µm² (hydro-ramp architecture, §9), because 20 dummy units surround 16 matched ones. The int_cap block must size
-its unit against that budget.
+lib_caps_a16 is the form of the integrating capacitor. Note that its area is 13 % over the int_cap budget of
+4,000 µm² (hydro-ramp architecture, §9), because 20 dummy units surround 16 matched ones. The int_cap block must
+size its unit against that budget.
 
 ## Capacitance and ratio
 
