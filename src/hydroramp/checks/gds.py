@@ -13,6 +13,12 @@ class ViewError(Exception):
     """The GDS or its expectation is missing or cannot be read."""
 
 
+def centre(box) -> tuple:
+    """Exact centre of a box (x0, y0, x1, y1) in nm."""
+    x0, y0, x1, y1 = box
+    return Fraction(x0 + x1, 2), Fraction(y0 + y1, 2)
+
+
 @dataclass(frozen=True)
 class Finger:
     box: tuple           # channel (GatPoly over Activ) x0, y0, x1, y1 in nm
@@ -22,8 +28,7 @@ class Finger:
 
     @property
     def centre(self) -> tuple:
-        x0, y0, x1, y1 = self.box
-        return Fraction(x0 + x1, 2), Fraction(y0 + y1, 2)
+        return centre(self.box)
 
 
 @dataclass(frozen=True)
@@ -34,8 +39,7 @@ class Unit:
 
     @property
     def centre(self) -> tuple:
-        x0, y0, x1, y1 = self.box
-        return Fraction(x0 + x1, 2), Fraction(y0 + y1, 2)
+        return centre(self.box)
 
 
 class View:
