@@ -63,7 +63,7 @@ mc: views
 # Corner crossings of the primitive benches, outside CI: fast and slow at 125 °C on a 1.14 V supply, and the
 # passives against the transistors (signoff/crossings.toml). crossings.toml holds only the locked rows, so the
 # output voltages of the own mirror rows are given here.
-CROSSING_BENCHES := pair_dc pair_dc_n pair_dc_p4 mirror_dc mirror_dc_p2 mirror_dc_n4
+CROSSING_BENCHES := pair_dc pair_dc_n pair_dc_p4 mirror_dc mirror_dc_p2 mirror_dc_n mirror_dc_n4
 crossings: views
 	@rc=0; for b in $(CROSSING_BENCHES); do \
 		case $$b in mirror_dc_*) at="--at vout=0.3,0.9";; *) at="";; esac; \
@@ -73,18 +73,21 @@ crossings: views
 		signoff sim signoff/crossings.toml $$b --corner fast_hot_passives_slow $$at || rc=1; \
 	done; exit $$rc
 
-# Studies of the primitives on the schematic, outside CI (signoff/studies.toml): the mirror's operating point
-# for the hand calculation of its output resistance, its best cascode bias, the classic cascode beside it,
-# and the cascode bias window of the pmos 1:2 mirror.
+# Studies of the mirrors, outside CI (signoff/studies.toml): the reference mirror's operating point for the hand
+# calculation of its output resistance on the schematic, the cascode bias windows of the two pmos mirrors, and
+# for the nmos mirror its best cascode bias, the classic cascode beside it and a sweep of twelve nmos records.
 studies: views
 	@rc=0; \
 	signoff sim signoff/studies.toml mirror_op --schematic --corner tt --at vout=0.3,0.9 || rc=1; \
 	for c in tt slow_cold fast_hot; do \
 		signoff sim signoff/studies.toml mirror_vcas --corner $$c || rc=1; \
-		signoff sim signoff/studies.toml mirror_forms --schematic --corner $$c || rc=1; \
 		signoff sim signoff/studies.toml mirror_vcas_p2 --corner $$c || rc=1; \
+		signoff sim signoff/studies.toml mirror_vcas_n --corner $$c || rc=1; \
+		signoff sim signoff/studies.toml mirror_forms_n --schematic --corner $$c || rc=1; \
+		signoff sim signoff/studies.toml mirror_sweep_n --schematic --corner $$c || rc=1; \
 	done; \
 	for c in fast_hot slow_cold; do \
+		signoff sim signoff/studies.toml mirror_vcas --corner $$c --at temp=125 --at vdd=1.14 || rc=1; \
 		signoff sim signoff/studies.toml mirror_vcas_p2 --corner $$c --at temp=125 --at vdd=1.14 || rc=1; \
 	done; exit $$rc
 

@@ -2,9 +2,9 @@ Design review
 =============
 
 This is the project's review table. Each row is one finding: the case that fails, its severity, the fix
-or the reason for none, the test or run that covers it, and its state. The findings DR-1 to DR-20 come
-from three review rounds of the architecture; the cases 1 to 3 come from a review of the comparator's rows;
-the rows P-1 onwards are the project's own findings.
+or the reason for none, the test or run that covers it, and its state. The findings DR-1 to DR-25 come
+from four review rounds of the architecture. The cases 1 to 3 come from a review of the comparator's rows,
+and the rows P-1 onwards are the project's own findings.
 
 Severity is *high* where a signed-off row or the generator's contract would fail on real silicon or in
 sign-off, *medium* where a figure would be misread or a fault go uncaught, and *low* where only effort or
@@ -185,6 +185,57 @@ Findings of the architecture review
      - Own rows cmp_sys_offset (±1 mV at 0.28 V, no mismatch) and offset_mean (±2 mV, every corner).
      - Those rows in signoff/adc_core.toml.
      - not built (hydroramp:spec:cmp_sys_offset, hydroramp:spec:offset_mean)
+   * - DR-21
+     - A clean OTA with an ntap input pair, a ptap sink and a ptap outer ring fails "guard ring", because
+       every expected ring is held to the box of all fingers in the view. With an ntap outer ring, the outer
+       loop satisfies the input pair's expectation, so removed_guard_ring is not caught. Letters of three
+       primitives collide in one group map, and instances side by side merge into one pattern row.
+     - high
+     - A block's expectations list its instances, each with its primitive's expectation, its transform and
+       its map from ports to nets. Each check runs on every instance in place, and only the block's own
+       rings are held to the union of its instances.
+     - ``make check-geometry`` on the clean OTA. The locked fault removed_guard_ring. A test with the outer
+       ring present and the input pair's ring removed.
+     - not built, because no block exists yet
+   * - DR-22
+     - On the Hdl21 path, cells/ota.spice would hold every primitive ahead of the ota, because vlsirtools
+       exports a module with its dependencies. The two paths would then differ, ``rebuilt`` would fail, and
+       lvs would see two definitions of ota_in_pair.
+     - high
+     - A block's SPICE view holds its own .subckt alone. On the Hdl21 path the primitives enter the block as
+       external modules.
+     - The both-paths byte test on cells/ota.spice. signoff's rebuilt and lvs on the ota.
+     - not built
+   * - DR-23
+     - A registry time-out fails the optional Hdl21 install, make goes on down the plain path, the second
+       venv is plain too, and CI passes with no Hdl21 netlist at all.
+     - medium
+     - Under CI the project's venv must take the Hdl21 path and the second venv the plain path. .ci/run fails
+       unless the two reports name them.
+     - .ci/run's check of both reports. A test in which a report naming the wrong path fails it.
+     - not built. CI has one venv today, and tests/test_netlist.py compares both paths inside it (DR-11).
+   * - DR-24
+     - A phase line on the Metal2 track next to virtual ground couples about 1 fF, which puts 1.3 mV on
+       0.9 pF against a predicted pedestal near 160 µV.
+     - high
+     - Virtual ground runs between vss tracks, and no switched net runs beside it or across it. The extracted
+       gate-to-virtual-ground capacitance is added to eq. XI's overlap term for the extracted comparison.
+     - pedestal_ratio on the extracted integrator. The pedestal bench prints the extracted coupling from rst
+       and the phases to virtual ground.
+     - not built
+   * - DR-25
+     - An nmos low-voltage cascode of one record as the comparator's folded-stage mirror leaves saturation at
+       fast_hot. Its best ratio error, about 3 %, gives about 1.3 mV of systematic offset, past
+       cmp_sys_offset's ±1 mV.
+     - high
+     - The folded stage uses a simple mirror of long devices whose drains sit at one VGS, or the mirror part
+       with a wider cascode row given as a second motif after '/'. cmp_sys_offset is settled at fast_hot on
+       the schematic first.
+     - cmp_sys_offset and offset_mean at every corner, on the schematic and then extracted. The limit of
+       the one-record nmos mirror is shown by mirror_sweep_n in ``make studies`` (mirror datasheet, section
+       The nmos low-voltage cascode).
+     - not built. The record takes one motif row for MOS parts today, so the second form needs a record rule
+       of its own.
 
 Cases of the review of the comparator's rows
 --------------------------------------------
@@ -272,15 +323,20 @@ Findings of the project
      - The random draw's run, read from its file dates (doc/performance.md).
      - open
    * - P-6
-     - lib_mirror misses mirror_error at 0.9 V at every corner and at both outputs at fast_hot: 2.72 % at tt,
-       1.95 % at slow_cold and 22.71 % at fast_hot on the extracted cell.
+     - The first reference record of lib_mirror (sg13_lv_nmos, w 2 µm, l 1 µm, ABBA × 2, ptap, at 1 µA)
+       missed mirror_error at 0.9 V at every corner and at both outputs at fast_hot: 2.72 % at tt, 1.95 % at
+       slow_cold and 22.71 % at fast_hot on the extracted cell.
      - high
-     - None within the locked record. ±1 % at 0.9 V needs about 68 MΩ with ref at 0.22 V, and an l 1 µm
-       cascode at 1 µA gives 19 to 39 MΩ. At fast_hot the mirror device's VGS (0.09 V) is below the two
-       saturation voltages that the reference side needs. Three attempts, and their figures, are in the
-       mirror datasheet, section Current error of lib_mirror.
-     - mirror_dc in ``signoff run signoff/primitives.toml``; mirror_vcas and mirror_forms in ``make studies``.
-     - open (primitives:spec:mirror_error)
+     - The record of the reference cell is a design choice, and the row is not. lib_mirror is now sg13_lv_pmos,
+       w 4 µm, l 2 µm, ABBA × 1, ntap, with its cascode gate from a pmos diode (w 0.5 µm, l 2 µm) at 1 µA. The
+       nmos record stays as lib_mirror_n with an own stretch row. Three earlier attempts kept the nmos record
+       and missed: its diode bias (22.71 % at fast_hot), the best fixed bias a corner (19.68 %) and the classic
+       cascode (6.63 %, schematic). Twelve nmos records at their best bias read 2.99 % at best at fast_hot
+       (mirror datasheet, section The nmos low-voltage cascode).
+     - mirror_error in ``signoff run signoff/primitives.toml``: 0.03 / −0.04 % at tt, 0.03 / −0.12 % at
+       slow_cold and 0.31 / 0.21 % at fast_hot. ``make crossings``: −0.66 % at worst. mirror_sweep_n,
+       mirror_vcas_n and mirror_forms_n in ``make studies``.
+     - met
    * - P-7
      - The pmos 1:2 mirror at w 2 µm read −1.45 % at 0.9 V at ss, 125 °C and 1.14 V, past its own ±1 % row,
        because the output leaves only 0.24 V across the two pmos there.
@@ -327,13 +383,13 @@ Findings of the project
      - tests/cases/caps/sweep_caps_four_letter_odd.json (dummies 2, 2.52 µm plates) in the sweep.
      - met
    * - P-13
-     - signoff stops the locked row caps_ratio because its bench caps_ac never uses {vdd}, and asks for a
-       reason in the row. The locked file cannot carry one, and the array is passive.
+     - signoff stopped the locked row caps_ratio because its bench caps_ac never uses {vdd}, and asked for a
+       reason in the row, which the locked file could not carry. The array is passive.
      - low
-     - None in the project, because the row is locked. The own row lib_caps_ratio, with the same figure,
-       bounds and cell and that reason, stands in.
-     - lib_caps_ratio in ``signoff run signoff/primitives.toml``.
-     - open (tool row primitives:spec:caps_ratio)
+     - The locked row now carries the reason, so signoff judges it at every corner. The own row
+       lib_caps_ratio, which stood in with the same figure, bounds and cell, is removed.
+     - caps_ratio in ``signoff run signoff/primitives.toml``: 0.0033, 0.0030 and 0.0036 %.
+     - met
    * - P-14
      - lib_caps_a16, the integrating capacitor's form at 6 µm units (886.9 fF), covers 4,507.6 µm², 13 % over
        the int_cap budget of 4,000 µm². Twenty dummy units surround sixteen matched ones.
@@ -359,4 +415,16 @@ Findings of the project
        cap cells' sum under the limit.
      - tests/test_sweep.py: the cap cells of signoff/primitives.toml and signoff/sweep.toml each under
        174,800 µm² together. The draw in two groups under the limit passed drc on all 16.
+     - met
+   * - P-17
+     - At ngspice's default reltol of 1e-3, mirror_dc's ±10 mV step read lib_mirror's output resistance at
+       vout 0.9 V as 91.1 MΩ on the schematic at tt, 8 % above the slope. A 20 mV step moves the output
+       current by only 0.24 nA there, under the solver's tolerance of about 1 nA on 1 µA, and the plain
+       gm·ro·ro then read 27 % low.
+     - low
+     - mirror_dc, mirror_dc_n and mirror_op step by ±1 mV at reltol 1e-5. In a scratch run of mirror_op's
+       circuit at that reltol (deck not kept), the ±10 mV, ±1 mV and ±0.1 mV steps read 82.0, 84.5 and
+       83.8 MΩ at 0.9 V, and the full formula gives 83.9 MΩ.
+     - The output resistance hand check in the mirror datasheet. tests/test_mirror_dc.py reads a stand-in's
+       resistor back.
      - met

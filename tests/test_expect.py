@@ -24,6 +24,6 @@ def test_ring_cell_expects_its_guarded_box():
 def test_mirror_expects_two_rows_named_by_the_cascode_drains():
     e = expect.expectation("lib_mirror")
     assert e["groups"] == {"A": {"net": "ref"}, "B": {"net": "out"}}
-    assert e["rows"] == ["DABBAABBAD", "DABBAABBAD"]
-    assert e["ports"] == ["ref", "out", "cas", "vss"]
-    assert e["bulk"] == "vss"
+    assert e["rows"] == ["DABBAD", "DABBAD"]
+    assert e["ports"] == ["ref", "out", "cas", "vdd"]
+    assert e["bulk"] == "vdd"

@@ -214,12 +214,13 @@ def test_centroid_half_unit_centres_exact():
                                                  ("cascode", "B", -5, "row 2: worst group"),
                                                  ("mirror", "B", 5, "row 1: worst group")])
 def test_moved_mirror_finger_fails_centroid_in_its_row(built, row, letter, dx, text):
-    """lib_mirror: one finger of one row moved by one grid step fails centroid, in that row."""
+    """lib_mirror, ABBA x 1: one of a group's two fingers moved 5 nm moves the group 2.5 nm and the common
+    centroid of four fingers 1.25 nm, so both groups lie 1.25 nm off it, in that row alone."""
     folder, e = edit(built, "lib_mirror")
     e.move(e.fingers(letter, row)[0], dx)
     e.save()
     ok, got = run(folder, "lib_mirror")["centroid"]
-    assert not ok and text in got and "0.62 nm" in got
+    assert not ok and text in got and "1.25 nm" in got
 
 
 def test_ratio_motif_passes_centroid(built):
@@ -259,8 +260,8 @@ def test_mirror_fingers_found_through_their_cascodes(built):
     fs = view.fingers()
     rows = classify.by_row(fs)
     label = dict(zip(map(id, fs), classify.letters(fs, expect)))
-    assert [classify.letter(f, expect) for f in rows[0]] == list("D????????D")
-    assert ["".join(label[id(f)] for f in r) for r in rows] == ["DABBAABBAD"] * 2
+    assert [classify.letter(f, expect) for f in rows[0]] == list("D????D")
+    assert ["".join(label[id(f)] for f in r) for r in rows] == ["DABBAD"] * 2
     assert rows[0][1].right.startswith("$") and rows[0][1].right == rows[1][1].left
 
 
@@ -271,7 +272,7 @@ def test_cut_strap_leaves_mirror_fingers_unknown(built):
     e.top.shapes(e.layer(L.METAL3)).clear()
     e.save()
     ok, got = run(folder, "lib_mirror")["pattern"]
-    assert not ok and "'D????????D'" in got
+    assert not ok and "'D????D'" in got
 
 
 def F(x, gate, left, right, y=0):

@@ -54,15 +54,22 @@ def test_pair_devices_sized_from_the_record():
 
 def test_hdl21_module_has_the_mirror():
     m = netlist.module("lib_mirror")
-    assert sorted(m.ports) == ["cas", "out", "ref", "vss"]
+    assert sorted(m.ports) == ["cas", "out", "ref", "vdd"]
     assert sorted(m.signals) == ["mid_a", "mid_b"]
     assert sorted(m.instances) == ["ca", "cb", "ma", "mb"]
 
 
 def test_mirror_devices_wired_as_a_low_voltage_cascode():
-    """Mirror gates on ref, the reference cascode's drain; cascode gates on cas; bulk on vss."""
+    """Mirror gates on ref, the reference cascode's drain; cascode gates on cas; sources and bulk on vdd."""
     text = netlist.text("lib_mirror")[0]
-    assert text.count("w='8u' l='1u' ng='4' m='1'") == 4
+    assert text.count("+ sg13_lv_pmos") == 4 and text.count("w='8u' l='2u' ng='2' m='1'") == 4
+    for nets in ("mid_a ref vdd vdd", "mid_b ref vdd vdd", "ref cas mid_a vdd", "out cas mid_b vdd"):
+        assert f"+ {nets} \n" in text
+
+
+def test_nmos_mirror_wired_to_vss():
+    text = netlist.text("lib_mirror_n")[0]
+    assert text.count("+ sg13_lv_nmos") == 4 and text.count("w='8u' l='1u' ng='4' m='1'") == 4
     for nets in ("mid_a ref vss vss", "mid_b ref vss vss", "ref cas mid_a vss", "out cas mid_b vss"):
         assert f"+ {nets} \n" in text
 

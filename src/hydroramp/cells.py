@@ -15,9 +15,11 @@ CELLS = {
     # Two more pair sizes for the library's growth.
     "lib_pair_n": ("pair", Record("sg13_lv_nmos", 2, 1, fingers=1, pattern="ABBA", dummies=1, ring="ptap")),
     "lib_pair_p4": ("pair", Record("sg13_lv_pmos", 1, 4, fingers=1, pattern="ABBA", dummies=2, ring="double")),
-    # Reference cascode mirror, and two more mirrors: a pmos 1:2 and a long nmos in a double ring.
-    "lib_mirror": ("mirror", Record("sg13_lv_nmos", 2, 1, fingers=2, pattern="ABBA", dummies=1, ring="ptap")),
+    # Reference cascode mirror, and three more mirrors: a pmos 1:2, an nmos of l 1 µm and a long nmos in a
+    # double ring.
+    "lib_mirror": ("mirror", Record("sg13_lv_pmos", 4, 2, fingers=1, pattern="ABBA", dummies=1, ring="ntap")),
     "lib_mirror_p2": ("mirror", Record("sg13_lv_pmos", 4, 2, fingers=1, pattern="ABBBBA", dummies=1, ring="ntap")),
+    "lib_mirror_n": ("mirror", Record("sg13_lv_nmos", 2, 1, fingers=2, pattern="ABBA", dummies=1, ring="ptap")),
     "lib_mirror_n4": ("mirror", Record("sg13_lv_nmos", 2, 4, fingers=1, pattern="ABBA", dummies=1, ring="double")),
     # A ring alone of each kind, sized round the row its record describes.
     "lib_ring_ptap": ("ring", Record("sg13_lv_nmos", 2, 1, fingers=1, pattern="A", dummies=0, ring="ptap")),

@@ -1,6 +1,6 @@
-mirror_forms: the part's low-voltage cascode beside the classic stacked-diode cascode, at the sizes of lib_mirror
-* Low-voltage form: lib_mirror, cascode gate from a diode-connected sg13_lv_nmos (w 1 um, l 4 um) at 1 uA,
-* as in mirror_dc. Classic form: the four devices of lib_mirror (sg13_lv_nmos, w 8 um, l 1 um, ng 4 each)
+mirror_forms_n: the part's low-voltage cascode beside the classic stacked-diode cascode, at the sizes of lib_mirror_n
+* Low-voltage form: lib_mirror_n, cascode gate from a diode-connected sg13_lv_nmos (w 1 um, l 4 um) at 1 uA,
+* as in mirror_dc_n. Classic form: the four devices of lib_mirror_n (sg13_lv_nmos, w 8 um, l 1 um, ng 4 each)
 * with the mirror gates on the reference mirror device's own drain and the cascode gates on ref.
 * 1 uA into each ref; out held at 0.3 V and 0.9 V in two copies of each. The _pct figures are
 * (Iout/Iref - 1) x 100; the _vref_v figures are the ref voltage of each form with out at 0.3 V.
@@ -11,10 +11,10 @@ Xbias cas cas 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
 
 Iref_lv_low vdd ref_lv_low 1u
 Vout_lv_low out_lv_low 0 0.3
-Xlv_low ref_lv_low out_lv_low cas 0 lib_mirror
+Xlv_low ref_lv_low out_lv_low cas 0 lib_mirror_n
 Iref_lv_high vdd ref_lv_high 1u
 Vout_lv_high out_lv_high 0 0.9
-Xlv_high ref_lv_high out_lv_high cas 0 lib_mirror
+Xlv_high ref_lv_high out_lv_high cas 0 lib_mirror_n
 
 Iref_cl_low vdd ref_cl_low 1u
 Vout_cl_low out_cl_low 0 0.3

@@ -94,7 +94,7 @@ bottom plate's load apart from the capacitors.
 | cell | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|---|
 | lib_caps | C(A), C(B) (fF) | 701.69, 701.67 | 769.01, 768.99 | 634.42, 634.40 | |
-| lib_caps | ratio_error_pct (%) | 0.0033 | 0.0030 | 0.0036 | lib_caps_ratio ±0.5 % (caps_ratio's bounds), met |
+| lib_caps | ratio_error_pct (%) | 0.0033 | 0.0030 | 0.0036 | caps_ratio ±0.5 % (locked), met |
 | lib_caps | port ratio (%) | −0.016 | −0.014 | −0.017 | |
 | lib_caps_min | C(A), C(B) (fF) | 170.92, 170.90 | 186.43, 186.41 | 155.42, 155.40 | |
 | lib_caps_min | ratio_error_pct (%) | 0.014 | 0.013 | 0.016 | caps_min_ratio ±0.5 %, met |
@@ -113,9 +113,8 @@ feedback factor must allow for. The corner crossings of `make crossings` hold no
 passive array, because the cap library's two extremes are already at slow_cold and fast_hot and the MIM's
 temperature coefficient is 3.6 ppm/K.
 
-The locked row caps_ratio is pending with a tool reason. signoff stops it with "the deck of bench caps_ac
-never uses {vdd}" and asks for a reason in the row, which the locked file cannot carry. The array is passive and
-has no supply. The own row lib_caps_ratio has the same figure, bounds and cell, and that reason.
+The bench caps_ac never uses {vdd}, because the array is passive and has no supply. The locked row caps_ratio
+carries that reason, so signoff judges it at every corner.
 
 Over 40 mismatch samples at tt, lib_caps' ratio_error_pct has a sigma of 0.0708 % (row caps_ratio_sigma,
 ≤ 0.167 %, three sigma inside caps_ratio's ±0.5 %, met).
