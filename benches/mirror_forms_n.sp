@@ -4,7 +4,7 @@ mirror_forms_n: the part's low-voltage cascode beside the classic stacked-diode 
 * with the mirror gates on the reference mirror device's own drain and the cascode gates on ref.
 * 1 uA into each ref; out held at 0.3 V and 0.9 V in two copies of each. The _pct figures are
 * (Iout/Iref - 1) x 100; the _vref_v figures are the ref voltage of each form with out at 0.3 V.
-.option klu
+.option klu reltol=1e-5
 Vdd vdd 0 {vdd}
 Ibias vdd cas 1u
 Xbias cas cas 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1

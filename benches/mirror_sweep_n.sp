@@ -4,7 +4,7 @@ mirror_sweep_n: the least error of the nmos low-voltage cascode over twelve reco
 * are kit devices wired as the part wires them; the cell lib_mirror_n runs beside them and must read as record 1.
 * Each record has two copies, out held at 0.3 V (xlow) and 0.9 V (xhigh). worst is the larger |error| of
 * the two at each bias; best_pct_N is its least over the sweep and vcas_N the bias where it falls.
-.option klu
+.option klu reltol=1e-5
 .subckt lv_cascode_bench vdd cas w=1u l=1u ng=1 vout=0.3
 Iref vdd ref 1u
 Vout out 0 {vout}

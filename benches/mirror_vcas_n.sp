@@ -2,7 +2,7 @@ mirror_vcas_n: the best cascode bias of lib_mirror_n at one corner, for both out
 * Two copies of the mirror_dc_n circuit share one swept cascode gate voltage: out held at 0.3 V in one and 0.9 V
 * in the other, 1 uA into ref in each. worst_pct is the larger |error| of the two at each bias;
 * best_pct is its least over the sweep and vcas_best the bias where it falls.
-.option klu
+.option klu reltol=1e-5
 Vdd vdd 0 {vdd}
 Vcas cas 0 0.4
 Iref_low vdd ref_low 1u

@@ -1,8 +1,10 @@
 mirror_vcas_p2: the cascode bias window of lib_mirror_p2 at one corner, for both output voltages at once
 * Two copies of the mirror_dc_p2 circuit share one swept cascode gate voltage: out held at 0.3 V in one and
-* 0.9 V in the other, 1 uA out of ref in each. worst_pct is the larger |error| of the two at each bias.
-* vcas_low and vcas_high are the edges of the window where worst_pct is under 1 %, best_pct the least worst_pct.
-.option klu
+* 0.9 V in the other, 1 uA out of ref in each and 2 uA out when exact. worst_pct is the larger |error| of the
+* two at each bias; best_pct is its least and vcas_best the bias where it falls. vcas_low and vcas_high are
+* the edges of the window round the best bias: where worst_pct last falls under 1 % below it and first rises
+* over 1 % above it.
+.option klu reltol=1e-5
 Vdd vdd 0 {vdd}
 Vcas cas 0 0.5
 Iref_low ref_low 0 1u
@@ -18,47 +20,11 @@ let e_high = abs(i(Vout_high) / 2e-6 - 1) * 100
 let worst = (e_low + e_high + abs(e_low - e_high)) / 2
 meas dc best min worst
 meas dc vbest min_at worst
+meas dc vlow when worst = 1 fall = last to = $&vbest
+meas dc vhigh when worst = 1 rise = 1 from = $&vbest
 echo "best_pct = $&best"
 echo "vcas_best = $&vbest"
-* The window's edges: from the least worst_pct, step out each way while worst_pct stays under 1 %
-let low = 0
-let high = 0
-if best < 1
-  let n = length(worst)
-  let kb = 0
-  let k = 0
-  while k < n
-    if worst[k] < worst[kb]
-      let kb = k
-    end
-    let k = k + 1
-  end
-  let k = kb
-  let go = 1
-  while go
-    let go = 0
-    if k > 0
-      if worst[k - 1] < 1
-        let k = k - 1
-        let go = 1
-      end
-    end
-  end
-  let low = v(cas)[k]
-  let k = kb
-  let go = 1
-  while go
-    let go = 0
-    if k < n - 1
-      if worst[k + 1] < 1
-        let k = k + 1
-        let go = 1
-      end
-    end
-  end
-  let high = v(cas)[k]
-end
-echo "vcas_low = $&low"
-echo "vcas_high = $&high"
+echo "vcas_low = $&vlow"
+echo "vcas_high = $&vhigh"
 .endc
 .end

@@ -330,7 +330,7 @@ Findings of the project
      - The record of the reference cell is a design choice, and the row is not. lib_mirror is now sg13_lv_pmos,
        w 4 µm, l 2 µm, ABBA × 1, ntap, with its cascode gate from a pmos diode (w 0.5 µm, l 2 µm) at 1 µA. The
        nmos record stays as lib_mirror_n with an own stretch row. Three earlier attempts kept the nmos record
-       and missed: its diode bias (22.71 % at fast_hot), the best fixed bias a corner (19.68 %) and the classic
+       and missed: its diode bias (22.71 % at fast_hot), the best fixed bias a corner (19.69 %) and the classic
        cascode (6.63 %, schematic). Twelve nmos records at their best bias read 2.99 % at best at fast_hot
        (mirror datasheet, section The nmos low-voltage cascode).
      - mirror_error in ``signoff run signoff/primitives.toml``: 0.03 / −0.04 % at tt, 0.03 / −0.12 % at
@@ -428,3 +428,17 @@ Findings of the project
      - The output resistance hand check in the mirror datasheet. tests/test_mirror_dc.py reads a stand-in's
        resistor back.
      - met
+   * - P-18
+     - The bias window study of lib_mirror_p2 printed 0 V for both edges where no window existed, and a
+       window read from the first and last crossings of 1 % would take in a second dip under 1 % beyond a
+       bump: at fast_hot the error of both pmos mirrors rises over 1 % above 0.905 V and falls under it again
+       near 0.97 V. The DC sweeps of the studies ran at reltol 1e-3, which lets a swept current stop about 1 nA
+       from 1 µA.
+     - low
+     - Both window decks read the edges round the best bias, the last fall under 1 % below it and the first
+       rise above it, and print no edge where there is no window, so signoff voids the run. Every mirror study
+       deck runs at reltol 1e-5.
+     - tests/test_mirror_studies.py: known curves with either copy dominant, a second dip, a window 0.01 %
+       inside the bound and none 0.01 % outside it, and the nmos sweep's record 1 against the cell.
+     - met
+

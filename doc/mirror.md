@@ -133,8 +133,8 @@ cell lib_mirror_n runs in the same deck and reads exactly record 1's figures at 
 | 2, as lib_mirror_n4 | 2, 4, ABBA × 1 | 0.87 | 0.69 | 6.59 | 0.395 | 0.174 | 0.101 | 0.371 |
 | 3 | 1, 10, ABBA × 1 | 0.67 | 0.23 | 2.99 | 0.370 | 0.507 | 0.087 | 0.603 |
 | 4 | 1, 8, ABBA × 1 | 0.40 | 0.27 | 3.35 | 0.620 | 0.287 | 0.090 | 0.511 |
-| 5 | 0.5, 8, ABBA × 1 | 1.82 | 0.70 | 3.51 | 0.910 | 0.365 | 0.077 | 0.708 |
-| 6 | 0.5, 4, ABBA × 1 | 0.47 | 0.31 | 3.69 | 0.610 | 0.286 | 0.088 | 0.508 |
+| 5 | 0.5, 8, ABBA × 1 | 1.82 | 0.71 | 3.51 | 0.910 | 0.365 | 0.077 | 0.708 |
+| 6 | 0.5, 4, ABBA × 1 | 0.48 | 0.31 | 3.70 | 0.610 | 0.286 | 0.088 | 0.508 |
 | 7 | 0.5, 2, ABBA × 1 | 0.73 | 0.56 | 4.54 | 0.475 | 0.231 | 0.102 | 0.416 |
 | 8 | 0.15, 2, ABBA × 1 | 1.71 | 0.77 | 3.54 | 0.385 | 0.473 | 0.034 | 0.637 |
 | 9 | 0.25, 0.5, ABBA × 1 | 1.28 | 0.89 | 5.08 | 0.390 | 0.208 | 0.128 | 0.359 |
@@ -185,22 +185,25 @@ on 1.14 V).
 | cell | condition | window (V) | best bias (V) | least worst error (%) | bench diode (V) |
 |---|---|---|---|---|---|
 | lib_mirror | tt | 0.169 to 0.760 | 0.595 | 0.03 | 0.575 |
-| lib_mirror | slow_cold | 0.331 to 0.614 | 0.505 | 0.08 | 0.465 |
-| lib_mirror | fast_hot | 0.520 to 0.971 | 0.765 | 0.25 | 0.713 |
+| lib_mirror | slow_cold | 0.331 to 0.613 | 0.505 | 0.08 | 0.465 |
+| lib_mirror | fast_hot | 0.520 to 0.905 | 0.765 | 0.25 | 0.713 |
 | lib_mirror | ff, 125 °C, 1.14 V | 0.397 to 0.797 | 0.650 | 0.32 | 0.593 |
 | lib_mirror | ss, 125 °C, 1.14 V | 0.343 to 0.719 | 0.560 | 0.51 | 0.473 |
-| lib_mirror_p2 | tt | 0.170 to 0.760 | 0.605 | 0.03 | 0.607 |
-| lib_mirror_p2 | slow_cold | 0.335 to 0.610 | 0.505 | 0.09 | 0.495 |
-| lib_mirror_p2 | fast_hot | 0.520 to 0.905 | 0.765 | 0.25 | 0.746 |
-| lib_mirror_p2 | ff, 125 °C, 1.14 V | 0.400 to 0.795 | 0.645 | 0.32 | 0.626 |
-| lib_mirror_p2 | ss, 125 °C, 1.14 V | 0.345 to 0.715 | 0.560 | 0.51 | 0.515 |
+| lib_mirror_p2 | tt | 0.168 to 0.763 | 0.605 | 0.03 | 0.607 |
+| lib_mirror_p2 | slow_cold | 0.331 to 0.612 | 0.505 | 0.09 | 0.495 |
+| lib_mirror_p2 | fast_hot | 0.519 to 0.907 | 0.765 | 0.25 | 0.746 |
+| lib_mirror_p2 | ff, 125 °C, 1.14 V | 0.396 to 0.800 | 0.645 | 0.32 | 0.626 |
+| lib_mirror_p2 | ss, 125 °C, 1.14 V | 0.344 to 0.717 | 0.560 | 0.51 | 0.515 |
 
 A fixed voltage from 0.52 V to 0.61 V lies in every window of both mirrors, because slow_cold's ends at 0.61 V and
 fast_hot's starts at 0.52 V. That leaves 45 mV on either side of 0.565 V, while each bench's diode lies 115 mV or
-more inside every window, so a bias that follows the process as a diode does is the safer choice. lib_mirror's
-windows are read where the error first falls under 1 % and last rises over it, lib_mirror_p2's by stepping out
-from the best bias. Both ways give the same edges where the error has one dip in cas.
-lib_mirror_n has no window at any corner (its best is 2.70 % at tt, mirror_vcas_n in `make studies`, extracted).
+more inside every window, so a bias that follows the process as a diode does is the safer choice.
+
+Each window is the span round the best bias where the error stays under 1 %. At fast_hot the error of both
+mirrors rises over 1 % above about 0.905 V and falls under it again near 0.97 V, and that second dip is not part
+of the window. tests/test_mirror_studies.py runs both window decks on stand-ins whose error is a known curve
+with such a second dip, and reads the least error, its bias and the edges back against the same sweep computed
+in Python. lib_mirror_n has no window at any corner (its best is 2.71 % at tt, mirror_vcas_n in `make studies`, extracted).
 
 ## Every record draws clean
 
