@@ -23,6 +23,7 @@ from one KLayout process in under 30 s, and `make test` under 60 minutes on 2 co
 | hydroramp-cell of the largest array of 2.4 µm units (A × 64, dummies 1: 4,356 units), before and after the mesh was cut in one step and the shield check looked up its holes by grid square | `time .venv/bin/hydroramp-cell caps big.json big_caps --out out` | 101.2 s before, 7.6 s after |
 | sign-off of the sweep of 24 pair, 10 mirror and 9 caps records, after the cap arrays came in | `/usr/bin/time -f "%e s wall %U s user %S s sys" signoff run signoff/sweep.toml` | 14.7 s (64.1 s user, 7.9 s sys) |
 | sign-off of the primitives with the pmos reference mirror and lib_mirror_n (13 cells), spec rows at tight reltol on the mirror benches | `/usr/bin/time -f "%e s wall" signoff run signoff/primitives.toml` | 40.1 s |
+| a clean clone's whole CI with an empty HOME, with the pmos reference mirror and the mirror study tests | `env HOME= CI=true /usr/bin/time -f "CI wall %e s" bash .ci/run` in a fresh clone of b27e4ae | 127.1 s |
 
 The sign-off times of the primitives and the sweep were taken while the run of 16 random records went on beside them,
 so they are longer than on an idle machine (the primitives took 21.6 s before).
