@@ -64,7 +64,10 @@ Xhigh12 vdd cas lv_cascode_bench w=160u l=10u ng=16 vout=0.9
 .control
 dc Vcas 0.05 1.0 5m
 set sweep = $curplot
-foreach k cell 1 2 3 4 5 6 7 8 9 10 11 12
+
+* Each record's least error and its bias, then its reference side there with out at 0.3 V: the mirror gate
+* voltage and threshold against the sum of the saturation voltages of ma and ca
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12
   setplot $sweep
   let e_low = abs(-i(v.xlow{$k}.vout) / 1e-6 - 1) * 100
   let e_high = abs(-i(v.xhigh{$k}.vout) / 1e-6 - 1) * 100
@@ -73,16 +76,6 @@ foreach k cell 1 2 3 4 5 6 7 8 9 10 11 12
   meas dc vbest min_at worst
   echo "best_pct_$k = $&best"
   echo "vcas_$k = $&vbest"
-end
-
-* Reference side of each record at its best bias, out at 0.3 V: the mirror gate voltage and threshold
-* against the sum of the saturation voltages of ma and ca
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12
-  setplot $sweep
-  let e_low = abs(-i(v.xlow{$k}.vout) / 1e-6 - 1) * 100
-  let e_high = abs(-i(v.xhigh{$k}.vout) / 1e-6 - 1) * 100
-  let worst = (e_low + e_high + abs(e_low - e_high)) / 2
-  meas dc vbest min_at worst
   alter Vcas dc = $&vbest
   op
   let vgs = v(xlow{$k}.ref)
@@ -92,5 +85,15 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12
   echo "vth_$k = $&vth"
   echo "vdsat_sum_$k = $&vdsat"
 end
+
+* The cell, whose devices lie one level deeper
+setplot $sweep
+let e_low = abs(-i(v.xlowcell.vout) / 1e-6 - 1) * 100
+let e_high = abs(-i(v.xhighcell.vout) / 1e-6 - 1) * 100
+let worst = (e_low + e_high + abs(e_low - e_high)) / 2
+meas dc best min worst
+meas dc vbest min_at worst
+echo "best_pct_cell = $&best"
+echo "vcas_cell = $&vbest"
 .endc
 .end
