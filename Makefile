@@ -1,33 +1,30 @@
 # hydro-ramp: make (venv and every view), make test (tests, geometry checks, signoff, pending list).
 PYTHON ?= python3
-VENV := .venv
+VENV ?= .venv
 VPY := $(VENV)/bin/python
-KLAYOUT ?= klayout
+BUILD ?= build
+export KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONDONTWRITEBYTECODE := 1
 CONFIGS := $(wildcard signoff/primitives.toml signoff/sweep.toml signoff/adc_core.toml)
 CASES := tests/cases
 SWEEP := $(basename $(notdir $(wildcard $(CASES)/*/*.json)))
 
-.PHONY: all venv views commit-views check-geometry pytest signoff test mc crossings studies clean
+.PHONY: all venv views commit-views check-geometry pytest signoff test mc crossings studies clean distclean
 
 all: venv views
 
-venv: $(VENV)/.done
-$(VENV)/.done: requirements.txt pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(VPY) -m pip install --no-cache-dir -q -r requirements.txt
-	$(VPY) -m pip install --no-cache-dir -q --no-deps -e .
-	touch $@
+# The venv: required packages, then Hdl21 as a step of its own; where Hdl21 does not install, the netlists
+# take the plain path. Remade when PYTHON changes or an install did not finish.
+venv:
+	@tools/venv.sh $(PYTHON) $(VENV)
 
-# Netlists, GDS, expectations and LEF, all under build/: the catalogue's cells, and the generator's sweep
-# (the record files under tests/cases) in build/sweep/. One KLayout process draws every cell.
+# Netlists, GDS, expectations and LEF of the catalogue under $(BUILD)/, and of the generator's sweep (the record
+# files under tests/cases) under $(BUILD)/sweep/, each with its report.json. Views are moved into place only
+# when every view of every cell is made.
 views: venv
-	$(VPY) -m hydroramp.views --cells build/cells --report build/report.json
-	$(VPY) -m hydroramp.views --cases $(CASES) --cells build/sweep/cells --report build/sweep/report.json
-	$(KLAYOUT) -zz -r src/hydroramp/layout/build.py -rd gds=build/gds -rd lef=build/lef \
-		-rd cases=$(CASES) -rd cases_gds=build/sweep/gds -rd cases_lef=build/sweep/lef
-	$(VPY) -m hydroramp.report build/report.json
+	$(VPY) -m hydroramp.views --out $(BUILD)
+	$(VPY) -m hydroramp.views --cases $(CASES) --out $(BUILD)/sweep
 
 # Copy the built SPICE and LEF views to the committed cells/ and lef/ (signoff's rebuilt holds them equal).
 commit-views: views
@@ -36,8 +33,8 @@ commit-views: views
 
 check-geometry: venv
 	@rc=0; \
-	$(VPY) -m hydroramp.checks.geometry --gds build/gds || rc=1; \
-	$(VPY) -m hydroramp.checks.geometry --gds build/sweep/gds $(SWEEP) || rc=1; \
+	$(VPY) -m hydroramp.checks.geometry --gds $(BUILD)/gds || rc=1; \
+	$(VPY) -m hydroramp.checks.geometry --gds $(BUILD)/sweep/gds --cases $(CASES) $(SWEEP) || rc=1; \
 	exit $$rc
 
 pytest: venv
@@ -93,3 +90,6 @@ studies: views
 
 clean:
 	rm -rf build
+
+distclean: clean
+	rm -rf $(VENV)

@@ -13,13 +13,22 @@ ODD = {"device": "sg13_lv_pmos", "w": "1.235", "l": "0.345", "fingers": 2, "patt
        "dummies": 2, "ring": "none"}
 
 
-def run(tmp_path, record, name="my_pair", part="pair", env=None, cwd=None):
+def run(tmp_path, record, name="my_pair", part="pair", env=None, cwd=None, out=None):
     path = tmp_path / "record.json"
     path.write_text(record if isinstance(record, str) else json.dumps(record))
-    out = tmp_path / "out"
+    out = out or tmp_path / "out"
     p = subprocess.run([EXE, part, str(path), name, "--out", str(out)], capture_output=True, text=True,
                        timeout=600, env=env, cwd=cwd)
     return p, out
+
+
+def one_line_error(p):
+    """Exit 2 with one line on stderr, and nothing on stdout."""
+    return p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1 and p.stdout == ""
+
+
+def snapshot(folder):
+    return {f: (folder / f).read_bytes() for f in sorted(os.listdir(folder))}
 
 
 def test_writes_nothing_outside_its_folder(tmp_path):
@@ -38,7 +47,9 @@ def test_odd_record_with_ring_none_builds_clean(tmp_path):
     assert p.returncode == 0, p.stdout + p.stderr
     assert sorted(os.listdir(out)) == ["my_pair.expect.json", "my_pair.gds", "my_pair.lef", "my_pair.spice"]
     lines = p.stdout.splitlines()
-    assert sum(line.startswith("wrote ") for line in lines) == 4
+    assert [line for line in lines if line.startswith("wrote ")] == [
+        f"wrote {out}/my_pair.spice", f"wrote {out}/my_pair.gds", f"wrote {out}/my_pair.lef",
+        f"wrote {out}/my_pair.expect.json"]
     assert "pass pattern my_pair: rows ['DDBAABBAABDD']" in lines
     assert "pass centroid my_pair: every group exactly on the common centroid" in lines
 
@@ -66,7 +77,7 @@ def test_odd_caps_record_builds_clean(tmp_path):
 
 def test_mos_record_refused_as_caps(tmp_path):
     p, out = run(tmp_path, ODD, name="my_caps", part="caps")
-    assert p.returncode == 2 and "a caps array takes cap_cmim" in p.stderr
+    assert one_line_error(p) and "a caps array takes cap_cmim" in p.stderr
     assert not os.path.exists(out)
 
 
@@ -79,32 +90,82 @@ def test_mos_record_refused_as_caps(tmp_path):
 ])
 def test_bad_record_writes_nothing(tmp_path, record, text):
     p, out = run(tmp_path, record)
-    assert p.returncode == 2 and text in p.stderr
+    assert one_line_error(p) and text in p.stderr
     assert not out.exists()
 
 
-def test_bad_name_writes_nothing(tmp_path):
-    p, out = run(tmp_path, ODD, name="My Pair")
-    assert p.returncode == 2 and not out.exists()
+@pytest.mark.parametrize("name", ["My Pair", "a" * 65, "a" * 300, "1pair", ""])
+def test_bad_name_writes_nothing(tmp_path, name):
+    p, out = run(tmp_path, ODD, name=name)
+    assert one_line_error(p) and "up to 64 lower-case letters" in p.stderr and not out.exists()
+
+
+def test_longest_name_builds(tmp_path):
+    p, out = run(tmp_path, ODD, name="a" * 64)
+    assert p.returncode == 0, p.stdout + p.stderr
 
 
 def test_missing_record_file_writes_nothing(tmp_path):
     p = subprocess.run([EXE, "pair", str(tmp_path / "absent.json"), "my_pair", "--out", str(tmp_path / "out")],
                        capture_output=True, text=True, timeout=60)
-    assert p.returncode == 2 and "cannot be read" in p.stderr
+    assert one_line_error(p) and "absent.json cannot be read (No such file or directory)" in p.stderr
     assert not (tmp_path / "out").exists()
 
 
 def test_no_kit_path_writes_nothing(tmp_path):
     env = {k: v for k, v in os.environ.items() if k not in ("PDK_ROOT", "KLAYOUT_PATH")}
     p, out = run(tmp_path, ODD, env=env)
-    assert p.returncode == 2 and "PDK_ROOT" in p.stderr
+    assert one_line_error(p) and "PDK_ROOT" in p.stderr
     assert not out.exists()
+
+
+def test_usage_error_is_one_line(tmp_path):
+    p = subprocess.run([EXE, "pair", str(tmp_path / "record.json"), "my_pair"], capture_output=True, text=True,
+                       timeout=60)
+    assert one_line_error(p) and "the following arguments are required: --out" in p.stderr
+
+
+def test_out_is_a_file(tmp_path):
+    (tmp_path / "taken").write_text("a file\n")
+    p, out = run(tmp_path, ODD, out=tmp_path / "taken")
+    assert one_line_error(p) and "taken cannot be made" in p.stderr
+    assert (tmp_path / "taken").read_text() == "a file\n"
+
+
+def test_out_below_a_file(tmp_path):
+    (tmp_path / "taken").write_text("a file\n")
+    p, out = run(tmp_path, ODD, out=tmp_path / "taken" / "out")
+    assert one_line_error(p) and "cannot be made (Not a directory)" in p.stderr
+
+
+def test_write_protected_folder(tmp_path, monkeypatch, capsys):
+    """Root writes through a mode of 0o500, so the refusal is planted where the staging folder is made."""
+    (tmp_path / "record.json").write_text(json.dumps(ODD))
+
+    def refuse(*a, **k):
+        raise PermissionError(13, "Permission denied")
+    monkeypatch.setattr(cell.views.tempfile, "mkdtemp", refuse)
+    rc = cell.main(["pair", str(tmp_path / "record.json"), "my_pair", "--out", str(tmp_path / "out")])
+    err = capsys.readouterr().err
+    assert rc == 2 and err.strip().splitlines() == [f"hydroramp-cell: {tmp_path}/out cannot be written "
+                                                    "(Permission denied)"]
+
+
+def test_failed_layout_step_leaves_earlier_views(tmp_path):
+    """A second build of the same name, with another record and a kit path without PCells, fails in one line
+    and leaves the first build's four views byte for byte, with no staging folder."""
+    p, out = run(tmp_path, ODD)
+    assert p.returncode == 0, p.stdout + p.stderr
+    before = snapshot(out)
+    env = dict(os.environ, KLAYOUT_PATH=str(tmp_path / "nokit"))
+    p, _ = run(tmp_path, dict(ODD, w="2"), env=env)
+    assert one_line_error(p) and "KLayout failed (exit 1)" in p.stderr
+    assert snapshot(out) == before
 
 
 def test_failing_check_exits_nonzero(tmp_path, monkeypatch, capsys):
     """A geometry check that fails makes the command exit 1 and name the check."""
     (tmp_path / "record.json").write_text(json.dumps(ODD))
-    monkeypatch.setattr(cell.geometry, "run_cell", lambda folder, name: [("guard ring", False, "planted")])
+    monkeypatch.setattr(cell.geometry, "run_cell", lambda folder, name, expected=None: [("guard ring", False, "planted")])
     rc = cell.main(["pair", str(tmp_path / "record.json"), "my_pair", "--out", str(tmp_path / "out")])
     assert rc == 1 and "FAIL guard ring my_pair: planted" in capsys.readouterr().out

@@ -1,7 +1,8 @@
-"""Write the SPICE views CELL.spice and a report (which netlist path ran, and why).
+"""Every view of a set of cells, moved into place only when all views of every cell are made.
 
-python -m hydroramp.views [--path auto|hdl21|plain] [--cells DIR] [--report FILE] [--cases DIR]
-With --cases, the cells are the record files DIR/PART/NAME.json instead of the catalogue.
+python -m hydroramp.views [--path auto|hdl21|plain] [--cases DIR] --out DIR
+writes DIR/cells/NAME.spice, DIR/gds/NAME.gds, DIR/gds/NAME.expect.json and DIR/lef/NAME.lef for the catalogue,
+or for the record files DIR/PART/NAME.json with --cases, then DIR/report.json last.
 """
 from __future__ import annotations
 
@@ -9,70 +10,192 @@ import argparse
 import json
 import os
 import platform
+import shutil
+import subprocess
 import sys
+import tempfile
 
 from . import cells, netlist
+from .record import RecordError
+
+BUILD = os.path.join(os.path.dirname(os.path.abspath(__file__)), "layout", "build.py")
+
+# View kind: (folder under --out, file ending). The expectation goes last, because it carries the record
+# that check-geometry compares.
+VIEWS = {"spice": ("cells", ".spice"), "gds": ("gds", ".gds"), "lef": ("lef", ".lef"),
+         "expect": ("gds", ".expect.json")}
+
+# Written by the venv step into the venv: how the optional Hdl21 install went
+INSTALL_NOTE = "hdl21-install.txt"
+
+
+class ViewsError(Exception):
+    """A view that could not be made. One line; nothing was moved into place."""
+
+
+def klayout_path() -> str | None:
+    if os.environ.get("KLAYOUT_PATH"):
+        return os.environ["KLAYOUT_PATH"]
+    if os.environ.get("PDK_ROOT"):
+        return os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+    return None
+
+
+def install_note() -> str:
+    """How the venv's optional Hdl21 install went, as the venv step wrote it."""
+    try:
+        with open(os.path.join(sys.prefix, INSTALL_NOTE)) as f:
+            return f.read().strip() or "no note"
+    except OSError:
+        return "no note (not made by the venv step)"
+
+
+def netlist_path(path: str) -> tuple[str, str]:
+    """(path that runs, why), decided once for a build."""
+    if path != "auto":
+        return path, f"path forced to {path}"
+    ok, why = netlist.hdl21_available()
+    if ok:
+        return "hdl21", why
+    return "plain", f"{why}; hdl21 install: {install_note()}"
 
 
 def versions() -> dict:
+    from importlib.metadata import version
     out = {"python": platform.python_version()}
-    for mod in ("hdl21", "ihp_hdl21", "vlsirtools", "klayout"):
+    for mod in ("hdl21", "ihp-hdl21", "vlsirtools", "klayout"):
         try:
-            from importlib.metadata import version
-            out[mod] = version(mod.replace("_", "-"))
+            out[mod.replace("-", "_")] = version(mod)
         except Exception as e:
-            out[mod] = f"not installed ({type(e).__name__})"
+            out[mod.replace("-", "_")] = f"not installed ({type(e).__name__})"
+    try:
+        run = subprocess.run([klayout_exe(), "-v"], capture_output=True, text=True, timeout=60)
+        out["klayout_app"] = run.stdout.strip()
+    except (OSError, subprocess.TimeoutExpired) as e:
+        out["klayout_app"] = f"not run ({type(e).__name__})"
     return out
 
 
-def write_cell(name: str, part: str, record_json: str, out_dir: str, path: str = "auto") -> str:
-    """Netlist one cell from a record given as JSON. The record is parsed and validated, and the
-    part's rules checked, before any file is opened: a bad record writes nothing."""
-    from .record import Record
+def klayout_exe() -> str:
+    return os.environ.get("KLAYOUT") or "klayout"
 
-    rec = Record.from_json(record_json)
-    saved = cells.CELLS.get(name)
-    cells.CELLS[name] = (part, rec)
+
+def _last_line(text: str) -> str:
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    return lines[-1] if lines else "no output"
+
+
+def _draw(stage: str, todo: dict) -> None:
+    """GDS, expectations and LEF of every cell into `stage`, from one KLayout run on record files."""
+    kpath = klayout_path()
+    if kpath is None:
+        raise ViewsError("set PDK_ROOT (or KLAYOUT_PATH) to find the kit's SG13_dev PCells")
+    cases = os.path.join(stage, "records")
+    for name, (part, rec) in todo.items():
+        os.makedirs(os.path.join(cases, part), exist_ok=True)
+        with open(os.path.join(cases, part, f"{name}.json"), "w") as f:
+            f.write(rec.to_json())
+    args = [klayout_exe(), "-zz", "-r", BUILD, "-rd", "catalogue=no", "-rd", f"cases={cases}",
+            "-rd", f"cases_gds={stage}", "-rd", f"cases_lef={stage}"]
     try:
-        text, why = netlist.text(name, path)
+        run = subprocess.run(args, env=dict(os.environ, KLAYOUT_PATH=kpath), capture_output=True, text=True,
+                             timeout=1800)
+    except FileNotFoundError:
+        raise ViewsError(f"{klayout_exe()} is not on PATH (KLayout draws the GDS)") from None
+    except subprocess.TimeoutExpired:
+        raise ViewsError("KLayout did not finish within 1800 s") from None
+    if run.returncode != 0:
+        raise ViewsError(f"KLayout failed (exit {run.returncode}): {_last_line(run.stderr + run.stdout)}")
+
+
+def make(todo: dict, places: dict, path: str = "auto") -> tuple[str, str]:
+    """Write every view of the cells `todo` (name -> (part, record)) and move them into the folders
+    `places` (view kind -> folder) only when all are made. Returns (path, why) of the netlists.
+    Raises ViewsError, or RecordError for a record its part refuses, with nothing moved."""
+    for name, (part, rec) in todo.items():
+        cells.check_part(part, rec)
+    for folder in set(places.values()):
+        try:
+            os.makedirs(folder, exist_ok=True)
+        except OSError as e:
+            raise ViewsError(f"{folder} cannot be made ({e.strerror})") from None
+
+    # Stage beside the first folder, so that each move is a rename on one file system
+    try:
+        stage = tempfile.mkdtemp(prefix=".stage-", dir=places["spice"])
+    except OSError as e:
+        raise ViewsError(f"{places['spice']} cannot be written ({e.strerror})") from None
+    try:
+        # Netlists
+        chosen, why = netlist_path(path)
+        saved = dict(cells.CELLS)
+        cells.CELLS.update(todo)
+        try:
+            for name in todo:
+                try:
+                    text, _ = netlist.text(name, chosen)
+                except ImportError as e:
+                    raise ViewsError(f"the {chosen} netlist path does not run ({type(e).__name__}: {e})") from None
+                with open(os.path.join(stage, f"{name}.spice"), "w") as f:
+                    f.write(text)
+        finally:
+            cells.CELLS.clear()
+            cells.CELLS.update(saved)
+
+        # Layout views
+        _draw(stage, todo)
+
+        # Every view of every cell made
+        for name in todo:
+            for kind, (_, ending) in VIEWS.items():
+                made = os.path.join(stage, name + ending)
+                if not os.path.isfile(made) or os.path.getsize(made) == 0:
+                    raise ViewsError(f"{name}{ending} was not made")
+
+        # Into place
+        for name in todo:
+            for kind, (_, ending) in VIEWS.items():
+                os.replace(os.path.join(stage, name + ending), os.path.join(places[kind], name + ending))
+    except OSError as e:
+        raise ViewsError(f"{e.filename or 'a view'} cannot be written ({e.strerror})") from None
     finally:
-        if saved is None:
-            del cells.CELLS[name]
-        else:
-            cells.CELLS[name] = saved
-    with open(os.path.join(out_dir, f"{name}.spice"), "w") as f:
-        f.write(text)
-    return why
+        shutil.rmtree(stage, ignore_errors=True)
+    return chosen, why
+
+
+def write_report(path: str, names: list, chosen: str, why: str) -> dict:
+    """The build's report, written under a temporary name and moved into place."""
+    report = {"netlist_path": chosen, "why": why, "cells": sorted(names), "versions": versions()}
+    part = path + ".part"
+    with open(part, "w") as f:
+        json.dump(report, f, indent=1, sort_keys=True)
+        f.write("\n")
+    os.replace(part, path)
+    return report
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="hydroramp.views")
     ap.add_argument("--path", default="auto", choices=["auto", "hdl21", "plain"])
-    ap.add_argument("--cells", default="cells")
-    ap.add_argument("--report", default="build/report.json")
-    ap.add_argument("--cases")
+    ap.add_argument("--cases", help="a folder of record files PART/NAME.json instead of the catalogue")
+    ap.add_argument("--out", default="build")
     a = ap.parse_args(argv)
-    names = list(cells.CELLS)
-    if a.cases:
-        cases = cells.load_cases(a.cases)
-        clash = sorted(set(cases) & set(cells.CELLS))
-        if clash:
-            ap.error(f"case {' '.join(clash)} has the name of a catalogue cell")
-        cells.CELLS.update(cases)
-        names = list(cases)
-    os.makedirs(a.cells, exist_ok=True)
-    paths = {}
-    for name in names:
-        text, why = netlist.text(name, a.path)
-        with open(os.path.join(a.cells, f"{name}.spice"), "w") as f:
-            f.write(text)
-        paths[name] = why
-    os.makedirs(os.path.dirname(a.report) or ".", exist_ok=True)
-    report = {"netlist_path": sorted(set(paths.values())), "cells": sorted(names), "versions": versions()}
-    with open(a.report, "w") as f:
-        json.dump(report, f, indent=1, sort_keys=True)
-        f.write("\n")
-    print(f"views: {len(paths)} netlists, path {', '.join(report['netlist_path'])}")
+    try:
+        if a.cases:
+            todo = cells.load_cases(a.cases)
+            clash = sorted(set(todo) & set(cells.CELLS))
+            if clash:
+                raise ViewsError(f"case {' '.join(clash)} has the name of a catalogue cell")
+        else:
+            todo = dict(cells.CELLS)
+        places = {kind: os.path.join(a.out, folder) for kind, (folder, _) in VIEWS.items()}
+        chosen, why = make(todo, places, a.path)
+        report = write_report(os.path.join(a.out, "report.json"), list(todo), chosen, why)
+    except (ViewsError, RecordError, OSError) as e:
+        print(f"views: {e}", file=sys.stderr)
+        return 2
+    print(f"views: {len(todo)} cells into {a.out}, netlist path {chosen}: {why}")
+    print("views: " + ", ".join(f"{k} {v}" for k, v in sorted(report["versions"].items())))
     return 0
 
 

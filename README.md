@@ -11,20 +11,35 @@ Each part gives, from one record:
 
 ## Commands
 
-On a fresh machine of the `chip` kind (KLayout, ngspice, Magic, Netgen and the kit under PDK_ROOT):
+On a fresh machine of the `chip` kind, with `klayout`, `ngspice`, `magic`, `netgen` and `signoff` on PATH and
+the kit under PDK_ROOT:
 
     make          # builds the venv (.venv) and every view of every cell under build/
     make test     # the tests, make check-geometry, signoff run on every configuration, then signoff/pending
 
+`make` installs the required packages (requirements.txt) first, and then Hdl21 with ihp-hdl21
+(requirements-hdl21.txt) as a step of its own. Hdl21 7.0.0 needs Python below 3.13. Where its install fails,
+the build goes on down the plain netlist path, which writes the same bytes, and make's output and
+build/report.json say which path ran and why. `make PYTHON=python3.13` takes the plain path. The venv is
+remade when PYTHON is not the Python that made it, or when its install did not finish. The tests of the Hdl21
+path need the Hdl21 path, so `make test` wants a Python below 3.13.
+
 Other targets:
-- `make views`: netlists, GDS, expectations and LEF under build/ (one KLayout process draws every cell), for the
-  catalogue and, under build/sweep/, for the generator's sweep.
+- `make views`: netlists, GDS, expectations and LEF under build/, for the catalogue and, under build/sweep/,
+  for the generator's sweep, each with its report.json. Views are written under temporary names and moved into
+  place only when every view of every cell is made, and report.json is written last.
 - `make commit-views`: copies the built SPICE and LEF views of the catalogue to cells/ and lef/.
-- `make check-geometry`: the centroid, pattern, guard ring and shield checks on every built cell, one line a check and a cell.
+- `make check-geometry`: the centroid, pattern, guard ring and shield checks on every built cell, one line a check
+  and a cell. Each cell is checked against the record it has now, in the catalogue or its case file, so a view
+  built from another record fails, and so does a missing, empty or unreadable GDS or expectation.
 - `make mc N=300`: the offset benches with more mismatch samples.
 - `make crossings`: the pair and mirror benches at the corner crossings, outside CI (doc/pair.md, doc/mirror.md).
 - `make studies`: studies of the mirror on the schematic and the extracted cell, outside CI (doc/mirror.md).
-- `make clean`: removes build/.
+- `make clean`: removes build/. `make distclean` removes the venv too.
+
+CI (.ci/run) runs `make test` on python3.11, builds every view a second time on python3.13 in build/plain/,
+and fails unless the first build reports the hdl21 path, the second the plain path, and every view of the two
+is the same bytes (`python -m hydroramp.paths build build/plain`).
 
 ## A cell of your own
 
@@ -36,24 +51,27 @@ build it with one command, which writes every view, runs the geometry checks and
     $ .venv/bin/hydroramp-cell pair my_pair.json my_pair --out mine
     wrote mine/my_pair.spice
     wrote mine/my_pair.gds
-    wrote mine/my_pair.expect.json
     wrote mine/my_pair.lef
+    wrote mine/my_pair.expect.json
     pass centroid my_pair: every group exactly on the common centroid
     pass pattern my_pair: rows ['DDBAABBAABDD']
     pass ring my_pair: n/a: no ring expected
+    pass shield my_pair: n/a: no cap array expected
 
-PART is `pair`, `mirror`, `ring` or `caps`. The command needs PDK_ROOT (or KLAYOUT_PATH) for the kit's PCells. A record that breaks a
-rule writes nothing and exits 2 with the RecordError text, such as
-`record field 'w' = 10.005: 0.15 to 10 µm for sg13_lv_nmos`. A failing geometry check exits 1.
+PART is `pair`, `mirror`, `ring` or `caps`, and NAME up to 64 lower-case letters, digits and '_'. The command
+needs `klayout` on PATH and PDK_ROOT (or KLAYOUT_PATH) for the kit's PCells. It writes all four views or none:
+they are made under temporary names and moved into the folder together, so a failure leaves the folder's
+earlier views as they were. Every error prints one line and exits 2, such as a record that breaks a rule,
+`hydroramp-cell: record field 'w' = 10.005: 0.15 to 10 µm for sg13_lv_pmos`. A failing geometry check exits 1.
 
 | field | meaning | allowed |
 |---|---|---|
 | device | kit device | sg13_lv_nmos, sg13_lv_pmos; cap_cmim for caps |
-| w, l | finger width and channel length, or a cap unit's plate, µm | MOS 0.15 to 10 and 0.13 to 10, on the 5 nm grid; a finger under 0.3 µm on the 10 nm grid. Cap 2.4 to 30 on the 5 nm grid |
+| w, l | finger width and channel length, or a cap unit's plate, µm, as a number or a plain decimal string ("1.235") | MOS 0.15 to 10 and 0.13 to 10, on the 5 nm grid; a finger under 0.3 µm on the 10 nm grid. Cap 2.4 to 30 on the 5 nm grid |
 | fingers | repeats of the motif, along each axis for caps | 1 to 64; each capacitor of a matched cap array at least 16 units |
 | pattern | the motif, letters A to H; a cap motif's rows split by '/' | each letter balanced about the centre; a pair and a mirror have A and B; at most two letters in a cap row |
 | dummies | dummy fingers at each row end, or dummy rings round a cap array | 0 to 4, at least 1 where letters are matched |
-| ring | guard ring | none, ptap, ntap (not round nmos alone), double (ptap inside ntap); none for caps |
+| ring | guard ring | none, ptap, ntap (not round nmos alone), double (ptap inside ntap); none for caps; not none for a ring cell |
 
 A mirror's letter A is the reference side and B the output, in a mirror row and a cascode row of the same record;
 the ratio is B's count in the motif over A's (ABBA is 1:1, ABBBBA is 1:2). Its ports are ref, out and cas, the
@@ -88,9 +106,12 @@ signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of s
 | src/hydroramp/cells.py | the cell catalogue: every cell a name and a record |
 | src/hydroramp/parts/ | each part's ports and devices (ring, pair, mirror, caps) |
 | src/hydroramp/netlist.py | the Hdl21 path and the plain writer |
+| src/hydroramp/views.py | every view of a set of cells, moved into place together, and report.json |
+| src/hydroramp/paths.py | the comparison of an hdl21 build with a plain one |
 | src/hydroramp/layout/ | the KLayout drawing code and the LEF writer |
 | src/hydroramp/checks/ | the geometry checks |
 | src/hydroramp/cell.py | hydroramp-cell, one cell from a record file |
+| tools/venv.sh | the venv, with Hdl21 as an optional step |
 | benches/ | ngspice decks in signoff's form |
 | cells/, lef/ | committed views, generated |
 | tests/cases/ | the sweep's record files, PART/NAME.json |
