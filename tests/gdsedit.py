@@ -30,6 +30,17 @@ class Edit:
     def move(self, inst, dx, dy=0):
         inst.transform(db.Trans(db.Vector(dx, dy)))
 
+    def flatten(self, inst):
+        """One instance's shapes into the top cell, so that they can be edited alone."""
+        inst.flatten()
+
+    def box(self, lp):
+        """The bounding box of the top cell's own shapes on one layer."""
+        return db.Region(self.top.shapes(self.layer(lp))).bbox()
+
+    def add(self, lp, box):
+        self.top.shapes(self.layer(lp)).insert(box)
+
     def swap(self, a, b):
         ta, tb = a.trans, b.trans
         a.trans, b.trans = tb, ta

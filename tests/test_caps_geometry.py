@@ -1,11 +1,13 @@
 """Geometry checks on copies of the built cap arrays: each planted error fails its check."""
 import json
 import os
+import re
 from fractions import Fraction
 
 import klayout.db as db
 import pytest
 
+from hydroramp import cells
 from hydroramp.checks import geometry
 from hydroramp.checks.gds import View
 from hydroramp.layout import layers as L
@@ -20,6 +22,13 @@ def run(folder, name):
 def edit(built, name):
     folder = built(name)
     return folder, Edit(os.path.join(folder, f"{name}.gds"))
+
+
+AT = r"\(\d+\.\d{3}, \d+\.\d{3}\) µm"
+
+
+def um(box):
+    return f"({box.left / 1000:.3f}, {box.bottom / 1000:.3f}) µm"
 
 
 def neighbours(view):
@@ -53,6 +62,7 @@ def test_centroid_hand_calculation(built):
 @pytest.mark.parametrize("kind,dx,dy,text", [("above", 10, 0, "0.28 nm off the common centroid in x"),
                                              ("above", -10, 0, "0.28 nm off the common centroid in x"),
                                              ("below", 0, 10, "0.28 nm off the common centroid in y"),
+                                             ("below", 0, -10, "0.28 nm off the common centroid in y"),
                                              ("below", 5, 0, "0.14 nm off the common centroid in x")])
 def test_moved_unit_fails_centroid(built, kind, dx, dy, text):
     """One unit of 18 moved 10 nm: its group moves 0.556 nm, the common centroid of 36 units 0.278 nm."""
@@ -100,7 +110,7 @@ def test_shield_on_wrong_net_fails(built):
     e.relabel("vss", "bottom")
     e.save()
     ok, text = run(folder, "lib_caps")["shield"]
-    assert not ok and "expected vss" in text
+    assert not ok and re.fullmatch(rf"unit at {AT}: its ring is on net bottom, expected vss", text), text
 
 
 def test_ungrounded_dummy_bottom_fails_shield(built):
@@ -109,7 +119,33 @@ def test_ungrounded_dummy_bottom_fails_shield(built):
     e.units("down")[0].cell.shapes(e.layer(L.TOPVIA1)).clear()
     e.save()
     ok, text = run(folder, "lib_caps")["shield"]
-    assert not ok and "dummy" in text and "expected vss" in text
+    assert not ok and re.fullmatch(rf"dummy unit at {AT} has its bottom plate on \$\d+, expected vss", text), text
+
+
+def plate(e, kind, index):
+    """One unit's shapes flattened into the top cell; the box of its top plate, 20 nm round its MIM."""
+    e.flatten(e.units(kind)[index])
+    mim = e.box(L.MIM)
+    return mim, db.Box(mim.left - 20, mim.bottom - 20, mim.right + 20, mim.top + 20)
+
+
+def test_unit_without_top_plate_fails_shield(built):
+    folder, e = edit(built, "lib_caps")
+    mim, top = plate(e, "above", 3)
+    e.cut([L.TOPMETAL1], top)
+    e.save()
+    assert run(folder, "lib_caps")["shield"] == (False, f"unit at {um(mim)} has no TopMetal1 plate over it")
+
+
+def test_top_plate_joined_to_its_ring_fails_shield(built):
+    """A TopMetal1 strap across the 1.64 µm gap from a matched unit's top plate to the bar on its right."""
+    folder, e = edit(built, "lib_caps")
+    mim, top = plate(e, "above", 3)
+    y = top.center().y
+    e.add(L.TOPMETAL1, db.Box(top.right - 100, y - 500, top.right + 1640 + 400, y + 500))
+    e.save()
+    assert run(folder, "lib_caps")["shield"] == (False, f"unit at {um(mim)}: its top plate is not wholly inside "
+                                                        "its ring (joined to the TopMetal1 round it)")
 
 
 def test_no_units_fail(built):
@@ -124,7 +160,8 @@ def test_no_units_fail(built):
 
 def block(folder, binding):
     """A test-only block that places lib_caps and binds its bottom plate: 'vss' through a TopVia1 from the
-    tongue to the mesh, any other name on a Metal5 wire labelled with it, None for no binding."""
+    tongue to the mesh, any other name on a Metal5 wire labelled with it, None for no binding. It is checked
+    as lib_caps's array with the bottom nets the block allows."""
     ly = db.Layout()
     ly.read(os.path.join(folder, "lib_caps.gds"))
     sub = ly.top_cell()
@@ -144,10 +181,11 @@ def block(folder, binding):
     ly.write(os.path.join(folder, "block_caps.gds"), db.SaveLayoutOptions())
     with open(os.path.join(folder, "lib_caps.expect.json")) as f:
         e = json.load(f)
-    e.update(cell="block_caps", part="block", bottom=["vss", "inn"])
+    e.update(cell="block_caps", bottom=["vss", "inn"])
     with open(os.path.join(folder, "block_caps.expect.json"), "w") as f:
         json.dump(e, f)
-    return run(folder, "block_caps")
+    res = geometry.run_cell(folder, "block_caps", ("caps", cells.record("lib_caps")))
+    return {c: (ok, text) for c, ok, text in res}
 
 
 @pytest.mark.parametrize("binding", ["vss", "inn"])

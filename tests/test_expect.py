@@ -1,5 +1,7 @@
 """Expectations written from the records: groups, rows with dummies, rings with kind and net."""
-from hydroramp import expect
+import pytest
+
+from hydroramp import cells, expect
 
 
 def test_lib_pair_expectation():
@@ -27,3 +29,23 @@ def test_mirror_expects_two_rows_named_by_the_cascode_drains():
     assert e["rows"] == ["DABBAD", "DABBAD"]
     assert e["ports"] == ["ref", "out", "cas", "vdd"]
     assert e["bulk"] == "vdd"
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_each_expectation_holds_the_keys_of_its_part(name):
+    """What the writer writes is what the checks require: no key more, none less."""
+    e = expect.expectation(name, (1, 2, 3, 4) if cells.CELLS[name][0] == "ring" else None)
+    assert sorted(e) == sorted(expect.KEYS[e["part"]])
+
+
+def test_each_key_a_check_reads_is_one_its_part_holds():
+    for check, parts in expect.READS.items():
+        assert sorted(parts) == sorted(expect.KEYS), check
+        for part, keys in parts.items():
+            assert set(keys) <= set(expect.KEYS[part]), (check, part)
+
+
+def test_present_empty_list_is_no_absence():
+    e = {"cell": "lib_caps", "part": "caps"}
+    assert expect.lacks(dict(e, rings=[]), "guard ring") is None
+    assert expect.lacks(e, "guard ring") == "the expectation of part caps lacks rings"

@@ -76,7 +76,7 @@ def test_caps_cases_cover_the_record_space():
 def test_sweep_cell_passes_geometry(name):
     gds = os.path.join(ROOT, "build", "sweep", "gds")
     assert os.path.isfile(os.path.join(gds, f"{name}.gds")), "run make views first"
-    res = geometry.run_cell(gds, name)
+    res = geometry.run_cell(gds, name, SWEEP[name])
     assert all(ok for _, ok, _ in res), res
 
 

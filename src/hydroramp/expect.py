@@ -3,7 +3,8 @@
 build/gds/CELL.expect.json holds the matched groups (letter -> the drain or top-plate net that names it),
 the row pattern with its dummies (a cap array's rows, top first), the bulk net, the rings with kind and net
 (inside out), the box each ring guards, a cap array's shield net and the nets its bottom plate may be on,
-and the ports. The geometry checks read what must exist from here only.
+and the ports. The geometry checks read what must exist from here only; a key that a check reads and the
+expectation lacks fails that check.
 """
 from __future__ import annotations
 
@@ -11,6 +12,38 @@ import json
 
 from . import cells
 from .parts import caps, mirror, pair, ring
+
+# Keys each part's expectation holds
+MOS_KEYS = ("cell", "part", "record", "ports", "rings", "groups", "bulk", "rows")
+KEYS = {
+    "pair": MOS_KEYS,
+    "mirror": MOS_KEYS,
+    "ring": ("cell", "part", "record", "ports", "rings", "guards"),
+    "caps": ("cell", "part", "record", "ports", "rings", "groups", "array", "shield", "bottom"),
+}
+
+# Keys each geometry check reads, by part; none where the check has nothing to check on that part
+MOS_ROWS = ("groups", "bulk", "rows")
+READS = {
+    "centroid": {"pair": MOS_ROWS, "mirror": MOS_ROWS, "ring": (), "caps": ("groups",)},
+    "pattern": {"pair": MOS_ROWS, "mirror": MOS_ROWS, "ring": (), "caps": ("groups", "shield", "array")},
+    "guard ring": {"pair": ("rings",), "mirror": ("rings",), "ring": ("rings", "guards"), "caps": ("rings",)},
+    "shield": {"pair": (), "mirror": (), "ring": (), "caps": ("groups", "shield", "bottom")},
+}
+
+
+def lacks(e: dict, check: str) -> str | None:
+    """Why a check cannot run on an expectation: no part, a part it has no rule for, or a key it reads absent.
+    None where it can run. A present but empty list (rings [] for ring none) is a value, not an absence."""
+    part = e.get("part")
+    if part is None:
+        return "the expectation names no part"
+    if part not in READS[check]:
+        return f"no {check} rule for part {part!r}"
+    missing = [k for k in READS[check][part] if k not in e]
+    if missing:
+        return f"the expectation of part {part} lacks {', '.join(missing)}"
+    return None
 
 
 def expectation(name: str, guarded_box=None) -> dict:

@@ -8,6 +8,7 @@ from __future__ import annotations
 
 from fractions import Fraction
 
+from ..expect import lacks
 from .classify import labelled_rows, letters, unit_letter
 
 NAME = "centroid"
@@ -66,17 +67,34 @@ def check_units(view, expect: dict, want: list) -> tuple[bool, str]:
 
 
 def check(view, expect: dict) -> tuple[bool, str]:
-    want = sorted(expect.get("groups", {}))
+    why = lacks(expect, NAME)
+    if why:
+        return False, why
+    if expect["part"] == "ring":
+        return True, "n/a: a ring cell has no matched group"
+    want = sorted(expect["groups"])
     if not want:
         return True, "n/a: no matched group expected"
-    if "array" in expect:
+    if expect["part"] == "caps":
         return check_units(view, expect, want)
-    fingers = view.fingers()
-    rows = [r for r in labelled_rows(fingers, expect) if any(c in want for _, c in r)]
-    if not rows:
+    rows = labelled_rows(view.fingers(), expect)
+    carrying = [i for i, row in enumerate(rows, 1) if any(c in want for _, c in row)]
+
+    # Each expected row carries identified fingers
+    expected = len(expect["rows"])
+    if len(carrying) < expected:
+        groups = " or ".join(want)
+        i = next((i for i in range(1, len(rows) + 1) if i not in carrying), None)
+        if i is None:
+            return False, f"row {len(rows) + 1}: no finger in the layout ({len(rows)} of {expected} rows found)"
+        reads = "".join(c for _, c in rows[i - 1])
+        return False, (f"row {i}: no finger identified as group {groups} (row reads {reads}); "
+                       f"{len(carrying)} of {expected} rows carry the groups")
+    if not carrying:
         return False, f"group {', '.join(want)} has no finger in the layout"
     worst_row = None
-    for i, row in enumerate(rows, 1):
+    for i in carrying:
+        row = rows[i - 1]
         s = sums([f for f, _ in row], expect, [c for _, c in row])
         missing = [g for g in want if g not in s]
         if missing:
@@ -87,7 +105,7 @@ def check(view, expect: dict) -> tuple[bool, str]:
         if worst_row is None or v > worst_row[3]:
             worst_row = (i, g, axis, v)
     if worst_row is None:
-        each = f" in each of {len(rows)} rows" if len(rows) > 1 else ""
+        each = f" in each of {len(carrying)} rows" if len(carrying) > 1 else ""
         return True, "every group exactly on the common centroid" + each
     i, g, axis, v = worst_row
     return False, f"row {i}: worst group {g} {float(v):.2f} nm off the common centroid in {axis} (exact match required)"

@@ -2,6 +2,7 @@
 array's units, row by row, follow its tiled motif inside its dummy rings."""
 from __future__ import annotations
 
+from ..expect import lacks
 from .classify import labelled_rows, unit_rows
 
 NAME = "pattern"
@@ -13,12 +14,17 @@ def rows(fingers, expect: dict) -> list[str]:
 
 
 def check(view, expect: dict) -> tuple[bool, str]:
-    if "array" in expect:
+    why = lacks(expect, NAME)
+    if why:
+        return False, why
+    if expect["part"] == "ring":
+        return True, "n/a: a ring cell has no row of matched fingers"
+    if expect["part"] == "caps":
         want, got = expect["array"], unit_rows(view.units(), expect)
         if got != want:
             return False, f"array reads {got}, expected {want}"
         return True, f"array of {len(want)} rows as expected"
-    want = expect.get("rows")
+    want = expect["rows"]
     if not want:
         return True, "n/a: no row expected"
     got = rows(view.fingers(), expect)

@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import klayout.db as db
 
+from ..expect import lacks
 from ..layout import layers as L
 from .classify import unit_letter
 
@@ -58,9 +59,12 @@ def _at(unit) -> str:
 
 
 def check(view, expect: dict) -> tuple[bool, str]:
-    shield = expect.get("shield")
-    if not shield:
+    why = lacks(expect, NAME)
+    if why:
+        return False, why
+    if expect["part"] != "caps":
         return True, "n/a: no cap array expected"
+    shield = expect["shield"]
     units = view.units()
     if not units:
         return False, "no cap_cmim unit (MIM shape) in the layout"
@@ -71,12 +75,18 @@ def check(view, expect: dict) -> tuple[bool, str]:
     plates = Squares(tm1, lambda p: p.bbox(), step)
     rings = Squares(found, lambda h: h[0].bbox(), step)
     points = Squares(centres, lambda c: db.Box(c, c), step)
-    allowed = expect.get("bottom", [])
-    nets = {}
+    allowed = expect["bottom"]
+
+    # Shapes first, so that a plate joined to the shield is named before the short it makes
+    ring_of = []
     for u, c in zip(units, centres):
         plate = next((p for p in plates.at(c) if p.bbox().contains(c) and p.inside(c)), None)
         if plate is None:
             return False, f"{_at(u)} has no TopMetal1 plate over it"
+
+        # A plate with a hole is joined to the TopMetal1 round it
+        if plate.holes():
+            return False, f"{_at(u)}: its top plate is not wholly inside its ring (joined to the TopMetal1 round it)"
 
         # The smallest hole round the plate's centre, from another polygon
         round_ = sorted((h for h in rings.at(c) if h[2] != plate and h[0].bbox().contains(c) and h[0].inside(c)),
@@ -87,8 +97,10 @@ def check(view, expect: dict) -> tuple[bool, str]:
         shared = sum(1 for other in points.under(hole.bbox()) if hole.bbox().contains(other) and hole.inside(other))
         if shared != 1:
             return False, f"{_at(u)}: its ring holds {shared} top plates (a ring segment is cut)"
-        if not db.Region(hole).covering(db.Region(plate)).count():
-            return False, f"{_at(u)}: its top plate is not wholly inside its ring"
+        ring_of.append(ring)
+
+    nets = {}
+    for u, ring in zip(units, ring_of):
         if id(ring) not in nets:
             p = _inside(ring)
             nets[id(ring)] = view.net_at(L.TOPMETAL1, p.x, p.y)
@@ -100,6 +112,6 @@ def check(view, expect: dict) -> tuple[bool, str]:
         letter = unit_letter(u, expect)
         if u.top == shield and u.bottom != shield:
             return False, f"dummy {_at(u)} has its bottom plate on {u.bottom}, expected {shield}"
-        if letter in expect.get("groups", {}) and u.bottom not in allowed:
+        if letter in expect["groups"] and u.bottom not in allowed:
             return False, f"{_at(u)} has its bottom plate on {u.bottom}, expected one of {', '.join(allowed)}"
     return True, f"{len(units)} top plates each in a closed ring on {shield}; bottom plates on {', '.join(allowed)}"
