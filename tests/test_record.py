@@ -1,4 +1,4 @@
-"""The record: limits on both sides, grids, motif balance, dummies, device names, JSON, the cap rules."""
+"""The record: limits on both sides, grids, motif balance, dummies, device names, types, JSON, the cap rules."""
 import json
 import os
 from fractions import Fraction
@@ -135,13 +135,95 @@ def test_garbled_json_refused(text):
         Record.from_json(text)
 
 
-@pytest.mark.parametrize("bad", [dict(PMOS, device="nokit"), dict(PMOS, w=10.005), dict(PMOS, pattern="AAB")])
-def test_bad_record_writes_no_file(tmp_path, bad):
+def test_every_missing_field_named():
+    d = {k: v for k, v in PMOS.items() if k not in ("w", "l")}
+    with pytest.raises(RecordError) as e:
+        Record.from_dict(d)
+    assert e.value.field == "l, w" and "'l, w'" in str(e.value) and "missing" in str(e.value)
+
+
+def test_empty_object_names_all_seven_fields():
+    with pytest.raises(RecordError) as e:
+        Record.from_json("{}")
+    assert e.value.field == "device, dummies, fingers, l, pattern, ring, w"
+
+
+def test_every_unknown_field_named():
+    with pytest.raises(RecordError) as e:
+        Record.from_json(json.dumps(dict(PMOS, colour="red", size=3)))
+    assert e.value.field == "colour, size" and "not a record field" in str(e.value)
+
+
+def test_bad_json_names_line_and_column_not_the_text():
+    text = '{\n  "device": "sg13_lv_pmos",\n  "w": ,\n' + " " * 5000 + "}"
+    with pytest.raises(RecordError) as e:
+        Record.from_json(text)
+    assert e.value.field == "record" and "line 3 column 8" in str(e.value) and "Expecting value" in str(e.value)
+    assert "sg13_lv_pmos" not in str(e.value) and len(str(e.value)) < 200
+
+
+@pytest.mark.parametrize("text", [json.dumps(list(range(1000))), b"\xff", "[" * 100000, None])
+def test_not_a_record_is_not_quoted(text):
+    with pytest.raises(RecordError) as e:
+        Record.from_json(text)
+    assert e.value.field == "record" and len(str(e.value)) < 200
+
+
+BAD = {
+    "device": [None, "", 1, ["sg13_lv_pmos"], "SG13_LV_PMOS"],
+    "w": [None, "", True, [2], "two", float("nan"), float("inf")],
+    "l": [None, "", False, {"l": 2}, "2u"],
+    "fingers": [None, "", "2", True, 1.0, 2.0, [2]],
+    "pattern": [None, "", 1, ["ABBA"], "abba"],
+    "dummies": [None, "", "1", True, 1.0, [1]],
+    "ring": [None, "", 1, ["ntap"], "NTAP"],
+}
+
+
+@pytest.mark.parametrize("field,value", [(f, v) for f, vs in BAD.items() for v in vs])
+def test_wrong_type_none_or_empty_refused(field, value):
+    refused(field, f"'{field}'", **{field: value})
+
+
+@pytest.mark.parametrize("field", sorted(BAD))
+def test_json_null_refused(field):
+    with pytest.raises(RecordError) as e:
+        Record.from_json(json.dumps(dict(PMOS, **{field: None})))
+    assert e.value.field == field
+
+
+@pytest.mark.parametrize("field,value", [("fingers", True), ("fingers", 1.0), ("dummies", True), ("dummies", 1.0)])
+def test_counts_refuse_bools_and_floats(field, value):
+    """True and 1.0 equal 1 and lie in range: only the integer check refuses them."""
+    refused(field, "an integer", **{field: value})
+
+
+@pytest.mark.parametrize("device,pattern", [("sg13_lv_nmos", "AB/BA"), ("sg13_lv_pmos", "ABBA/BAAB"),
+                                            ("sg13_lv_nmos", "A/A")])
+def test_mos_pattern_is_one_row(device, pattern):
+    refused("pattern", "one row for a MOS part", device=device, pattern=pattern, ring="double")
+
+
+@pytest.mark.parametrize("part,bad", [("pair", dict(PMOS, pattern="A", dummies=0)),
+                                      ("mirror", dict(PMOS, pattern="ABCCBA")),
+                                      ("caps", PMOS)])
+def test_record_its_part_refuses_writes_no_file(tmp_path, part, bad):
+    out = tmp_path / "out"
     with pytest.raises(RecordError):
-        views.write_cell("bad_pair", "pair", json.dumps(bad), str(tmp_path), path="plain")
-    assert os.listdir(tmp_path) == []
-    views.write_cell("good_pair", "pair", json.dumps(PMOS), str(tmp_path), path="plain")
-    assert os.listdir(tmp_path) == ["good_pair.spice"]
+        views.make({"bad_cell": (part, Record(**bad))}, {kind: str(out) for kind in views.VIEWS}, "plain")
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("text", ["1/2", " 1 ", "1_5", "1e0", "+1", ".5", "1.", "0x1", "nan", "inf", "1,5"])
+def test_length_string_not_a_plain_decimal_refused(text):
+    with pytest.raises(RecordError) as e:
+        make(w=text)
+    assert e.value.field == "w" and "decimal" in e.value.limit
+
+
+@pytest.mark.parametrize("text,nm", [("1", 1000), ("1.235", 1235), ("0.150", 150), ("10.0", 10000)])
+def test_length_string_plain_decimal_accepted(text, nm):
+    assert make(w=text).w_nm == nm
 
 
 @pytest.mark.parametrize("pattern", ["A", "ABCCBA"])

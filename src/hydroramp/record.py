@@ -7,6 +7,7 @@ and two equal records compare equal.
 from __future__ import annotations
 
 import json
+import re
 from dataclasses import dataclass, asdict
 from fractions import Fraction
 
@@ -22,6 +23,7 @@ LIMITS = {
     "cap": {"w": (Fraction("2.4"), Fraction(30)), "l": (Fraction("2.4"), Fraction(30))},
 }
 GRID_NM = 5
+DECIMAL = re.compile(r"[0-9]+(\.[0-9]+)?\Z")
 NARROW_GRID_NM = 10          # a MOS finger under 0.3 µm: the PCell places no contacts off this grid
 NARROW_W = Fraction("0.3")
 FINGERS = (1, 64)
@@ -45,6 +47,9 @@ def _um(field: str, value) -> Fraction:
     """A length in µm as an exact fraction; floats go through their shortest repr."""
     if isinstance(value, bool) or not isinstance(value, (int, float, str)):
         raise RecordError(field, value, "a length in µm (number)")
+    # Fraction also reads '1/2', ' 1 ' and '1_5', so a string must be a plain decimal
+    if isinstance(value, str) and not DECIMAL.match(value):
+        raise RecordError(field, value, "a length in µm, as a number or a plain decimal string such as '1.235'")
     try:
         return Fraction(str(value))
     except (ValueError, ZeroDivisionError):
@@ -209,20 +214,28 @@ class Record:
     @classmethod
     def from_dict(cls, d) -> "Record":
         if not isinstance(d, dict):
-            raise RecordError("record", d, "a JSON object")
+            raise RecordError("record", type(d).__name__, "a JSON object")
         keys = {"device", "w", "l", "fingers", "pattern", "dummies", "ring"}
-        missing, extra = keys - set(d), set(d) - keys
+        missing = sorted(keys - set(d))
+        extra = sorted(set(d) - keys, key=str)
         if missing:
-            raise RecordError(sorted(missing)[0], None, "missing")
+            raise RecordError(", ".join(missing), None, "missing")
         if extra:
-            raise RecordError(sorted(extra)[0], d[sorted(extra)[0]], "not a record field")
+            value = d[extra[0]] if len(extra) == 1 else {k: d[k] for k in extra}
+            raise RecordError(", ".join(map(str, extra)), value, "not a record field")
         return cls(**d)
 
     @classmethod
     def from_json(cls, text: str) -> "Record":
+        # The text itself is never quoted: a record file may be long, or not a record at all
         try:
             d = json.loads(text)
-        except (json.JSONDecodeError, TypeError) as e:
-            raise RecordError("record", text if isinstance(text, str) else repr(text),
-                              f"valid JSON ({e})") from None
+        except json.JSONDecodeError as e:
+            raise RecordError("record", f"line {e.lineno} column {e.colno}", f"valid JSON ({e.msg})") from None
+        except UnicodeDecodeError:
+            raise RecordError("record", type(text).__name__, "valid JSON (UTF-8 text)") from None
+        except RecursionError:
+            raise RecordError("record", type(text).__name__, "valid JSON (nested too deep)") from None
+        except TypeError:
+            raise RecordError("record", type(text).__name__, "valid JSON (str or bytes)") from None
         return cls.from_dict(d)

@@ -89,7 +89,11 @@ def draw_ring(layout, name, rec):
     """A ring alone, sized round the row its record describes (the row is drawn to measure it, then removed)."""
     cell = layout.create_cell(name)
     scratch = layout.create_cell(name + "_scratch")
-    nets = {"bulk": "b", "A": ("d", "g", "s")}
+
+    # Nets of every letter, as in draw_pair
+    nets = {"bulk": pairpart.bulk(rec)}
+    for c in rec.letters:
+        nets[c] = (f"d{c.lower()}", f"g{c.lower()}", "s")
     mosrow.draw(scratch, rec, nets, taps=False, prefix=name + "_scratch")
     contents = bbox_of(scratch, [L.ACTIV, L.GATPOLY, L.METAL1, L.METAL2, L.PSD])
     scratch.prune_cell()
