@@ -24,8 +24,15 @@ let ca = imag(i(Vbottom1)) / w * 1e15
 let cb = imag(i(Vbottom2)) / w * 1e15
 let ca_port = -imag(i(Va)) / w * 1e15
 let cb_port = -imag(i(Vb)) / w * 1e15
-let err = (ca / cb - 1) * 100
-let err_port = (ca_port / cb_port - 1) * 100
+* A capacitor B of no units (under 1 fF) reads a failing 1e6 %, never nothing.
+let err = 1e6
+let err_port = 1e6
+if cb > 1
+  let err = (ca / cb - 1) * 100
+end
+if cb_port > 1
+  let err_port = (ca_port / cb_port - 1) * 100
+end
 let bottom_vss = -imag(i(Vbottom3)) / w * 1e15 - ca - cb
 echo "ca_ff = $&ca"
 echo "cb_ff = $&cb"

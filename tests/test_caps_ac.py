@@ -1,5 +1,7 @@
-"""The caps_ac bench against stand-in arrays of known capacitance, on ngspice at tt."""
+"""The caps benches against stand-in arrays of known capacitance, and against the committed arrays with
+capacitor B taken out, on ngspice at tt."""
 import os
+import re
 import tomllib
 
 import pytest
@@ -56,10 +58,12 @@ def test_bottom_plate_load_reads_apart_from_the_capacitors(tmp_path):
     assert got["ca_ff"] == pytest.approx(700, rel=1e-5) and got["cb_ff"] == pytest.approx(650, rel=1e-5)
 
 
-def ratio_row():
-    with open(os.path.join(ngspice.ROOT, "signoff", "primitives.limits.toml"), "rb") as f:
-        rows = tomllib.load(f)["spec"]
-    return next(r for r in rows if r["name"] == "caps_ratio")
+def ratio_row(name="caps_ratio"):
+    rows = []
+    for config in ("primitives.limits.toml", "primitives.toml"):
+        with open(os.path.join(ngspice.ROOT, "signoff", config), "rb") as f:
+            rows += tomllib.load(f).get("spec", [])
+    return next(r for r in rows if r["name"] == name)
 
 
 def test_missing_capacitor_reads_as_a_failure(tmp_path):
@@ -71,6 +75,33 @@ def test_missing_capacitor_reads_as_a_failure(tmp_path):
     row = ratio_row()
     assert row["figure"] == "caps_ac.ratio_error_pct"
     assert not row["min"] <= got["ratio_error_pct"] <= row["max"]
+
+
+def without_b(cell, form):
+    """The array with no units of capacitor B: nothing joins top_b to the bottom plate."""
+    if form == "standin":
+        text = STANDIN.replace("lib_caps ", cell + " ").replace("Cb top_b bottom {cb}f\n", "")
+        return text.format(ca="Ca top_a bottom 1000f", cb=0, cav=300, cbv=500, cbottom=0)
+    with open(os.path.join(ngspice.ROOT, "cells", cell + ".spice")) as f:
+        text = f.read()
+    kept = re.sub(r"^xcb\n(\+.*\n)+", "", text, flags=re.M)
+    assert "\nxcb\n" in text and "\nxcb\n" not in kept
+    return f".lib {ngspice.NGSPICE}/models/cornerCAP.lib cap_typ\n" + kept
+
+
+@pytest.mark.parametrize("form", ["standin", "committed"])
+@pytest.mark.parametrize("bench,cell,row", [("caps_ac", "lib_caps", "caps_ratio"),
+                                            ("caps_ac_min", "lib_caps_min", "caps_min_ratio")],
+                         ids=["caps_ac", "caps_ac_min"])
+def test_missing_capacitor_b_reads_as_a_failure(tmp_path, bench, cell, row, form):
+    """C(B) reads 0: the ratio prints a failing 1e6 %, never nothing (ngspice refuses the divide)."""
+    got = ngspice.run(tmp_path, ngspice.deck(bench), without_b(cell, form))
+    assert got["ca_ff"] > 100
+    assert got["cb_ff"] == pytest.approx(0, abs=1e-6)
+    assert got["ratio_error_pct"] == 1e6 and "port_ratio_error_pct" in got
+    spec = ratio_row(row)
+    assert spec["figure"] == f"{bench}.ratio_error_pct"
+    assert not spec["min"] <= got["ratio_error_pct"] <= spec["max"]
 
 
 def test_smallest_unit_bench_reads_its_own_cell(tmp_path):

@@ -89,7 +89,9 @@ bottom_vss_ff is what its source reads less the capacitors, the bottom plate's o
 
 tests/test_caps_ac.py runs the benches on stand-in arrays of ideal capacitors. It reads +0.5 % and −0.5 % back
 within 0.001 %, the stand-ins' values with their sign, a ratio of −100 % where A's capacitor is missing, and the
-bottom plate's load apart from the capacitors.
+bottom plate's load apart from the capacitors. Where B's capacitor is missing, C(B) reads 0 and ngspice refuses
+the divide, so each ratio whose divisor is under 1 fF prints a failing 1e6 %. The test runs this on a stand-in
+and on the committed netlists of lib_caps and lib_caps_min with B's device removed.
 
 | cell | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|---|

@@ -27,8 +27,9 @@ report.json of that run.
 
 Bench: drains held by voltage sources (pmos 0.3 V, nmos 0.9 V), 2 µA ideal tail, gb fixed, ga swept by DC in
 10 µV steps; the offset is ga − gb where the drain currents are equal (benches/pair_dc.sp, pair_dc_n.sp,
-pair_dc_p4.sp). A sweep with no balance point (a broken pair) prints 1e6 µV. tests/test_pair_dc.py reads a
-1 mV and a −1 mV series source back as +1000 µV and −1000 µV within 10 µV, and a 150 mV one as 1e6 µV.
+pair_dc_p4.sp, and the sweep's sweep_pair_pmos.sp and sweep_pair_nmos.sp). A sweep with no balance point (a
+broken pair) prints 1e6 µV. tests/test_pair_dc.py runs each of the five decks and reads a 1 mV and a −1 mV
+series source back as +1000 µV and −1000 µV within 10 µV, and a 150 mV and a −150 mV one as 1e6 µV.
 
 | cell | systematic offset, tt / slow_cold / fast_hot (µV) | bound | sigma of 40 samples at tt (µV) | predicted sigma (µV) | bound on sigma |
 |---|---|---|---|---|---|
