@@ -74,9 +74,10 @@ Findings of the architecture review
      - high
      - Every locked fault rebuilds with ``make views``. open_integrator_cap removes the MIM shapes in the
        layout only. Benches print a failing figure, never nothing.
-     - signoff's faults check. tests/test_pair_dc.py reads a failing 1e6 µV where the pair has no balance
-       point.
-     - bench rule met for the pair benches. The faults are not built.
+     - signoff's faults check. tests/test_pair_dc.py reads a failing 1e6 µV on each of the five pair decks
+       where the pair has no balance point, either side. tests/test_caps_ac.py reads a failing 1e6 % where
+       capacitor B has no units.
+     - bench rule met for the pair and caps benches. The faults are not built.
    * - DR-7
      - With vstart at 0.3 V the ramp starts at its own first measured point, so the measure fails and the
        run is void.
@@ -212,8 +213,10 @@ Findings of the architecture review
      - medium
      - Under CI the project's venv must take the Hdl21 path and the second venv the plain path. .ci/run fails
        unless the two reports name them.
-     - .ci/run's check of both reports. A test in which a report naming the wrong path fails it.
-     - not built. CI has one venv today, and tests/test_netlist.py compares both paths inside it (DR-11).
+     - .ci/run builds every view again on python3.13 and runs ``python -m hydroramp.paths build
+       build/plain``. tests/test_build.py: a report naming the wrong path fails it, for either build and
+       either part, and so do a netlist one byte apart, a missing view and a missing or garbled report.
+     - met
    * - DR-24
      - A phase line on the Metal2 track next to virtual ground couples about 1 fF, which puts 1.3 mV on
        0.9 pF against a predicted pedestal near 160 µV.
@@ -441,4 +444,144 @@ Findings of the project
      - tests/test_mirror_studies.py: known curves with either copy dominant, a second dip, a window 0.01 %
        inside the bound and none 0.01 % outside it, and the nmos sweep's record 1 against the cell.
      - met
-
+   * - P-19
+     - ``make PYTHON=python3.13``, and ``make`` with PATH cut to the system's folders, stopped in pip with
+       ``No matching distribution found for hdl21==7.0.0`` and wrote no build/. The plain path that the
+       netlist module promises was never reached.
+     - medium
+     - tools/venv.sh installs the required packages first and Hdl21 as a step of its own. Where that step
+       fails, it notes why in the venv, and the build takes the plain path and says so in make's output and
+       in build/report.json. numpy, which only vlsirtools needs, moved to the Hdl21 step.
+     - .ci/run's second build on python3.13 (DR-23). tests/test_build.py: the plain path's reason names the
+       install.
+     - met
+   * - P-20
+     - After that failure the half-made .venv stayed, and a later ``make`` with the right Python failed
+       again, because the venv's rule never looked at which Python made it. ``make clean`` left it.
+     - low
+     - The venv records the real path and version of the Python that made it and a stamp written last. It
+       is remade when either differs or the requirements are newer. ``make distclean`` removes it.
+     - tests/test_build.py: ``tools/venv.sh --check`` on a venv of another Python, one whose install did not
+       finish, one older than the requirements, and a Python that does not run.
+     - met
+   * - P-21
+     - hydroramp-cell wrote NAME.spice before KLayout ran. When the layout step failed, the new netlist sat
+       beside the old GDS, LEF and expectations, and the geometry checks passed on that folder. An
+       interrupted ``make views`` left a LEF of 0 bytes, and build/report.json was written before the layout
+       step, so an interrupted build read as complete.
+     - high
+     - hydroramp-cell and ``make views`` share one function that writes every view into a staging folder and
+       moves them into place only when every view of every cell is made, the expectation last. The report is
+       written after the views, under a temporary name.
+     - tests/test_cell.py and tests/test_build.py: a second build whose layout step fails leaves the first
+       build's views and report byte for byte, with no staging folder, and a failed build writes no report.
+     - met
+   * - P-22
+     - hydroramp-cell printed a traceback and exited 1 for an --out path that is a file or below a file, a
+       write-protected folder and a name of 300 characters. Usage errors took two lines.
+     - low
+     - Every error is one line and exit 2. A name holds up to 64 characters.
+     - tests/test_cell.py: each case, a usage error, a missing record file and a missing kit path, each one
+       line on stderr and exit 2. The write-protected folder is planted in the staging step, because root
+       writes through a mode of 0o500.
+     - met
+   * - P-23
+     - A ring record with a letter other than A, such as ABBA round an nmos row, passed the record and the
+       part's rules and crashed KLayout with ``KeyError: 'B'``, because the ring measured its row with nets
+       for A alone. The rule that a ring cell needs a ring had no test.
+     - high
+     - The ring measures the row its record describes with the nets of every letter, as the pair does. The
+       catalogue's ring cells come out the same bytes.
+     - tests/test_ring_part.py: ABBA, three letters, four dummies, pmos in ntap and a double ring each draw
+       clean through hydroramp-cell, a ring round ABBA is wider than one round A, and ring none is refused
+       and writes nothing.
+     - met
+   * - P-24
+     - A record missing several fields named only the first. Bad JSON was quoted whole in the message, and
+       bytes that are not UTF-8 or JSON nested too deep escaped as other errors. A length string was read by
+       Python's Fraction, so "1/2", " 1 " and "1_5" were accepted, and "1_5" meant for 1.5 µm was accepted as
+       a capacitor plate of 15 µm.
+     - medium
+     - Every missing or unknown field is named in one RecordError. Bad JSON is named by line and column, and
+       any other input that is not a record by its type. A length string must be a plain decimal.
+     - tests/test_record.py: every missing field, every unknown field, line and column, inputs never quoted,
+       eleven length strings that are not plain decimals refused and four accepted.
+     - met
+   * - P-25
+     - Five changes planted in a copy of the code: with the integer check on fingers and dummies removed,
+       ``fingers=True, dummies=1.0`` was accepted and every test passed. With the rule that a MOS pattern has
+       one row disabled, ``AB/BA`` for nmos drew row ``DAB/BAD`` and every test passed. No test gave a field
+       as None, empty or of the wrong type.
+     - medium
+     - None to the code, which was right. The tests were missing.
+     - tests/test_record.py: wrong types, None and empty values for all seven fields, True and 1.0 for both
+       counts, and three MOS patterns with '/'. Each planted change fails them.
+     - met
+   * - P-26
+     - pair_dc's no-crossing case ran at +150 mV only. With its balance test cut to ``dmin < 0``, the −150 mV
+       side printed no offset and the tests passed. The decks pair_dc_n, pair_dc_p4, sweep_pair_pmos and
+       sweep_pair_nmos were run by no test, so a wrong centre in ``let off`` (0.45 V in an nmos deck) would
+       have moved every offset by 300 mV unseen.
+     - medium
+     - None to the decks. One test helper runs all five.
+     - tests/test_pair_dc.py: ±1 mV read back and ±150 mV read as 1e6 µV on each deck. Both cut balance
+       tests and a swapped centre in either deck family fail it.
+     - met
+   * - P-27
+     - caps_ac and caps_ac_min printed an empty ratio_error_pct where capacitor B had no units, because
+       ngspice refuses a divide by zero and still exits 0.
+     - low
+     - Each ratio whose divisor is under 1 fF prints a failing 1e6 %.
+     - tests/test_caps_ac.py: a stand-in and the committed lib_caps and lib_caps_min netlists with B's device
+       removed read 1e6 %.
+     - met
+   * - P-28
+     - check-geometry never compared a view with the record it was built from, so an edited sweep record
+       interrupted before KLayout drew it passed on the old GDS. An empty expectation read as broken JSON,
+       and a GDS of 0 bytes was not named as empty.
+     - high
+     - Each cell is checked against its part and record now, from the catalogue, from the case file with
+       ``--cases`` or, in hydroramp-cell, from the record given. A view of another record, a name in neither,
+       and a missing, empty or unreadable GDS or expectation fail every check of the cell.
+     - tests/test_geometry.py: the three file faults for both files, an expectation of another record or
+       part, a changed catalogue, a sweep cell against a changed case file and without ``--cases``, and a
+       user's cell with and without its record.
+     - met
+   * - P-29
+     - An expectation file holding only ``{"cell": "lib_pair"}`` passed all four geometry checks, because
+       each took a missing key as n/a.
+     - high
+     - Each part lists the keys its expectation holds and each check the keys it reads. A check fails where
+       a key it reads is absent. A present empty list, such as the rings of ring none, stays valid.
+     - tests/test_geometry.py: a bare expectation of a pair, a mirror, a caps array and a ring cell fails
+       every check that reads the missing keys. tests/test_expect.py: each part writes its keys.
+     - met
+   * - P-30
+     - lib_mirror with its Metal3 straps cut passed centroid on one row of two, because a row with no
+       identified finger was dropped. Only pattern failed.
+     - medium
+     - Centroid fails where fewer rows carry identified fingers than the expectation lists, and names the
+       row.
+     - tests/test_geometry.py: the cut straps, and a row removed.
+     - met
+   * - P-31
+     - The rule that a guard ring's hole holds the devices could not be reached: with it made always true,
+       every test passed, and a device outside the ring was reported as no ring at all.
+     - medium
+     - Every finger's channel, and a ring cell's guarded box, must lie in the hole of one closed ring, and
+       the first one left out is named. A finger whose Activ joins the ring's is named as a device across
+       the ring.
+     - tests/test_geometry.py: a finger outside the closed ring to the left and above, and one across it in
+       x and in y, for ntap and ptap. The same rule on the ring's Metal1 is reached by no test yet.
+     - met for Activ
+   * - P-32
+     - The shield's failures "no TopMetal1 plate" and "not wholly inside" were never reached, and the second
+       could not be, because a plate that touches its ring merges with it. Moves in y were tested upwards
+       only, and several failure messages were matched on a fragment such as "ptap" or "expected vss".
+     - low
+     - A plate joined to the metal round it fails as not wholly inside its ring, and the shapes of every
+       unit are checked before the nets. The tests match the whole message.
+     - tests/test_caps_geometry.py: a unit without a top plate and a plate joined to its ring.
+       tests/test_geometry.py and tests/test_caps_geometry.py: moves down by one grid step, and whole
+       messages for the ring net, the inner ptap ring and the shield net.
+     - met
