@@ -24,6 +24,9 @@ from one KLayout process in under 30 s, and `make test` under 60 minutes on 2 co
 | sign-off of the sweep of 24 pair, 10 mirror and 9 caps records, after the cap arrays came in | `/usr/bin/time -f "%e s wall %U s user %S s sys" signoff run signoff/sweep.toml` | 14.7 s (64.1 s user, 7.9 s sys) |
 | sign-off of the primitives with the pmos reference mirror and lib_mirror_n (13 cells), spec rows at tight reltol on the mirror benches | `/usr/bin/time -f "%e s wall" signoff run signoff/primitives.toml` | 40.1 s |
 | a clean clone's whole CI with an empty HOME, with the pmos reference mirror and the mirror study tests | `env HOME= CI=true /usr/bin/time -f "CI wall %e s" bash .ci/run` in a fresh clone of b27e4ae | 127.1 s |
+| every view of the 13 catalogue cells and the 43 sweep cells, staged and moved into place, one KLayout process for each set and report.json last | `rm -rf build && /usr/bin/time -f "%e s wall" make views` | 8.0 s |
+| `make PYTHON=python3.13` on a clean clone, the venv without Hdl21 and every view on the plain path | `time make PYTHON=python3.13` in a fresh clone of c8e6ce5 | 16.1 s |
+| a clean clone's whole CI with an empty HOME, with 478 tests and the second build on python3.13 compared with the first | `env -i PATH=$PATH PDK_ROOT=$PDK_ROOT PYENV_ROOT=$PYENV_ROOT HOME= /usr/bin/time -f "wall %e s" bash .ci/run` in a fresh clone of c8e6ce5 | 203.4 s |
 
 The sign-off times of the primitives and the sweep were taken while the run of 16 random records went on beside them,
 so they are longer than on an idle machine (the primitives took 21.6 s before).
