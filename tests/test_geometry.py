@@ -311,6 +311,7 @@ MOS_LACKS = {"centroid": "groups, bulk, rows", "pattern": "groups, bulk, rows", 
 @pytest.mark.parametrize("name,lacks", [
     ("lib_pair", MOS_LACKS),
     ("lib_mirror", MOS_LACKS),
+    ("lib_mos_n", MOS_LACKS),
     ("lib_caps", {"centroid": "groups", "pattern": "groups, shield, array", "guard ring": "rings",
                   "shield": "groups, shield, bottom"}),
     ("lib_ring_ptap", {"guard ring": "rings, guards"}),
@@ -329,7 +330,7 @@ def test_bare_expectation_fails_each_check_that_reads_a_missing_key(built, name,
             assert ok and text.startswith("n/a"), (c.NAME, text)
 
 
-@pytest.mark.parametrize("name", ["lib_pair", "lib_mirror", "lib_caps", "lib_ring_ptap"])
+@pytest.mark.parametrize("name", ["lib_pair", "lib_mirror", "lib_mos_p", "lib_caps", "lib_ring_ptap"])
 def test_bare_expectation_fails_every_check_of_the_cell(built, name):
     """Through run_cell, with the record it compares: the keys the part's expectation holds are all needed."""
     folder = built(name)

@@ -7,6 +7,7 @@ import pytest
 from hydroramp import cells, netlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MOS_CASES = {n: c for n, c in cells.load_cases(os.path.join(ROOT, "tests", "cases")).items() if c[0] == "mos"}
 
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
@@ -15,6 +16,13 @@ def test_both_paths_same_bytes(name):
     b, why_b = netlist.text(name, "plain")
     assert a == b
     assert "plain:" not in a and "hdl21:" not in a  # the path goes to build/report.json only
+
+
+@pytest.mark.parametrize("name", sorted(MOS_CASES))
+def test_both_paths_same_bytes_on_mos_cases(monkeypatch, name):
+    """The sweep's mos records, one letter and two, each ring kind, on both paths."""
+    monkeypatch.setitem(cells.CELLS, name, MOS_CASES[name])
+    assert netlist.text(name, "hdl21")[0] == netlist.text(name, "plain")[0]
 
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))

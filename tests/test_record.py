@@ -206,6 +206,7 @@ def test_mos_pattern_is_one_row(device, pattern):
 
 @pytest.mark.parametrize("part,bad", [("pair", dict(PMOS, pattern="A", dummies=0)),
                                       ("mirror", dict(PMOS, pattern="ABCCBA")),
+                                      ("mos", dict(PMOS, pattern="ABCCBA")),
                                       ("caps", PMOS)])
 def test_record_its_part_refuses_writes_no_file(tmp_path, part, bad):
     out = tmp_path / "out"

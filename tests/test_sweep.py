@@ -54,6 +54,24 @@ def test_mirror_cases_cover_the_record_space():
     assert {("sg13_lv_pmos", k) for k in ("none", "ptap", "ntap", "double")} <= rings
 
 
+def test_mos_cases_cover_the_record_space():
+    from fractions import Fraction as F
+    recs = [rec for kind, rec in SWEEP.values() if kind == "mos"]
+    values = lambda f: {getattr(r, f) for r in recs}  # noqa: E731
+    assert {F("0.15"), F(10)} <= values("w") and {F("0.13"), F(10)} <= values("l")
+    assert any(r.w < F("0.3") and r.w > F("0.15") for r in recs)
+    assert any(r.w_nm % 10 == 5 for r in recs) and any(r.l_nm % 10 == 5 for r in recs)
+    assert {1, 16} <= values("fingers") and {0, 1, 4} <= values("dummies")
+    assert {"A", "ABBA", "BAAB", "AABBAA"} <= values("pattern")
+    assert all(r.pattern == "A" for r in recs if r.dummies == 0)
+    assert {len(r.letters) for r in recs} == {1, 2}
+    rings = {(r.device, r.ring) for r in recs}
+    assert {("sg13_lv_nmos", k) for k in ("none", "ptap", "double")} <= rings
+    assert {("sg13_lv_pmos", k) for k in ("none", "ptap", "ntap", "double")} <= rings
+    assert {(r.device, len(r.letters)) for r in recs} == {(d, n) for d in ("sg13_lv_nmos", "sg13_lv_pmos")
+                                                          for n in (1, 2)}
+
+
 def test_caps_cases_cover_the_record_space():
     from fractions import Fraction as F
     recs = [rec for kind, rec in SWEEP.values() if kind == "caps"]

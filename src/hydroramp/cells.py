@@ -4,9 +4,9 @@ from __future__ import annotations
 import os
 
 from .record import Record, RecordError
-from .parts import caps, mirror, pair, ring
+from .parts import caps, mirror, mos, pair, ring
 
-PARTS = {"pair": pair, "mirror": mirror, "ring": ring, "caps": caps}
+PARTS = {"pair": pair, "mirror": mirror, "mos": mos, "ring": ring, "caps": caps}
 
 # name: (part, record)
 CELLS = {
@@ -21,6 +21,9 @@ CELLS = {
     "lib_mirror_p2": ("mirror", Record("sg13_lv_pmos", 4, 2, fingers=1, pattern="ABBBBA", dummies=1, ring="ntap")),
     "lib_mirror_n": ("mirror", Record("sg13_lv_nmos", 2, 1, fingers=2, pattern="ABBA", dummies=1, ring="ptap")),
     "lib_mirror_n4": ("mirror", Record("sg13_lv_nmos", 2, 4, fingers=1, pattern="ABBA", dummies=1, ring="double")),
+    # Common-gate rows for the library's growth: an nmos cascode pair and a single pmos current source.
+    "lib_mos_n": ("mos", Record("sg13_lv_nmos", 2, 1, fingers=1, pattern="ABBA", dummies=1, ring="ptap")),
+    "lib_mos_p": ("mos", Record("sg13_lv_pmos", 2, 2, fingers=2, pattern="A", dummies=1, ring="ntap")),
     # A ring alone of each kind, sized round the row its record describes.
     "lib_ring_ptap": ("ring", Record("sg13_lv_nmos", 2, 1, fingers=1, pattern="A", dummies=0, ring="ptap")),
     "lib_ring_ntap": ("ring", Record("sg13_lv_pmos", 2, 1, fingers=1, pattern="A", dummies=0, ring="ntap")),
@@ -56,6 +59,8 @@ def check_part(kind: str, rec: Record) -> None:
         raise RecordError("device", rec.device, f"a {kind} takes sg13_lv_nmos or sg13_lv_pmos")
     if kind in ("pair", "mirror") and rec.letters != ["A", "B"]:
         raise RecordError("pattern", rec.pattern, f"a {kind} has the letters A and B")
+    if kind == "mos" and rec.letters not in mos.LETTER_SETS:
+        raise RecordError("pattern", rec.pattern, "a mos part has the letter A alone, or the letters A and B")
     if kind == "ring" and rec.ring == "none":
         raise RecordError("ring", rec.ring, "a ring cell needs a ring")
 

@@ -11,13 +11,14 @@ from __future__ import annotations
 import json
 
 from . import cells
-from .parts import caps, mirror, pair, ring
+from .parts import caps, mirror, ring
 
 # Keys each part's expectation holds
 MOS_KEYS = ("cell", "part", "record", "ports", "rings", "groups", "bulk", "rows")
 KEYS = {
     "pair": MOS_KEYS,
     "mirror": MOS_KEYS,
+    "mos": MOS_KEYS,
     "ring": ("cell", "part", "record", "ports", "rings", "guards"),
     "caps": ("cell", "part", "record", "ports", "rings", "groups", "array", "shield", "bottom"),
 }
@@ -25,10 +26,12 @@ KEYS = {
 # Keys each geometry check reads, by part; none where the check has nothing to check on that part
 MOS_ROWS = ("groups", "bulk", "rows")
 READS = {
-    "centroid": {"pair": MOS_ROWS, "mirror": MOS_ROWS, "ring": (), "caps": ("groups",)},
-    "pattern": {"pair": MOS_ROWS, "mirror": MOS_ROWS, "ring": (), "caps": ("groups", "shield", "array")},
-    "guard ring": {"pair": ("rings",), "mirror": ("rings",), "ring": ("rings", "guards"), "caps": ("rings",)},
-    "shield": {"pair": (), "mirror": (), "ring": (), "caps": ("groups", "shield", "bottom")},
+    "centroid": {"pair": MOS_ROWS, "mirror": MOS_ROWS, "mos": MOS_ROWS, "ring": (), "caps": ("groups",)},
+    "pattern": {"pair": MOS_ROWS, "mirror": MOS_ROWS, "mos": MOS_ROWS, "ring": (),
+                "caps": ("groups", "shield", "array")},
+    "guard ring": {"pair": ("rings",), "mirror": ("rings",), "mos": ("rings",), "ring": ("rings", "guards"),
+                   "caps": ("rings",)},
+    "shield": {"pair": (), "mirror": (), "mos": (), "ring": (), "caps": ("groups", "shield", "bottom")},
 }
 
 
@@ -53,9 +56,9 @@ def expectation(name: str, guarded_box=None) -> dict:
          "rings": [{"kind": k, "net": ring.NET[k]} for k in ring.kinds(rec)]}
     if guarded_box is not None:
         e["guards"] = list(guarded_box)
-    if kind == "pair":
-        e["groups"] = {c: {"net": net} for c, net in pair.terminals(rec).items()}
-        e["bulk"] = pair.bulk(rec)
+    if kind in ("pair", "mos"):
+        e["groups"] = {c: {"net": net} for c, net in part.terminals(rec).items()}
+        e["bulk"] = part.bulk(rec)
         e["rows"] = [rec.row()]
     if kind == "mirror":
         e["groups"] = {c: {"net": net} for c, net in mirror.terminals(rec).items()}

@@ -1,4 +1,4 @@
-"""The pair and ring cells: a MOS row inside its rings, with its ports labelled on metal."""
+"""The pair, mos and ring cells: a MOS row inside its rings, with its ports labelled on metal."""
 from __future__ import annotations
 
 from .shapes import db, box, via1, label, bbox_of, snap
@@ -53,15 +53,23 @@ def bulk_to_ring(cell, row, bulk: str, target: "db.Box") -> None:
             via1(cell, x, snap((y0 + y1) // 2))
 
 
+def pair_nets(rec) -> dict:
+    """The pair's nets of each letter, letter -> (drain, gate, source): a common source."""
+    return {c: (f"d{c.lower()}", f"g{c.lower()}", "s") for c in rec.letters}
+
+
 def draw_pair(layout, name, rec):
+    return draw_row(layout, name, rec, pair_nets(rec))
+
+
+def draw_row(layout, name, rec, nets):
+    """One row of `rec` with nets letter -> (drain, gate, source), inside its rings; the bulk is vdd for
+    pmos and vss for nmos. Returns the cell, its rings and the row."""
     cell = layout.create_cell(name)
     kinds = ringpart.kinds(rec)
     bulk = pairpart.bulk(rec)
     taps = not kinds or ringpart.NET[kinds[0]] != bulk
-    nets = {"bulk": bulk}
-    for c in rec.letters:
-        nets[c] = (f"d{c.lower()}", f"g{c.lower()}", "s")
-    row = mosrow.draw(cell, rec, nets, taps=taps, prefix=name)
+    row = mosrow.draw(cell, rec, {**nets, "bulk": bulk}, taps=taps, prefix=name)
     contents = bbox_of(cell, [L.ACTIV, L.GATPOLY, L.METAL1, L.METAL2, L.PSD])
 
     # A pmos row with its own taps sits in an NWell island
@@ -91,9 +99,7 @@ def draw_ring(layout, name, rec):
     scratch = layout.create_cell(name + "_scratch")
 
     # Nets of every letter, as in draw_pair
-    nets = {"bulk": pairpart.bulk(rec)}
-    for c in rec.letters:
-        nets[c] = (f"d{c.lower()}", f"g{c.lower()}", "s")
+    nets = {**pair_nets(rec), "bulk": pairpart.bulk(rec)}
     mosrow.draw(scratch, rec, nets, taps=False, prefix=name + "_scratch")
     contents = bbox_of(scratch, [L.ACTIV, L.GATPOLY, L.METAL1, L.METAL2, L.PSD])
     scratch.prune_cell()

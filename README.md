@@ -58,9 +58,9 @@ build it with one command, which writes every view, runs the geometry checks and
     pass ring my_pair: n/a: no ring expected
     pass shield my_pair: n/a: no cap array expected
 
-PART is `pair`, `mirror`, `ring` or `caps`, and NAME up to 64 lower-case letters, digits and '_'. The command
-needs `klayout` on PATH and PDK_ROOT (or KLAYOUT_PATH) for the kit's PCells. It writes all four views or none:
-they are made under temporary names and moved into the folder together, so a failure leaves the folder's
+PART is `pair`, `mirror`, `mos`, `ring` or `caps`, and NAME up to 64 lower-case letters, digits and '_'. The
+command needs `klayout` on PATH and PDK_ROOT (or KLAYOUT_PATH) for the kit's PCells. It writes all four views or
+none: they are made under temporary names and moved into the folder together, so a failure leaves the folder's
 earlier views as they were. Every error prints one line and exits 2, such as a record that breaks a rule,
 `hydroramp-cell: record field 'w' = 10.005: 0.15 to 10 µm for sg13_lv_pmos`. A failing geometry check exits 1.
 
@@ -69,13 +69,18 @@ earlier views as they were. Every error prints one line and exits 2, such as a r
 | device | kit device | sg13_lv_nmos, sg13_lv_pmos; cap_cmim for caps |
 | w, l | finger width and channel length, or a cap unit's plate, µm, as a number or a plain decimal string ("1.235") | MOS 0.15 to 10 and 0.13 to 10, on the 5 nm grid; a finger under 0.3 µm on the 10 nm grid. Cap 2.4 to 30 on the 5 nm grid |
 | fingers | repeats of the motif, along each axis for caps | 1 to 64; each capacitor of a matched cap array at least 16 units |
-| pattern | the motif, letters A to H; a cap motif's rows split by '/' | each letter balanced about the centre; a pair and a mirror have A and B; at most two letters in a cap row |
+| pattern | the motif, letters A to H; a cap motif's rows split by '/' | each letter balanced about the centre; a pair and a mirror have A and B; a mos part A alone, or A and B; at most two letters in a cap row |
 | dummies | dummy fingers at each row end, or dummy rings round a cap array | 0 to 4, at least 1 where letters are matched |
 | ring | guard ring | none, ptap, ntap (not round nmos alone), double (ptap inside ntap); none for caps; not none for a ring cell |
 
 A mirror's letter A is the reference side and B the output, in a mirror row and a cascode row of the same record;
 the ratio is B's count in the motif over A's (ABBA is 1:1, ABBBBA is 1:2). Its ports are ref, out and cas, the
 cascode gate, which the block that places the mirror biases (doc/mirror.md).
+
+A mos part is a row of devices on one gate: letter A alone (a single transistor or current source) or A and B
+(a matched pair), each letter with a drain and a source of its own. Its ports are da sa g for A alone and
+da db sa sb g for A and B, then the ring nets, and its dummies have every terminal on the bulk net as the pair's
+(doc/mos.md).
 
 A caps array holds one capacitor a letter between the letter's top plate (top_a, top_b, ...) and the common
 bottom plate (bottom), each unit's top plate in a closed TopMetal1 ring on vss, inside dummy rings of grounded
@@ -89,12 +94,14 @@ end, with the bulk port labelled on the left one.
 The project needs the `signoff` command on PATH. It is the project's sign-off: only a last line `SIGNOFF PASS`
 signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of signoff/pending.
 - signoff/primitives.toml: the primitive cells (reference instances lib_pair, lib_mirror, lib_caps and the
-  library's growth sizes), with the locked signoff/primitives.limits.toml.
+  library's growth sizes, among them the mos rows lib_mos_n and lib_mos_p), with the locked
+  signoff/primitives.limits.toml.
 - signoff/sweep.toml: the generator's sweep, 24 pair records under tests/cases/pair, 10 mirror records under
-  tests/cases/mirror and 9 caps records under tests/cases/caps, each list covering the record space (both limits
-  and odd 5 nm values of w and l, a finger under 0.3 µm, 1 and 16 repeats, four motifs, 1 and 4 dummies, every
-  ring kind with both devices; for caps, plates of 2.4 and 30 µm, four motifs and 0 to 4 dummy rings). Their
-  views are built, never committed.
+  tests/cases/mirror, 10 mos records under tests/cases/mos and 9 caps records under tests/cases/caps, each list
+  covering the record space (both limits and odd 5 nm values of w and l, a finger under 0.3 µm, 1 and 16 repeats,
+  four motifs, 1 and 4 dummies, every ring kind with both devices; for mos, A alone and A with B, and 0 dummies
+  with A alone; for caps, plates of 2.4 and 30 µm, four motifs and 0 to 4 dummy rings). Their views are built,
+  never committed.
 - signoff/adc_core.limits.toml: the locked specification of the core; its configuration comes with the first block.
 - signoff/pending: the one list of open items, printed at the end of `make test`.
 
@@ -104,7 +111,7 @@ signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of s
 |---|---|
 | src/hydroramp/record.py | the parameter record and RecordError |
 | src/hydroramp/cells.py | the cell catalogue: every cell a name and a record |
-| src/hydroramp/parts/ | each part's ports and devices (ring, pair, mirror, caps) |
+| src/hydroramp/parts/ | each part's ports and devices (ring, pair, mirror, mos, caps) |
 | src/hydroramp/netlist.py | the Hdl21 path and the plain writer |
 | src/hydroramp/views.py | every view of a set of cells, moved into place together, and report.json |
 | src/hydroramp/paths.py | the comparison of an hdl21 build with a plain one |
