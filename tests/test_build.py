@@ -67,6 +67,7 @@ def test_report_names_path_and_reason():
         report = json.load(f)
     assert report["netlist_path"] in ("hdl21", "plain") and report["why"]
     assert report["cells"] == sorted(cells.CELLS)
+    assert report["blocks"] == sorted(cells.BLOCKS)
 
 
 def test_plain_path_reason_names_the_install(monkeypatch):
@@ -174,6 +175,23 @@ def test_paths_netlist_one_byte_apart_fails(tmp_path, which, capsys):
 
 
 @pytest.mark.parametrize("which", ["hdl21", "plain"])
+def test_paths_block_netlist_one_byte_apart_fails(tmp_path, which, capsys):
+    a, b = two_builds(tmp_path)
+    path = (a if which == "hdl21" else b) / "cells" / "ota.spice"
+    path.write_text(path.read_text().replace("xload", "xloads", 1))
+    assert paths.main([str(a), str(b)]) == 1
+    assert "ota.spice differ" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("which", ["hdl21", "plain"])
+def test_paths_missing_block_netlist_fails(tmp_path, which, capsys):
+    a, b = two_builds(tmp_path)
+    ((a if which == "hdl21" else b) / "cells" / "ota.spice").unlink()
+    assert paths.main([str(a), str(b)]) == 1
+    assert "ota.spice is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("which", ["hdl21", "plain"])
 def test_paths_missing_view_fails(tmp_path, which, capsys):
     a, b = two_builds(tmp_path)
     ((a if which == "hdl21" else b) / "sweep" / "lef" / "sweep_nmos_long_none.lef").unlink()
@@ -190,8 +208,20 @@ def test_paths_different_cells_fail(tmp_path, capsys):
     assert "hold different cells" in capsys.readouterr().err
 
 
+def test_paths_different_blocks_fail(tmp_path, capsys):
+    a, b = two_builds(tmp_path)
+    report = json.loads((a / "report.json").read_text())
+    assert report["blocks"] == ["ota"]
+    report["blocks"] = []
+    (a / "report.json").write_text(json.dumps(report))
+    assert paths.main([str(a), str(b)]) == 1
+    assert "hold different cells" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("text,message", [(None, "cannot be read"), ("{", "is not JSON"),
-                                          ('{"cells": []}', "has no netlist_path and cells")])
+                                          ('{"cells": []}', "has no netlist_path, cells and blocks"),
+                                          ('{"netlist_path": "plain", "cells": ["lib_pair"]}',
+                                           "has no netlist_path, cells and blocks")])
 def test_paths_missing_or_garbled_report_fails(tmp_path, text, message, capsys):
     a, b = two_builds(tmp_path)
     if text is None:

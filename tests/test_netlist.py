@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MOS_CASES = {n: c for n, c in cells.load_cases(os.path.join(ROOT, "tests", "cases")).items() if c[0] == "mos"}
 
 
-@pytest.mark.parametrize("name", sorted(cells.CELLS))
+@pytest.mark.parametrize("name", sorted(cells.CELLS) + sorted(cells.BLOCKS))
 def test_both_paths_same_bytes(name):
     a, why_a = netlist.text(name, "hdl21")
     b, why_b = netlist.text(name, "plain")
@@ -25,7 +25,7 @@ def test_both_paths_same_bytes_on_mos_cases(monkeypatch, name):
     assert netlist.text(name, "hdl21")[0] == netlist.text(name, "plain")[0]
 
 
-@pytest.mark.parametrize("name", sorted(cells.CELLS))
+@pytest.mark.parametrize("name", sorted(cells.CELLS) + sorted(cells.BLOCKS))
 def test_committed_equals_generated(name):
     with open(os.path.join(ROOT, "cells", f"{name}.spice")) as f:
         assert f.read() == netlist.text(name)[0]

@@ -5,6 +5,8 @@ import os
 
 from .record import Record, RecordError
 from .parts import caps, mirror, mos, pair, ring
+from . import blocks
+from .blocks import ota
 
 PARTS = {"pair": pair, "mirror": mirror, "mos": mos, "ring": ring, "caps": caps}
 
@@ -32,7 +34,12 @@ CELLS = {
     "lib_caps": ("caps", Record("cap_cmim", 5, 5, fingers=3, pattern="AB/BA", dummies=1)),
     "lib_caps_a16": ("caps", Record("cap_cmim", 6, 6, fingers=4, pattern="A", dummies=1)),
     "lib_caps_min": ("caps", Record("cap_cmim", 2.4, 2.4, fingers=3, pattern="AB/BA", dummies=1)),
+    # The OTA's primitive cells, named by their roles
+    **ota.RECORDS,
 }
+
+# Blocks: name -> description
+BLOCKS = {ota.NAME: ota.block()}
 
 
 def part(name: str):
@@ -63,6 +70,17 @@ def check_part(kind: str, rec: Record) -> None:
         raise RecordError("pattern", rec.pattern, "a mos part has the letter A alone, or the letters A and B")
     if kind == "ring" and rec.ring == "none":
         raise RecordError("ring", rec.ring, "a ring cell needs a ring")
+
+
+def check_block(name: str) -> None:
+    """A block's wiring against its parts, each instance's record against its part, and each instance's cell
+    as the catalogue holds it."""
+    block = BLOCKS[name]
+    for inst in block.instances:
+        check_part(inst.part, inst.record)
+        if CELLS.get(inst.cell) != (inst.part, inst.record):
+            raise RecordError("cell", inst.cell, f"the catalogue's part and record (block {name})")
+    blocks.check(block, lambda part, rec: PARTS[part].ports(rec))
 
 
 def load_cases(folder: str) -> dict:

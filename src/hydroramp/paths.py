@@ -12,7 +12,7 @@ import json
 import os
 import sys
 
-from .views import VIEWS
+from .views import BLOCK_VIEWS, VIEWS
 
 PARTS = ("", "sweep")
 
@@ -31,8 +31,8 @@ def report(build: str) -> dict:
     except (json.JSONDecodeError, UnicodeDecodeError) as e:
         raise PathError(f"{path} is not JSON ({e})") from None
     if not isinstance(out, dict) or not isinstance(out.get("netlist_path"), str) \
-            or not isinstance(out.get("cells"), list) or not out["cells"]:
-        raise PathError(f"{path} has no netlist_path and cells")
+            or not isinstance(out.get("cells"), list) or not out["cells"] or not isinstance(out.get("blocks"), list):
+        raise PathError(f"{path} has no netlist_path, cells and blocks")
     return out
 
 
@@ -46,17 +46,20 @@ def compare(hdl21_build: str, plain_build: str) -> list[str]:
             if got["netlist_path"] != want:
                 raise PathError(f"{build} took the {got['netlist_path']} path, not {want} "
                                 f"({got.get('why', 'no reason given')})")
-        if sorted(ra["cells"]) != sorted(rb["cells"]):
+        if sorted(ra["cells"]) != sorted(rb["cells"]) or sorted(ra["blocks"]) != sorted(rb["blocks"]):
             raise PathError(f"{a} and {b} hold different cells")
-        for name in ra["cells"]:
-            for folder, ending in VIEWS.values():
-                fa, fb = (os.path.join(x, folder, name + ending) for x in (a, b))
-                for f in (fa, fb):
-                    if not os.path.isfile(f):
-                        raise PathError(f"{f} is missing")
-                if not filecmp.cmp(fa, fb, shallow=False):
-                    raise PathError(f"{fa} and {fb} differ")
-        lines.append(f"paths: {len(ra['cells'])} cells of {a} (hdl21) and {b} (plain), every view the same bytes")
+        views = [(name, kind) for name in ra["cells"] for kind in VIEWS]
+        views += [(name, kind) for name in ra["blocks"] for kind in BLOCK_VIEWS]
+        for name, kind in views:
+            folder, ending = VIEWS[kind]
+            fa, fb = (os.path.join(x, folder, name + ending) for x in (a, b))
+            for f in (fa, fb):
+                if not os.path.isfile(f):
+                    raise PathError(f"{f} is missing")
+            if not filecmp.cmp(fa, fb, shallow=False):
+                raise PathError(f"{fa} and {fb} differ")
+        lines.append(f"paths: {len(ra['cells'])} cells and {len(ra['blocks'])} blocks of {a} (hdl21) and {b} (plain), "
+                     "every view the same bytes")
     return lines
 
 

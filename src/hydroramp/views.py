@@ -2,7 +2,8 @@
 
 python -m hydroramp.views [--path auto|hdl21|plain] [--cases DIR] --out DIR
 writes DIR/cells/NAME.spice, DIR/gds/NAME.gds, DIR/gds/NAME.expect.json and DIR/lef/NAME.lef for the catalogue,
-or for the record files DIR/PART/NAME.json with --cases, then DIR/report.json last.
+or for the record files DIR/PART/NAME.json with --cases, then DIR/report.json last. A block whose layout is not
+drawn yet has its netlist alone.
 """
 from __future__ import annotations
 
@@ -24,6 +25,9 @@ BUILD = os.path.join(os.path.dirname(os.path.abspath(__file__)), "layout", "buil
 # that check-geometry compares.
 VIEWS = {"spice": ("cells", ".spice"), "gds": ("gds", ".gds"), "lef": ("lef", ".lef"),
          "expect": ("gds", ".expect.json")}
+
+# Views of a block while its layout is not drawn
+BLOCK_VIEWS = ("spice",)
 
 # Written by the venv step into the venv: how the optional Hdl21 install went
 INSTALL_NOTE = "hdl21-install.txt"
@@ -108,12 +112,15 @@ def _draw(stage: str, todo: dict) -> None:
         raise ViewsError(f"KLayout failed (exit {run.returncode}): {_last_line(run.stderr + run.stdout)}")
 
 
-def make(todo: dict, places: dict, path: str = "auto") -> tuple[str, str]:
-    """Write every view of the cells `todo` (name -> (part, record)) and move them into the folders
-    `places` (view kind -> folder) only when all are made. Returns (path, why) of the netlists.
-    Raises ViewsError, or RecordError for a record its part refuses, with nothing moved."""
+def make(todo: dict, places: dict, path: str = "auto", blocks: tuple = ()) -> tuple[str, str]:
+    """Write every view of the cells `todo` (name -> (part, record)) and the views BLOCK_VIEWS of the catalogue's
+    `blocks`, and move them into the folders `places` (view kind -> folder) only when all are made. Returns
+    (path, why) of the netlists. Raises ViewsError, or RecordError for a record its part refuses, with nothing
+    moved."""
     for name, (part, rec) in todo.items():
         cells.check_part(part, rec)
+    for name in blocks:
+        cells.check_block(name)
     for folder in set(places.values()):
         try:
             os.makedirs(folder, exist_ok=True)
@@ -131,7 +138,7 @@ def make(todo: dict, places: dict, path: str = "auto") -> tuple[str, str]:
         saved = dict(cells.CELLS)
         cells.CELLS.update(todo)
         try:
-            for name in todo:
+            for name in list(todo) + list(blocks):
                 try:
                     text, _ = netlist.text(name, chosen)
                 except ImportError as e:
@@ -146,16 +153,18 @@ def make(todo: dict, places: dict, path: str = "auto") -> tuple[str, str]:
         _draw(stage, todo)
 
         # Every view of every cell made
-        for name in todo:
-            for kind, (_, ending) in VIEWS.items():
-                made = os.path.join(stage, name + ending)
-                if not os.path.isfile(made) or os.path.getsize(made) == 0:
-                    raise ViewsError(f"{name}{ending} was not made")
+        made = [(name, kind) for name in todo for kind in VIEWS] + [(name, kind) for name in blocks
+                                                                    for kind in BLOCK_VIEWS]
+        for name, kind in made:
+            ending = VIEWS[kind][1]
+            view = os.path.join(stage, name + ending)
+            if not os.path.isfile(view) or os.path.getsize(view) == 0:
+                raise ViewsError(f"{name}{ending} was not made")
 
         # Into place
-        for name in todo:
-            for kind, (_, ending) in VIEWS.items():
-                os.replace(os.path.join(stage, name + ending), os.path.join(places[kind], name + ending))
+        for name, kind in made:
+            ending = VIEWS[kind][1]
+            os.replace(os.path.join(stage, name + ending), os.path.join(places[kind], name + ending))
     except OSError as e:
         raise ViewsError(f"{e.filename or 'a view'} cannot be written ({e.strerror})") from None
     finally:
@@ -163,9 +172,10 @@ def make(todo: dict, places: dict, path: str = "auto") -> tuple[str, str]:
     return chosen, why
 
 
-def write_report(path: str, names: list, chosen: str, why: str) -> dict:
+def write_report(path: str, names: list, chosen: str, why: str, blocks: list = ()) -> dict:
     """The build's report, written under a temporary name and moved into place."""
-    report = {"netlist_path": chosen, "why": why, "cells": sorted(names), "versions": versions()}
+    report = {"netlist_path": chosen, "why": why, "cells": sorted(names), "blocks": sorted(blocks),
+              "versions": versions()}
     part = path + ".part"
     with open(part, "w") as f:
         json.dump(report, f, indent=1, sort_keys=True)
@@ -183,18 +193,20 @@ def main(argv=None) -> int:
     try:
         if a.cases:
             todo = cells.load_cases(a.cases)
-            clash = sorted(set(todo) & set(cells.CELLS))
+            clash = sorted(set(todo) & (set(cells.CELLS) | set(cells.BLOCKS)))
             if clash:
                 raise ViewsError(f"case {' '.join(clash)} has the name of a catalogue cell")
+            blocks = []
         else:
             todo = dict(cells.CELLS)
+            blocks = list(cells.BLOCKS)
         places = {kind: os.path.join(a.out, folder) for kind, (folder, _) in VIEWS.items()}
-        chosen, why = make(todo, places, a.path)
-        report = write_report(os.path.join(a.out, "report.json"), list(todo), chosen, why)
+        chosen, why = make(todo, places, a.path, tuple(blocks))
+        report = write_report(os.path.join(a.out, "report.json"), list(todo), chosen, why, blocks)
     except (ViewsError, RecordError, OSError) as e:
         print(f"views: {e}", file=sys.stderr)
         return 2
-    print(f"views: {len(todo)} cells into {a.out}, netlist path {chosen}: {why}")
+    print(f"views: {len(todo)} cells and {len(blocks)} blocks into {a.out}, netlist path {chosen}: {why}")
     print("views: " + ", ".join(f"{k} {v}" for k, v in sorted(report["versions"].items())))
     return 0
 

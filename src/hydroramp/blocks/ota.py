@@ -1,0 +1,47 @@
+"""The folded-cascode OTA: pmos input pair, nmos folding sinks and cascodes, pmos cascode mirror, tail source."""
+from __future__ import annotations
+
+from ..parts import mirror, mos, pair
+from ..record import Record
+from . import Block, wire
+
+NAME = "ota"
+PORTS = ("inp", "inn", "out", "vbp", "vbpc", "vbn", "vbnc", "vdd", "vss")
+PARTS = {"pair": pair, "mirror": mirror, "mos": mos}
+
+# Records written by design/ota.py (python3 design/ota.py --check holds them equal)
+RECORDS = {
+    "ota_in_pair": ("pair", Record("sg13_lv_pmos", 2, 4, fingers=2, pattern="ABBA", dummies=1, ring="ntap")),
+    "ota_tail": ("mos", Record("sg13_lv_pmos", 2, 2, fingers=2, pattern="A", dummies=1, ring="ntap")),
+    "ota_sink": ("pair", Record("sg13_lv_nmos", 2, 4, fingers=2, pattern="ABBA", dummies=1, ring="ptap")),
+    "ota_cascode": ("mos", Record("sg13_lv_nmos", 2, 1, fingers=1, pattern="ABBA", dummies=1, ring="ptap")),
+    "ota_load": ("mirror", Record("sg13_lv_pmos", 2, 2, fingers=1, pattern="ABBA", dummies=1, ring="ntap")),
+}
+
+
+def ports(part: str, rec: Record) -> list:
+    return PARTS[part].ports(rec)
+
+
+def block(records: dict = None) -> Block:
+    """The OTA from its cells' records (cell -> (part, record)); the design's own by default.
+
+    Pair letter A takes inp and folds into fold_a, whose cascode feeds the mirror's reference; B takes inn and
+    folds into fold_b under the output. A rise of inp takes current from fold_a, so out rises."""
+    records = dict(RECORDS if records is None else records)
+
+    def inst(name, cell, **nets):
+        part, rec = records[cell]
+        return wire(name, cell, part, rec, ports(part, rec), **nets)
+
+    instances = (
+        inst("tail_source", "ota_tail", da="tail", sa="vdd", g="vbp", vdd="vdd"),
+        inst("in_pair", "ota_in_pair", da="fold_a", db="fold_b", ga="inp", gb="inn", s="tail", vdd="vdd"),
+        inst("sink", "ota_sink", da="fold_a", db="fold_b", ga="vbn", gb="vbn", s="vss", vss="vss"),
+        inst("cascode", "ota_cascode", da="ref", db="out", sa="fold_a", sb="fold_b", g="vbnc", vss="vss"),
+        inst("load", "ota_load", ref="ref", out="out", cas="vbpc", vdd="vdd"),
+    )
+
+    # Placement, nmos at the bottom beside vss, pmos above
+    rows = ((("sink", "R0"),), (("cascode", "R0"),), (("in_pair", "R0"), ("tail_source", "R0")), (("load", "R0"),))
+    return Block(NAME, PORTS, instances, rows, rings=("ptap",))

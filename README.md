@@ -4,7 +4,8 @@ A Python library that generates matched analog parts on IHP SG13G2 (1.2 V, sg13_
 from one parameter record, and the analog core of an 8-bit, 10 kS/s single-slope ADC built from them.
 
 Each part gives, from one record:
-- an Hdl21 module (`hydroramp.netlist.module(name)`, devices from ihp-hdl21);
+- an Hdl21 module with devices from ihp-hdl21, from a record of your own (`hydroramp.netlist.primitive`) or a
+  catalogue name (`hydroramp.netlist.module`);
 - a SPICE netlist, cells/CELL.spice, one .subckt a file;
 - a klayout.db cell of SG13_dev PCells, build/gds/CELL.gds, with its expectations build/gds/CELL.expect.json;
 - a LEF abstract, lef/CELL.lef.
@@ -88,6 +89,37 @@ units. The block that places it wires bottom to vss or to a virtual ground (doc/
 
 Ring `none` draws no closed loop, but the row still has bulk taps of its own, a strip along the row and one at each
 end, with the bulk port labelled on the left one.
+
+## An Hdl21 module of your own
+
+`hydroramp.netlist.primitive(NAME, PART, RECORD)` gives the Hdl21 module of a record, for a design of your own.
+It needs the Hdl21 path (a Python below 3.13). A record its part refuses raises RecordError.
+
+```python
+import sys
+
+import hdl21 as h
+import ihp_hdl21
+
+from hydroramp.netlist import primitive
+from hydroramp.record import Record
+
+rec = Record("sg13_lv_pmos", "1.5", "4", fingers=2, pattern="ABBA", dummies=1, ring="ntap")
+pair = primitive("my_pair", "pair", rec)
+
+
+@h.module
+class MyStage:
+    inp, inn, outp, outn, tail, vdd = h.Ports(6)
+    input_pair = pair(da=outn, db=outp, ga=inp, gb=inn, s=tail, vdd=vdd)
+
+
+ihp_hdl21.compile(MyStage)
+h.netlist(MyStage, sys.stdout, fmt="spice")
+```
+
+This prints `.SUBCKT my_pair` with its two devices of four 1.5 µm fingers each, then `.SUBCKT MyStage` with the
+instance `xinput_pair`. `hydroramp.netlist.module("ota")` gives the library's OTA with its whole hierarchy in the same way.
 
 ## Sign-off
 
