@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/primitives.toml signoff/sweep.toml signoff/adc_cor
 CASES := tests/cases
 SWEEP := $(basename $(notdir $(wildcard $(CASES)/*/*.json)))
 
-.PHONY: all venv views commit-views check-geometry pytest signoff test mc crossings studies clean distclean
+.PHONY: all venv views commit-views check-geometry pytest signoff test mc crossings studies gmid clean distclean
 
 all: venv views
 
@@ -87,6 +87,11 @@ studies: views
 		signoff sim signoff/studies.toml mirror_vcas --corner $$c --at temp=125 --at vdd=1.14 || rc=1; \
 		signoff sim signoff/studies.toml mirror_vcas_p2 --corner $$c --at temp=125 --at vdd=1.14 || rc=1; \
 	done; exit $$rc
+
+# The gm/ID tables of sg13_lv_nmos and sg13_lv_pmos under data/gmid, from ngspice sweeps at tt, slow_cold and
+# fast_hot (doc/gmid.md). Committed, and not part of make test.
+gmid:
+	python3 design/gmid_tables.py
 
 clean:
 	rm -rf build
