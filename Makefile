@@ -51,15 +51,18 @@ test: views
 	echo "== signoff/pending: open items"; grep -v '^#' signoff/pending | grep -v '^\s*$$'; \
 	exit $$rc
 
-# More mismatch samples on every offset bench (fixed seeds from signoff): make mc N=300.
+# More mismatch samples on every offset bench (fixed seeds from signoff): make mc N=300. The OTA runs on its
+# schematic until its layout is drawn.
 N ?= 300
 MC_BENCHES := signoff/primitives.toml:pair_dc signoff/primitives.toml:pair_dc_n signoff/primitives.toml:pair_dc_p4
 mc: views
-	@rc=0; for cb in $(MC_BENCHES); do signoff sim $${cb%%:*} $${cb#*:} --samples $(N) || rc=1; done; exit $$rc
+	@rc=0; for cb in $(MC_BENCHES); do signoff sim $${cb%%:*} $${cb#*:} --samples $(N) || rc=1; done; \
+	signoff sim signoff/adc_core.toml ota_ac --schematic --corner tt --at vout=0.28 --samples $(N) || rc=1; \
+	exit $$rc
 
-# Corner crossings of the primitive benches, outside CI: fast and slow at 125 °C on a 1.14 V supply, and the
-# passives against the transistors (signoff/crossings.toml). crossings.toml holds only the locked rows, so the
-# output voltages of the own mirror rows are given here.
+# Corner crossings outside CI: the primitive benches fast and slow at 125 °C on a 1.14 V supply and the passives
+# against the transistors (signoff/crossings.toml), and the OTA's gain on its schematic fast and slow at 125 °C on 1.14 V.
+# crossings.toml holds only the locked rows, so the output voltages of the own mirror rows are given here.
 CROSSING_BENCHES := pair_dc pair_dc_n pair_dc_p4 mirror_dc mirror_dc_p2 mirror_dc_n mirror_dc_n4
 crossings: views
 	@rc=0; for b in $(CROSSING_BENCHES); do \
@@ -68,7 +71,12 @@ crossings: views
 		signoff sim signoff/primitives.toml $$b --corner slow_cold --at temp=125 --at vdd=1.14 || rc=1; \
 		signoff sim signoff/crossings.toml $$b --corner slow_cold_passives_fast $$at || rc=1; \
 		signoff sim signoff/crossings.toml $$b --corner fast_hot_passives_slow $$at || rc=1; \
-	done; exit $$rc
+	done; \
+	for c in fast_hot slow_cold; do \
+		signoff sim signoff/adc_core.toml ota_ac --schematic --corner $$c --at temp=125 --at vdd=1.14 \
+			--at vout=0.3,0.9 || rc=1; \
+	done; \
+	exit $$rc
 
 # Studies of the mirrors, outside CI (signoff/studies.toml): the reference mirror's operating point for the hand
 # calculation of its output resistance on the schematic, the cascode bias windows of the two pmos mirrors, and

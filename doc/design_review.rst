@@ -90,16 +90,21 @@ Findings of the architecture review
      - high
      - Sigma budget 1.8 mV (OTA 1.1, comparator 1.4), mean within ±2 mV. Pairs are sized with 3.1 mV·µm
        (pmos) and 5.5 mV·µm (nmos).
-     - offset_sigma, offset_3sigma, ``make mc N=300``, ota_sys_offset.
-     - not built. The pair coefficients are compared with the kit's model in doc/pair.md.
+     - offset_sigma, offset_3sigma, ``make mc N=300``, ota_sys_offset. The OTA's share on its schematic:
+       ota_offset_sigma reads 0.863 mV over 40 samples (sizing code 0.855 mV), with sinks of W·L 100 µm²,
+       and ota_sys_offset −0.71 mV at worst (doc/ota.md).
+     - not built for the core. The OTA's share is met on its schematic, and the pair coefficients are compared
+       with the kit's model in doc/pair.md.
    * - DR-9
      - An nmos of W/L 1 leaks about 23 nA per square at ff 125 °C, so a nanoamp reference diode sits out
        of saturation and the ramp span falls to about 17 µs.
      - high
      - The ramp current is near 8 nA, from stacked long-L units (W/L ≤ 0.02), the reference at least
        15 times its own leakage at ff 125 °C.
-     - ramp_span at fast_hot and slow_cold. gm/ID tables with leakage per square.
-     - not built
+     - ramp_span at fast_hot and slow_cold. The gm/ID tables with the leakage per square at VGS = 0
+       (data/gmid/leakage.csv, doc/gmid.md): an sg13_lv_nmos square leaks 21 nA at L 0.5 µm and 52 nA at
+       L 2 µm at ff 125 °C.
+     - not built. The tables are built.
    * - DR-10
      - A unit plate under 2.4 µm gets a 1.26 µm TopMetal1 plate, under TM1.a.
      - high
@@ -120,8 +125,10 @@ Findings of the architecture review
      - high
      - ota_gain holds at outputs 0.3, 0.6 and 0.9 V. The cascode mirror is sized for VSD,sat ≤ 0.1 V at
        ss −40 °C.
-     - ota_gain at three outputs and three corners.
-     - not built
+     - ota_gain at three outputs and three corners, on the schematic until the OTA's layout is drawn:
+       54.91 dB at worst (fast_hot, vout 0.3 V), and 54.00 dB at ff 125 °C on 1.14 V with vout 0.9 V
+       (doc/ota.md). The load mirror's saturation voltage is 0.086 V at ss −40 °C.
+     - met on the schematic. The extracted rows wait for the layout.
    * - DR-13
      - One of 16 random legal pair records drew clean. Cont and Metal1 pins fell off the 5 nm grid for odd
        w and l. Dummies were untied under ring none and under a ptap ring round pmos. Ring none had no
@@ -205,8 +212,10 @@ Findings of the architecture review
      - high
      - A block's SPICE view holds its own .subckt alone. On the Hdl21 path the primitives enter the block as
        external modules.
-     - The both-paths byte test on cells/ota.spice. signoff's rebuilt and lvs on the ota.
-     - not built
+     - tests/test_netlist.py and tests/test_blocks.py: cells/ota.spice by both paths, one .SUBCKT and no
+       device in it, and the committed file equal to the generated one. ``python -m hydroramp.paths`` in CI
+       on the block's netlist. signoff's rebuilt on cells/ota.spice. lvs on the ota waits for its layout.
+     - met for the netlist
    * - DR-23
      - A registry time-out fails the optional Hdl21 install, make goes on down the plain path, the second
        venv is plain too, and CI passes with no Hdl21 netlist at all.
@@ -585,3 +594,44 @@ Findings of the project
        tests/test_geometry.py and tests/test_caps_geometry.py: moves down by one grid step, and whole
        messages for the ring net, the inner ptap ring and the shield net.
      - met
+   * - P-33
+     - The nmos model depends strongly on finger width. At the tables' VGS a 2.5 µm finger carries 13 to 19 %
+       less current per µm than the tables' 5 µm finger, so a device sized at gm/ID 15 with one 2.7 µm finger
+       read its gm 9.7 % low at that VGS.
+     - medium
+     - Devices are biased by current, not by VGS, and there the same device's gm is 0.4 % from the tables.
+       The one-point check uses fingers near 5 µm. doc/gmid.md states the limit.
+     - tests/test_gmid.py: the one-point gm checks within 5 %, and the narrow finger kept as its own case.
+     - open, a known limit of the tables
+   * - P-34
+     - The OTA's own mismatch row ota_offset_sigma cannot bind before the layout exists: its extracted item
+       fails, and the locked pending list has no key for it.
+     - low
+     - The row is a stretch row until the layout is drawn, with its own row under hydroramp: in
+       signoff/pending. The schematic item is printed every run.
+     - ``signoff run signoff/adc_core.toml``: met on the schematic, 0.863 mV.
+     - open
+   * - P-35
+     - With currents near the budget the OTA's phase margin in the integrator fell to 24.8 to 45.2°, because its
+       crossing reached the folding and mirror poles at 5 to 12 MHz.
+     - high
+     - The currents are scaled down to a 0.4 µA tail and 0.064 µA output branches, with smaller devices.
+       The OTA draws 0.61 µA at fast_hot.
+     - ota_pm on the schematic: 63.4° at worst (doc/ota.md).
+     - met on the schematic
+   * - P-36
+     - The five OTA cells take 3,307 µm² before any wiring, past the OTA's 3,000 µm² budget. The long sinks
+       alone take 1,691 µm².
+     - low
+     - None yet. The layout will show the wiring's share, and the sinks' length trades against gain and
+       offset.
+     - The area figures of ``signoff run signoff/adc_core.toml``.
+     - open
+   * - P-37
+     - The sizing code predicts the gain 2.3 to 5.6 dB high and the phase margin 7 to 14° high, because the
+       tables hold every device at |VDS| 0.6 V and the folding pole counts the cascodes' gate alone.
+     - low
+     - Stated beside the simulated figures in doc/ota.md. The offset and the loop's crossing agree within
+       12 %.
+     - doc/ota.md, predicted and simulated.
+     - open

@@ -11,11 +11,11 @@ PARTS = {"pair": pair, "mirror": mirror, "mos": mos}
 
 # Records written by design/ota.py (python3 design/ota.py --check holds them equal)
 RECORDS = {
-    "ota_in_pair": ("pair", Record("sg13_lv_pmos", 2, 4, fingers=2, pattern="ABBA", dummies=1, ring="ntap")),
-    "ota_tail": ("mos", Record("sg13_lv_pmos", 2, 2, fingers=2, pattern="A", dummies=1, ring="ntap")),
-    "ota_sink": ("pair", Record("sg13_lv_nmos", 2, 4, fingers=2, pattern="ABBA", dummies=1, ring="ptap")),
-    "ota_cascode": ("mos", Record("sg13_lv_nmos", 2, 1, fingers=1, pattern="ABBA", dummies=1, ring="ptap")),
-    "ota_load": ("mirror", Record("sg13_lv_pmos", 2, 2, fingers=1, pattern="ABBA", dummies=1, ring="ntap")),
+    "ota_in_pair": ("pair", Record("sg13_lv_pmos", "9.15", 2, fingers=2, pattern="ABBA", dummies=1, ring="ntap")),
+    "ota_tail": ("mos", Record("sg13_lv_pmos", "0.5", 4, fingers=8, pattern="A", dummies=1, ring="ntap")),
+    "ota_sink": ("pair", Record("sg13_lv_nmos", "1.25", 10, fingers=4, pattern="ABBA", dummies=1, ring="ptap")),
+    "ota_cascode": ("mos", Record("sg13_lv_nmos", "0.5", "2.5", fingers=2, pattern="ABBA", dummies=1, ring="ptap")),
+    "ota_load": ("mirror", Record("sg13_lv_pmos", "0.3", 2, fingers=2, pattern="ABBA", dummies=1, ring="ntap")),
 }
 
 

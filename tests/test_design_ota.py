@@ -1,0 +1,99 @@
+"""The OTA's sizing code: its records are the block's, its budgets fail loudly, its table inversion is exact."""
+import dataclasses
+import importlib.util
+import os
+import sys
+
+import pytest
+
+from hydroramp import gmid
+from hydroramp.blocks import ota as block
+from hydroramp.record import Record
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+@pytest.fixture(scope="module")
+def design():
+    spec = importlib.util.spec_from_file_location("design_ota", os.path.join(ROOT, "design", "ota.py"))
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_block_holds_the_sized_records(design, capsys):
+    assert design.main(["--check"]) == 0
+    assert "check: hydroramp.blocks.ota holds these records" in capsys.readouterr().out
+
+
+def test_block_with_another_record_fails_the_check(design, monkeypatch, capsys):
+    records = dict(block.RECORDS)
+    part, rec = records["ota_sink"]
+    records["ota_sink"] = (part, Record(**{**rec.to_dict(), "fingers": rec.fingers + 1}))
+    monkeypatch.setattr(design.ota, "RECORDS", records)
+    assert design.main(["--check"]) == 1
+    assert "check: ota_sink is" in capsys.readouterr().out
+
+
+def test_supply_just_over_budget_fails(design, monkeypatch, capsys):
+    over = (design.SUPPLY_A - 2 * design.BRANCH_A) * 1.001
+    monkeypatch.setattr(design, "TAIL_A", over)
+    monkeypatch.setattr(design, "records", lambda: dict(block.RECORDS))
+    assert design.main([]) == 1
+    assert "over budget: supply" in capsys.readouterr().out
+
+
+def test_offset_just_over_budget_fails(design, monkeypatch, capsys):
+    tt = design.predict(dict(block.RECORDS), "tt").offset_sigma_v
+    monkeypatch.setattr(design, "OFFSET_SIGMA_V", tt * 0.999)
+    assert design.main([]) == 1
+    assert "over budget: offset sigma" in capsys.readouterr().out
+    monkeypatch.setattr(design, "OFFSET_SIGMA_V", tt * 1.001)
+    capsys.readouterr()
+    assert design.main([]) == 0
+
+
+@pytest.mark.parametrize("device,corner,l,gm_id", [("sg13_lv_pmos", "tt", 2, 18.0),
+                                                   ("sg13_lv_nmos", "fast_hot", 8, 12.0),
+                                                   ("sg13_lv_nmos", "slow_cold", 3, 20.0)])
+def test_density_inverts_lookup(design, device, corner, l, gm_id):
+    p = gmid.lookup(device, corner, l, gm_id)
+    q, at_peak = design.at_density(device, corner, l, p.id_w)
+    assert q.gm_id == pytest.approx(gm_id, rel=2e-3) and not at_peak
+
+
+def test_density_above_the_strongest_inversion_fails(design):
+    with pytest.raises(gmid.GmidError, match="outside the table"):
+        design.at_density("sg13_lv_nmos", "tt", 1, 1e-2)
+
+
+def test_density_below_the_peak_reads_the_peak(design):
+    """Below the peak's density the tables' leakage caps gm/ID, so the peak point comes back, flagged."""
+    peak, at_peak = design.at_density("sg13_lv_pmos", "fast_hot", 2, 1e-18)
+    assert at_peak
+    with pytest.raises(gmid.GmidError, match="above the table's peak"):
+        gmid.lookup("sg13_lv_pmos", "fast_hot", 2, peak.gm_id * 1.001)
+    above, at_peak = design.at_density("sg13_lv_pmos", "fast_hot", 2, peak.id_w * 1.05)
+    assert not at_peak and above.gm_id < peak.gm_id
+
+
+def test_choice_past_the_table_fails(design, monkeypatch):
+    choice = dataclasses.replace(design.CHOICES[0], gm_id=60.0)
+    monkeypatch.setattr(design, "CHOICES", (choice,) + design.CHOICES[1:])
+    with pytest.raises(gmid.GmidError, match="above the table's peak"):
+        design.records()
+
+
+def test_offset_terms_in_both_orders(design):
+    """A larger sink W·L lowers the predicted offset, a smaller one raises it."""
+    records = dict(block.RECORDS)
+    base = design.predict(records, "tt").offset_sigma_v
+    part, rec = records["ota_sink"]
+    for fingers, sense in ((rec.fingers * 2, -1), (max(1, rec.fingers // 2), 1)):
+        if fingers == rec.fingers:
+            continue
+        changed = dict(records)
+        changed["ota_sink"] = (part, Record(**{**rec.to_dict(), "fingers": fingers}))
+        moved = design.predict(changed, "tt").offset_sigma_v - base
+        assert moved * sense > 0

@@ -33,8 +33,12 @@ Other targets:
 - `make check-geometry`: the centroid, pattern, guard ring and shield checks on every built cell, one line a check
   and a cell. Each cell is checked against the record it has now, in the catalogue or its case file, so a view
   built from another record fails, and so does a missing, empty or unreadable GDS or expectation.
-- `make mc N=300`: the offset benches with more mismatch samples.
-- `make crossings`: the pair and mirror benches at the corner crossings, outside CI (doc/pair.md, doc/mirror.md).
+- `make mc N=300`: the offset benches with more mismatch samples, the OTA's on its schematic.
+- `make crossings`: the pair and mirror benches at the corner crossings, and the OTA's gain fast at 125 °C on
+  1.14 V, outside CI (doc/pair.md, doc/mirror.md, doc/ota.md).
+- `make gmid`: the gm/ID tables under data/gmid, from ngspice sweeps, outside CI (doc/gmid.md).
+- `python3 design/ota.py [--check]`: the OTA's sizing from its budgets, with predicted gain, GBW, phase margin
+  and offset; `--check` fails unless the block holds the records it prints (doc/ota.md).
 - `make studies`: studies of the mirror on the schematic and the extracted cell, outside CI (doc/mirror.md).
 - `make clean`: removes build/. `make distclean` removes the venv too.
 
@@ -134,7 +138,9 @@ signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of s
   four motifs, 1 and 4 dummies, every ring kind with both devices; for mos, A alone and A with B, and 0 dummies
   with A alone; for caps, plates of 2.4 and 30 µm, four motifs and 0 to 4 dummy rings). Their views are built,
   never committed.
-- signoff/adc_core.limits.toml: the locked specification of the core; its configuration comes with the first block.
+- signoff/adc_core.toml: the core's cells (so far the OTA and its five primitive cells), its benches and rows,
+  with the locked signoff/adc_core.limits.toml. The OTA's layout is not drawn yet, so its rows are judged on
+  its schematic (the items ota_gain/schematic and ota_pm/schematic) and stay in signoff/pending.
 - signoff/pending: the one list of open items, printed at the end of `make test`.
 
 ## Layout
@@ -142,7 +148,9 @@ signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of s
 | folder | holds |
 |---|---|
 | src/hydroramp/record.py | the parameter record and RecordError |
-| src/hydroramp/cells.py | the cell catalogue: every cell a name and a record |
+| src/hydroramp/cells.py | the cell catalogue: every cell a name and a record, and the blocks |
+| src/hydroramp/blocks/ | each block's description: instances of primitive cells, their nets and placement (ota) |
+| src/hydroramp/gmid.py | the sizing functions that read the gm/ID tables |
 | src/hydroramp/parts/ | each part's ports and devices (ring, pair, mirror, mos, caps) |
 | src/hydroramp/netlist.py | the Hdl21 path and the plain writer |
 | src/hydroramp/views.py | every view of a set of cells, moved into place together, and report.json |
@@ -151,6 +159,8 @@ signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of s
 | src/hydroramp/checks/ | the geometry checks |
 | src/hydroramp/cell.py | hydroramp-cell, one cell from a record file |
 | tools/venv.sh | the venv, with Hdl21 as an optional step |
+| design/ | the gm/ID table generator (gmid_tables.py) and the OTA's sizing code (ota.py) |
+| data/gmid/ | the gm/ID tables, generated |
 | benches/ | ngspice decks in signoff's form |
 | cells/, lef/ | committed views, generated |
 | tests/cases/ | the sweep's record files, PART/NAME.json |
