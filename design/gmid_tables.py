@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""The gm/ID tables of the kit's low-voltage MOS devices: python3 design/gmid_tables.py [--out data/gmid].
-
-For each of sg13_lv_nmos and sg13_lv_pmos and each corner (tt at 27 °C, slow_cold: ss at -40 °C, fast_hot: ff at
-125 °C) one ngspice DC sweep of |VGS| from 0 to 1.2 V in 5 mV steps at |VDS| 0.6 V and VBS 0, with one device of
-W 5 µm, ng 1 at each L of LENGTHS. It writes OUT/DEVICE_CORNER.csv, one row an L and a VGS, every current,
-conductance and capacitance per µm of width, and OUT/leakage.csv, the drain current at VGS 0 times L/W.
-
-The pmos runs with its source and bulk at 0 V and its gate and drain below them; its rows hold magnitudes.
-ID is the drain terminal's current, so it holds the junction, gate and GIDL leakage the drain sees. gm, gds and
-the operating point come from the PSP103 instance inside the kit's subcircuit (n.xN.nsg13_lv_nmos). PSP's cgg is
-the intrinsic gate capacitance only; cgg_w adds the overlap capacitances cgsol and cgdol, which together equal the
-gate's small-signal capacitance of an AC run, and ft = gm / (2 pi cgg).
-
-Standard library only. ngspice runs in a temporary folder outside the repository, one process at a time, with
-OMP_NUM_THREADS=1. The files are written only when every run has finished, and the same kit and ngspice give the
-same bytes on every run.
-"""
+"""The gm/ID tables of sg13_lv_nmos and sg13_lv_pmos from ngspice sweeps (doc/gmid.md)."""
 import argparse
 import math
 import os

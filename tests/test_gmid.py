@@ -1,7 +1,4 @@
-"""gm/ID sizing (hydroramp.gmid) on the committed tables under data/gmid: every edge of the tables just inside
-and just past, missing and garbled files named by file and line, interpolation between the right two Ls,
-width on the 5 nm grid, and the one-point check: a device sized by `width` and run in ngspice at the table's VGS
-has gm within 5 % of gm/ID x ID."""
+"""gm/ID sizing on the committed tables: edges, bad files, interpolation, grid and the one-point gm check."""
 import math
 import os
 import re

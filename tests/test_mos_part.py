@@ -1,5 +1,4 @@
-"""The mos part: ports and devices of one and two letters, the letter sets it refuses, its expectation and its
-geometry checks on built cells, each planted layout error failing its check."""
+"""The mos part: ports, devices, refused letter sets, expectation, netlists and geometry checks."""
 import json
 import os
 import subprocess

@@ -1,9 +1,4 @@
-"""gm/ID sizing from the kit's tables: data/gmid/DEVICE_CORNER.csv and data/gmid/leakage.csv, which
-design/gmid_tables.py writes (make gmid) from ngspice sweeps at |VDS| 0.6 V and VBS 0 (doc/gmid.md).
-
-Pure Python with no third-party import. The tables are read when a function first needs them, so the package
-imports without them. Every function takes an optional `folder` of tables in place of data/gmid.
-"""
+"""gm/ID sizing from the tables under data/gmid, which design/gmid_tables.py writes (doc/gmid.md)."""
 from __future__ import annotations
 
 import math
@@ -20,8 +15,8 @@ GRID = Fraction(1, 200)                         # 5 nm, in µm
 TABLE_W = 5                                     # µm, the one finger of W that the tables were swept with
 FOLDER = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "data", "gmid")
 COLUMNS = ("l_um", "vgs_v", "id_w", "gm_id", "gm_gds", "ft_hz", "vth_v", "vdsat_v", "gds_w", "cgg_w")
-# Quantities that scale with L roughly as a power of it, blended between two table Ls linearly in log L of
-# their logarithm; the voltages are blended linearly in log L.
+# Blended in their logarithm between two table Ls, because they scale roughly as a power of L. The voltages are
+# blended linearly.
 SCALED = ("id_w", "gm_gds", "ft_hz", "gds_w", "cgg_w")
 LEAKAGE_COLUMNS = ("device", "corner", "l_um", "leakage_a_per_square")
 LEAKAGE_FILE = "leakage.csv"
@@ -47,7 +42,7 @@ class Point:
     cgg_w: float      # gate capacitance with overlaps, F/µm
 
 
-# --- tables -----------------------------------------------------------------------------------------------
+# Tables
 
 _CACHE: dict = {}
 
