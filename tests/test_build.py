@@ -166,21 +166,13 @@ def test_paths_report_naming_the_wrong_path_fails(tmp_path, which, part, capsys)
 
 
 @pytest.mark.parametrize("which", ["hdl21", "plain"])
-def test_paths_netlist_one_byte_apart_fails(tmp_path, which, capsys):
+@pytest.mark.parametrize("cell,old,new", [("lib_pair", "w='8u'", "w='9u'"), ("ota", "xload", "xloads")])
+def test_paths_netlist_one_byte_apart_fails(tmp_path, which, cell, old, new, capsys):
     a, b = two_builds(tmp_path)
-    path = (a if which == "hdl21" else b) / "cells" / "lib_pair.spice"
-    path.write_text(path.read_text().replace("w='8u'", "w='9u'", 1))
+    path = (a if which == "hdl21" else b) / "cells" / f"{cell}.spice"
+    path.write_text(path.read_text().replace(old, new, 1))
     assert paths.main([str(a), str(b)]) == 1
-    assert "lib_pair.spice differ" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("which", ["hdl21", "plain"])
-def test_paths_block_netlist_one_byte_apart_fails(tmp_path, which, capsys):
-    a, b = two_builds(tmp_path)
-    path = (a if which == "hdl21" else b) / "cells" / "ota.spice"
-    path.write_text(path.read_text().replace("xload", "xloads", 1))
-    assert paths.main([str(a), str(b)]) == 1
-    assert "ota.spice differ" in capsys.readouterr().err
+    assert f"{cell}.spice differ" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("which", ["hdl21", "plain"])

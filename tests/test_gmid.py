@@ -248,22 +248,21 @@ def garble_column(lines):
     return h + 1, "header has no column 'ft_hz'"
 
 
-def garble_cell(lines):
-    _, d = first_data(lines)
-    i = d + 100
-    cells = lines[i].split(",")
-    cells[3] = "abc"
-    lines[i] = ",".join(cells)
-    return i + 1, r"column 'gm_id': 'abc' is not a finite number"
+def garble_value(row, column, value):
+    """A garble that writes `value` into one cell of the data row `row`."""
+    def garble(lines):
+        _, d = first_data(lines)
+        i = d + row
+        cells = lines[i].split(",")
+        cells[gmid.COLUMNS.index(column)] = value
+        lines[i] = ",".join(cells)
+        return i + 1, rf"column '{column}': '{value}' is not a finite number"
+    garble.__name__ = f"garble_{value}"
+    return garble
 
 
-def garble_nan(lines):
-    _, d = first_data(lines)
-    i = d + 7
-    cells = lines[i].split(",")
-    cells[2] = "nan"
-    lines[i] = ",".join(cells)
-    return i + 1, r"column 'id_w': 'nan' is not a finite number"
+garble_cell = garble_value(100, "gm_id", "abc")
+garble_nan = garble_value(7, "id_w", "nan")
 
 
 def garble_short(lines):

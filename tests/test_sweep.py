@@ -24,50 +24,37 @@ def test_no_case_has_a_catalogue_name():
     assert not set(SWEEP) & set(cells.CELLS)
 
 
-def test_cases_cover_the_record_space():
-    recs = [rec for kind, rec in SWEEP.values() if kind == "pair"]
-    values = lambda f: {getattr(r, f) for r in recs}  # noqa: E731
+def covered(kind, patterns, dummies):
+    """The sweep's records of a part, held to cover both limits and odd 5 nm values of w and l, a finger under
+    0.3 µm, 1 and 16 repeats, the motifs and dummies given, and every ring kind with both devices."""
     from fractions import Fraction as F
+    recs = [rec for part, rec in SWEEP.values() if part == kind]
+    values = lambda f: {getattr(r, f) for r in recs}  # noqa: E731
     assert {F("0.15"), F(10)} <= values("w") and {F("0.13"), F(10)} <= values("l")
     assert any(r.w < F("0.3") for r in recs)
     # Odd 5 nm values: not on the 10 nm grid
     assert any(r.w_nm % 10 == 5 for r in recs) and any(r.l_nm % 10 == 5 for r in recs)
     assert {1, 16} <= values("fingers")
-    assert {"ABBA", "BAAB", "ABBAABBA", "AABBAA"} <= values("pattern")
-    assert {1, 4} <= values("dummies")
+    assert patterns <= values("pattern") and dummies <= values("dummies")
     rings = {(r.device, r.ring) for r in recs}
     assert {("sg13_lv_nmos", k) for k in ("none", "ptap", "double")} <= rings
     assert {("sg13_lv_pmos", k) for k in ("none", "ptap", "ntap", "double")} <= rings
+    return recs
+
+
+def test_cases_cover_the_record_space():
+    covered("pair", {"ABBA", "BAAB", "ABBAABBA", "AABBAA"}, {1, 4})
 
 
 def test_mirror_cases_cover_the_record_space():
-    from fractions import Fraction as F
-    recs = [rec for kind, rec in SWEEP.values() if kind == "mirror"]
-    values = lambda f: {getattr(r, f) for r in recs}  # noqa: E731
-    assert {F("0.15"), F(10)} <= values("w") and {F("0.13"), F(10)} <= values("l")
-    assert any(r.w < F("0.3") and r.w > F("0.15") for r in recs)
-    assert any(r.w_nm % 10 == 5 for r in recs) and any(r.l_nm % 10 == 5 for r in recs)
-    assert {1, 16} <= values("fingers") and {1, 4} <= values("dummies")
-    assert {"ABBA", "BAAB", "ABBBBA", "AABBAA"} <= values("pattern")
-    rings = {(r.device, r.ring) for r in recs}
-    assert {("sg13_lv_nmos", k) for k in ("none", "ptap", "double")} <= rings
-    assert {("sg13_lv_pmos", k) for k in ("none", "ptap", "ntap", "double")} <= rings
+    recs = covered("mirror", {"ABBA", "BAAB", "ABBBBA", "AABBAA"}, {1, 4})
+    assert any(0.15 < r.w < 0.3 for r in recs)
 
 
 def test_mos_cases_cover_the_record_space():
-    from fractions import Fraction as F
-    recs = [rec for kind, rec in SWEEP.values() if kind == "mos"]
-    values = lambda f: {getattr(r, f) for r in recs}  # noqa: E731
-    assert {F("0.15"), F(10)} <= values("w") and {F("0.13"), F(10)} <= values("l")
-    assert any(r.w < F("0.3") and r.w > F("0.15") for r in recs)
-    assert any(r.w_nm % 10 == 5 for r in recs) and any(r.l_nm % 10 == 5 for r in recs)
-    assert {1, 16} <= values("fingers") and {0, 1, 4} <= values("dummies")
-    assert {"A", "ABBA", "BAAB", "AABBAA"} <= values("pattern")
+    recs = covered("mos", {"A", "ABBA", "BAAB", "AABBAA"}, {0, 1, 4})
+    assert any(0.15 < r.w < 0.3 for r in recs)
     assert all(r.pattern == "A" for r in recs if r.dummies == 0)
-    assert {len(r.letters) for r in recs} == {1, 2}
-    rings = {(r.device, r.ring) for r in recs}
-    assert {("sg13_lv_nmos", k) for k in ("none", "ptap", "double")} <= rings
-    assert {("sg13_lv_pmos", k) for k in ("none", "ptap", "ntap", "double")} <= rings
     assert {(r.device, len(r.letters)) for r in recs} == {(d, n) for d in ("sg13_lv_nmos", "sg13_lv_pmos")
                                                           for n in (1, 2)}
 
