@@ -222,3 +222,12 @@ def test_paths_missing_or_garbled_report_fails(tmp_path, text, message, capsys):
         (b / "report.json").write_text(text)
     assert paths.main([str(a), str(b)]) == 1
     assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["lib_pair", "ota"])
+def test_case_named_as_a_catalogue_cell_or_block_fails(tmp_path, name, capsys):
+    (tmp_path / "cases" / "pair").mkdir(parents=True)
+    (tmp_path / "cases" / "pair" / f"{name}.json").write_text(cells.record("lib_pair").to_json())
+    assert views.main(["--cases", str(tmp_path / "cases"), "--out", str(tmp_path / "out")]) == 2
+    assert f"case {name} has the name of a catalogue cell" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "report.json").exists()
