@@ -61,7 +61,8 @@ mc: views
 	exit $$rc
 
 # Corner crossings outside CI: the primitive benches fast and slow at 125 °C on a 1.14 V supply and the passives
-# against the transistors (signoff/crossings.toml), and the OTA's gain on its schematic fast and slow at 125 °C on 1.14 V.
+# against the transistors (signoff/crossings.toml), and the OTA's gain on its schematic fast and slow at 125 °C
+# on 1.14 V.
 # crossings.toml holds only the locked rows, so the output voltages of the own mirror rows are given here.
 CROSSING_BENCHES := pair_dc pair_dc_n pair_dc_p4 mirror_dc mirror_dc_p2 mirror_dc_n mirror_dc_n4
 crossings: views

@@ -117,7 +117,9 @@ The loop bench holds stand-ins for the cells that are not built yet. They are be
 
 All figures in this section come from `signoff run signoff/adc_core.toml` on the commit that carries this
 datasheet, which runs ota_ac at each vout and at vout 0.28 V with 40 mismatch samples, and ota_loop. The
-crossings come from `make crossings`. The loop's crossing frequency and the supply current come from
+crossings come from the OTA's lines of `make crossings`,
+`signoff sim signoff/adc_core.toml ota_ac --schematic --corner fast_hot --at temp=125 --at vdd=1.14 --at vout=0.3,0.9`
+and the same with `--corner slow_cold`. The loop's crossing frequency and the supply current come from
 `signoff sim signoff/adc_core.toml ota_loop --schematic` and `signoff sim signoff/adc_core.toml ota_ac --schematic --at vout=0.3`.
 
 | row | bound | tt | slow_cold | fast_hot |

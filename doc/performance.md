@@ -27,6 +27,8 @@ from one KLayout process in under 30 s, and `make test` under 60 minutes on 2 co
 | every view of the 13 catalogue cells and the 43 sweep cells, staged and moved into place, one KLayout process for each set and report.json last | `rm -rf build && /usr/bin/time -f "%e s wall" make views` | 8.0 s |
 | `make PYTHON=python3.13` on a clean clone, the venv without Hdl21 and every view on the plain path | `time make PYTHON=python3.13` in a fresh clone of c8e6ce5 | 16.1 s |
 | a clean clone's whole CI with an empty HOME, with 478 tests and the second build on python3.13 compared with the first | `env -i PATH=$PATH PDK_ROOT=$PDK_ROOT PYENV_ROOT=$PYENV_ROOT HOME= /usr/bin/time -f "wall %e s" bash .ci/run` in a fresh clone of c8e6ce5 | 203.4 s |
+| sign-off of the core so far (drc, lvs, pex and lef of the OTA's five cells, rebuilt, the OTA's rows on its schematic at three corners with 40 mismatch samples), while the next row's CI ran beside it | `/usr/bin/time -f "%e s wall" signoff run signoff/adc_core.toml` on e41b4d6 | 21.6 s |
+| a clean clone's whole CI with an empty HOME, with 691 tests, the OTA, the gm/ID tables, the mos part and signoff/adc_core.toml | `env -i PATH=$PATH PDK_ROOT=$PDK_ROOT PYENV_ROOT=$PYENV_ROOT HOME= /usr/bin/time -f "wall %e s" bash .ci/run` in a fresh clone of e41b4d6 | 334.8 s |
 
 The sign-off times of the primitives and the sweep were taken while the run of 16 random records went on beside them,
 so they are longer than on an idle machine (the primitives took 21.6 s before).
