@@ -65,7 +65,8 @@ def check(block: Block, ports_of) -> None:
     single = [n for n, k in pins.items() if k == 1 and n not in block.ports]
     if single:
         raise RecordError("nets", " ".join(single), f"an inner net on two pins at least ({where})")
-    clash = sorted(set(i.name for i in block.instances) & set(pins) | set(i.name for i in block.instances) & set(block.ports))
+    # Every block port is a pin by now, so the pins hold every net
+    clash = sorted({i.name for i in block.instances} & set(pins))
     if clash:
         raise RecordError("instances", " ".join(clash), f"instance names apart from net names ({where})")
     placed = [name for row in block.rows for name, _ in row]
