@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/primitives.toml signoff/sweep.toml signoff/adc_cor
 CASES := tests/cases
 SWEEP := $(basename $(notdir $(wildcard $(CASES)/*/*.json)))
 
-.PHONY: all venv views commit-views check-geometry pytest signoff test mc crossings studies gmid clean distclean
+.PHONY: all venv views commit-views check-geometry pytest signoff test mc crossings studies gmid pictures clean distclean
 
 all: venv views
 
@@ -51,18 +51,16 @@ test: views
 	echo "== signoff/pending: open items"; grep -v '^#' signoff/pending | grep -v '^\s*$$'; \
 	exit $$rc
 
-# More mismatch samples on every offset bench (fixed seeds from signoff): make mc N=300. The OTA runs on its
-# schematic until its layout is drawn.
+# More mismatch samples on every offset bench (fixed seeds from signoff): make mc N=300.
 N ?= 300
 MC_BENCHES := signoff/primitives.toml:pair_dc signoff/primitives.toml:pair_dc_n signoff/primitives.toml:pair_dc_p4
 mc: views
 	@rc=0; for cb in $(MC_BENCHES); do signoff sim $${cb%%:*} $${cb#*:} --samples $(N) || rc=1; done; \
-	signoff sim signoff/adc_core.toml ota_ac --schematic --corner tt --at vout=0.28 --samples $(N) || rc=1; \
+	signoff sim signoff/adc_core.toml ota_ac --corner tt --at vout=0.28 --samples $(N) || rc=1; \
 	exit $$rc
 
-# Corner crossings outside CI: the primitive benches fast and slow at 125 °C on a 1.14 V supply and the passives
-# against the transistors (signoff/crossings.toml), and the OTA's gain on its schematic fast and slow at 125 °C
-# on 1.14 V.
+# Corner crossings outside CI: the primitive and OTA benches fast and slow at 125 °C on a 1.14 V supply, and the
+# passives against the transistors (signoff/crossings.toml, signoff/crossings_core.toml), all extracted.
 # crossings.toml holds only the locked rows, so the output voltages of the own mirror rows are given here.
 CROSSING_BENCHES := pair_dc pair_dc_n pair_dc_p4 mirror_dc mirror_dc_p2 mirror_dc_n mirror_dc_n4
 crossings: views
@@ -74,8 +72,12 @@ crossings: views
 		signoff sim signoff/crossings.toml $$b --corner fast_hot_passives_slow $$at || rc=1; \
 	done; \
 	for c in fast_hot slow_cold; do \
-		signoff sim signoff/adc_core.toml ota_ac --schematic --corner $$c --at temp=125 --at vdd=1.14 \
-			--at vout=0.3,0.9 || rc=1; \
+		signoff sim signoff/adc_core.toml ota_ac --corner $$c --at temp=125 --at vdd=1.14 --at vout=0.3,0.9 || rc=1; \
+		signoff sim signoff/adc_core.toml ota_loop --corner $$c --at temp=125 --at vdd=1.14 || rc=1; \
+	done; \
+	for c in slow_cold_passives_fast fast_hot_passives_slow; do \
+		signoff sim signoff/crossings_core.toml ota_ac --corner $$c --at vout=0.3,0.9 || rc=1; \
+		signoff sim signoff/crossings_core.toml ota_loop --corner $$c || rc=1; \
 	done; \
 	exit $$rc
 
@@ -101,6 +103,11 @@ studies: views
 # fast_hot (doc/gmid.md). Committed, and not part of make test.
 gmid:
 	python3 design/gmid_tables.py
+
+# The OTA's layout as a small picture for its datasheet, doc/ota_layout.png, in the kit's layer colours
+# (tools/layout_png.py). Committed, and not part of make test.
+pictures: views
+	$(KLAYOUT) -zz -r tools/layout_png.py -rd gds=$(BUILD)/gds/ota.gds -rd png=doc/ota_layout.png -rd width=1200
 
 clean:
 	rm -rf build

@@ -44,16 +44,19 @@ Findings of the architecture review
        what exists from the GDS alone.
      - tests/test_geometry.py: an absent ring, a cut ring, cut Metal1 alone, a ring on the wrong net, the
        inner ring of a double ring absent, a finger moved by one grid step, two swapped fingers, missing and
-       garbled files. The locked fault removed_guard_ring.
-     - tests met. The fault is not built, because it needs the OTA.
+       garbled files. The locked fault removed_guard_ring (tests/faults/removed_guard_ring.patch), which the
+       faults check of ``signoff run signoff/adc_core.toml`` catches: ``make check-geometry`` exits 2 and
+       prints "guard ring".
+     - met
    * - DR-3
      - cells/ota.spice instantiates a cell that only primitives.toml listed, so lvs of the OTA finds no
        subcircuit. An analog configuration with no [[spec]] row is an error.
      - high
      - adc_core.toml lists every cell of the hierarchy. primitives.limits.toml is locked with the reference
        instances.
-     - signoff run on both configurations in CI.
-     - met for primitives.toml. adc_core.toml is not built.
+     - signoff run on both configurations in CI. adc_core.toml lists the OTA and its five cells, and lvs of
+       the OTA matches 11 devices and 9 ports.
+     - met
    * - DR-4
      - With switches, caps and OTA in one integrator cell, the tile order cannot hold.
      - medium
@@ -125,10 +128,11 @@ Findings of the architecture review
      - high
      - ota_gain holds at outputs 0.3, 0.6 and 0.9 V. The cascode mirror is sized for VSD,sat ≤ 0.1 V at
        ss −40 °C.
-     - ota_gain at three outputs and three corners, on the schematic until the OTA's layout is drawn:
-       54.91 dB at worst (fast_hot, vout 0.3 V), and 54.00 dB at ff 125 °C on 1.14 V with vout 0.9 V
-       (doc/ota.md). The load mirror's saturation voltage is 0.086 V at ss −40 °C.
-     - met on the schematic. The extracted rows wait for the layout.
+     - ota_gain at three outputs and three corners on the extracted OTA in ``signoff run
+       signoff/adc_core.toml``: 54.91 dB at worst (fast_hot, vout 0.3 V). ``make crossings``: 54.00 dB at ff
+       125 °C on 1.14 V with vout 0.9 V (doc/ota.md). The load mirror's saturation voltage is 0.086 V at
+       ss −40 °C on the schematic.
+     - met
    * - DR-13
      - One of 16 random legal pair records drew clean. Cont and Metal1 pins fell off the 5 nm grid for odd
        w and l. Dummies were untied under ring none and under a ptap ring round pmos. Ring none had no
@@ -202,9 +206,12 @@ Findings of the architecture review
      - A block's expectations list its instances, each with its primitive's expectation, its transform and
        its map from ports to nets. Each check runs on every instance in place, and only the block's own
        rings are held to the union of its instances.
-     - ``make check-geometry`` on the clean OTA. The locked fault removed_guard_ring. A test with the outer
-       ring present and the input pair's ring removed.
-     - not built, because no block exists yet
+     - ``make check-geometry`` on the clean OTA. The locked fault removed_guard_ring. tests/test_block_geometry.py:
+       the clean OTA passes every check; the input pair's ring removed with the outer ring present fails
+       "guard ring" on in_pair alone; the outer ring removed fails it on the block; a finger of the input pair
+       moved by 5 nm either way fails "centroid"; faults in three instances are each named, with the
+       instances listed in either order; an instance moved in the block, missing and garbled files fail.
+     - met
    * - DR-22
      - On the Hdl21 path, cells/ota.spice would hold every primitive ahead of the ota, because vlsirtools
        exports a module with its dependencies. The two paths would then differ, ``rebuilt`` would fail, and
@@ -310,9 +317,10 @@ Findings of the project
      - lib_pair_n's offset sigma over 300 samples is 11.5 % above the kit model's prediction, about three
        standard errors.
      - low
-     - None yet. The cause is not found.
-     - ``make mc N=300``.
-     - open (hydroramp:study:pair_n_sigma)
+     - None needed. With 1,000 samples the sigma reads 2,870.5 µV, 4.2 % over the prediction, 1.9 standard
+       errors of 2.2 %, so the 300-sample figure was a high draw (doc/pair.md).
+     - ``signoff sim signoff/primitives.toml pair_dc_n --samples 1000``.
+     - met
    * - P-3
      - signoff's lvs stops on "the schematic holds no device" for a ring cell, which holds none by design.
      - low
@@ -331,8 +339,10 @@ Findings of the project
      - In a random draw, Magic's R/C extraction of two nmos rows with a double ring (142 and 198 fingers)
        took about 9 and 13 minutes, against 15 s for a 180-finger nmos row with ring none.
      - low
-     - None yet. The cause is not found, and the sweep keeps its rows to 16 repeats.
-     - The random draw's run, read from its file dates (doc/performance.md).
+     - None yet. The cause is not found, and the sweep keeps its rows to 16 repeats. The OTA, whose rows are
+       single rings of up to 18 fingers, extracts in 1.3 s, 0.8 s of it Magic's resistance extraction.
+     - The random draw's run, read from its file dates (doc/performance.md). The OTA's extraction timed
+       alone from signoff's extract.tcl (doc/ota.md).
      - open
    * - P-6
      - The first reference record of lib_mirror (sg13_lv_nmos, w 2 µm, l 1 µm, ABBA × 2, ptap, at 1 µA)
@@ -607,10 +617,10 @@ Findings of the project
      - The OTA's own mismatch row ota_offset_sigma cannot bind before the layout exists: its extracted item
        fails, and the locked pending list has no key for it.
      - low
-     - The row is a stretch row until the layout is drawn, with its own row under hydroramp: in
-       signoff/pending. The schematic item is printed every run.
-     - ``signoff run signoff/adc_core.toml``: met on the schematic, 0.863 mV.
-     - open
+     - The row was a stretch row until the layout was drawn. It binds now, because the locked pending list
+       holds its key.
+     - ``signoff run signoff/adc_core.toml``: 0.769 mV on the extracted OTA over 40 samples.
+     - met
    * - P-35
      - With currents near the budget the OTA's phase margin in the integrator fell to 24.8 to 45.2°, because its
        crossing reached the folding and mirror poles at 5 to 12 MHz.
@@ -623,9 +633,10 @@ Findings of the project
      - The five OTA cells take 3,307 µm² before any wiring, past the OTA's 3,000 µm² budget. The long sinks
        alone take 1,691 µm².
      - low
-     - None yet. The layout will show the wiring's share, and the sinks' length trades against gain and
-       offset.
-     - The area figures of ``signoff run signoff/adc_core.toml``.
+     - None yet. The block's LEF size is 13,858 µm², because the sink's 200.6 µm row sets its width. The
+       records and rows are chosen together next (DR-39). The same block drawn with the sink as four 5 µm
+       fingers takes 6,997 µm² (doc/ota.md).
+     - ota.area_um2 of ``signoff run signoff/adc_core.toml``.
      - open
    * - P-37
      - The sizing code predicts the gain 2.3 to 5.6 dB high and the phase margin 7 to 14° high, because the
@@ -635,3 +646,23 @@ Findings of the project
        12 %.
      - doc/ota.md, predicted and simulated.
      - open
+   * - P-38
+     - A cell whose row has bulk taps of its own (ring none, or a pmos row in a ptap or double ring) cannot be
+       placed in a block. Its end taps carry Metal2 straps across all its buses, so no port can leave the
+       cell on Metal2 to the left.
+     - medium
+     - The block layout refuses such a cell by name and port ("not reachable on Metal2 at the cell's left
+       edge") instead of drawing a short. The OTA's cells all sit in a ring of their bulk net. The end taps'
+       Metal1 already joins the dummies' buses, so the straps can give way to a Metal2 pad on the bulk port
+       when a block needs such a cell.
+     - tests/test_block_layout.py: a stand-in cell with a strap left of its labels is refused.
+     - open
+   * - P-39
+     - The OTA's layout with the records sized on its schematic keeps its gain and offset, but its phase
+       margin falls to 38.0°, 30.4° and 48.3°, against 67.8°, 63.4° and 71.8° on the schematic.
+     - high
+     - None in this layout, because the records are the lever (DR-35). Redrawn with the sink as four 5 µm
+       fingers and nothing else changed, the block reads 62.5°, 64.5° and 62.1°, but its gain at slow_cold
+       falls to 46.9 dB, because the bias stand-in's vbn diode still has the old finger width (DR-41).
+     - ota_pm in ``signoff run signoff/adc_core.toml``; the redrawn records in doc/ota.md.
+     - open (adc_core:spec:ota_pm)

@@ -14,10 +14,12 @@ class Edit:
     def save(self):
         self.layout.write(self.path)
 
-    def fingers(self, letter, row=None):
+    def fingers(self, letter, row=None, cell=None):
         """Instances of one finger subcell, left to right. row: the row's prefix after the cell name
-        ('mirror' or 'cascode' in a mirror cell); none for a pair."""
-        name = f"{self.top.name}_{row}_finger_{letter.lower()}" if row else f"{self.top.name}_finger_{letter.lower()}"
+        ('mirror' or 'cascode' in a mirror cell); none for a pair. cell: the primitive cell inside a block;
+        none for the top cell."""
+        prefix = cell or self.top.name
+        name = f"{prefix}_{row}_finger_{letter.lower()}" if row else f"{prefix}_finger_{letter.lower()}"
         insts = [i for c in self.layout.each_cell() for i in c.each_inst() if i.cell.name == name]
         return sorted(insts, key=lambda i: i.trans.disp.x)
 
@@ -26,6 +28,12 @@ class Edit:
         name = f"{self.top.name}_unit_{kind}"
         insts = [i for i in self.top.each_inst() if i.cell.name == name]
         return sorted(insts, key=lambda i: (i.trans.disp.y, i.trans.disp.x))
+
+    def instance(self, cell):
+        """The top cell's one instance of a cell."""
+        found = [i for i in self.top.each_inst() if i.cell.name == cell]
+        assert len(found) == 1, f"{len(found)} instances of {cell}"
+        return found[0]
 
     def move(self, inst, dx, dy=0):
         inst.transform(db.Trans(db.Vector(dx, dy)))
@@ -56,11 +64,13 @@ class Edit:
             shapes.clear()
             shapes.insert(r)
 
-    def remove_ring(self):
-        """Delete the ring's Activ, Cont and pSD, and every Metal1 loop, from the top cell."""
+    def remove_ring(self, cell=None):
+        """Delete the ring's Activ, Cont and pSD, and every Metal1 loop, from the top cell or from the named
+        cell inside a block."""
+        target = self.layout.cell(cell) if cell else self.top
         for lp in (L.ACTIV, L.CONT, L.PSD):
-            self.top.shapes(self.layer(lp)).clear()
-        m1 = self.top.shapes(self.layer(L.METAL1))
+            target.shapes(self.layer(lp)).clear()
+        m1 = target.shapes(self.layer(L.METAL1))
         r = db.Region(m1).merged()
         keep = db.Region([p for p in r.each() if p.holes() == 0])
         m1.clear()

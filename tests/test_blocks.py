@@ -104,11 +104,25 @@ def test_instance_placed_twice_or_not_at_all_fails():
             blocks.check(changed(b, rows=rows), ports_of)
 
 
-def test_unknown_orientation_fails():
+@pytest.mark.parametrize("orientation", ["R45", "R180", "MY"])
+def test_orientation_the_layout_does_not_place_fails(orientation):
+    """R180 and MY would put every port at the cell's right edge, away from its channel."""
     b = ota.block()
-    rows = b.rows[:-1] + ((("load", "R45"),),)
-    with pytest.raises(RecordError, match="orientations"):
+    rows = b.rows[:-1] + ((("load", orientation),),)
+    with pytest.raises(RecordError, match="orientations R0, MX"):
         blocks.check(changed(b, rows=rows), ports_of)
+
+
+@pytest.mark.parametrize("tracks, bad", [(("fold_a", "nowhere"), "nowhere"), (("vss", "fold_a", "fold_a"), "fold_a")])
+def test_track_of_no_net_or_a_signal_twice_fails(tracks, bad):
+    with pytest.raises(RecordError, match=f"'tracks' = '{bad}'"):
+        blocks.check(changed(ota.block(), tracks=tracks), ports_of)
+
+
+def test_ota_folding_nodes_apart_on_the_spine():
+    tracks = ota.block().tracks
+    a, b = tracks.index("fold_a"), tracks.index("fold_b")
+    assert abs(a - b) == 2 and tracks[(a + b) // 2] == "vss"
 
 
 def test_instance_named_as_a_net_fails():

@@ -3,8 +3,9 @@
 build/gds/CELL.expect.json holds the matched groups (letter -> the drain or top-plate net that names it),
 the row pattern with its dummies (a cap array's rows, top first), the bulk net, the rings with kind and net
 (inside out), the box each ring guards, a cap array's shield net and the nets its bottom plate may be on,
-and the ports. The geometry checks read what must exist from here only; a key that a check reads and the
-expectation lacks fails that check.
+and the ports. A block's holds its own rings and its instances, each with its primitive's expectation, its
+transform and its port-to-net map. The geometry checks read what must exist from here only; a key that a check
+reads and the expectation lacks fails that check.
 """
 from __future__ import annotations
 
@@ -22,6 +23,10 @@ KEYS = {
     "ring": ("cell", "part", "record", "ports", "rings", "guards"),
     "caps": ("cell", "part", "record", "ports", "rings", "groups", "array", "shield", "bottom"),
 }
+
+# Keys of a block's expectation, and of each of its instances; the checks read these instance by instance
+BLOCK_KEYS = ("cell", "part", "ports", "rings", "instances")
+INSTANCE_KEYS = ("name", "cell", "trans", "nets", "expect")
 
 # Keys each geometry check reads, by part; none where the check has nothing to check on that part
 MOS_ROWS = ("groups", "bulk", "rows")
@@ -70,6 +75,21 @@ def expectation(name: str, guarded_box=None) -> dict:
         e["shield"] = caps.GROUND
         e["bottom"] = [caps.BOTTOM]
     return e
+
+
+def block_expectation(name: str, placed: list, guards: dict) -> dict:
+    """A block's expectation: its own rings, and each instance with its primitive's expectation, its
+    transform [x, y, orientation] and the map from its ports to the block's nets.
+    placed: (instance, cell, db.Trans) in placement order; guards: cell -> the box a ring cell guards."""
+    block = cells.BLOCKS[name]
+    nets = {i.name: dict(i.nets) for i in block.instances}
+    instances = []
+    for inst, cell, trans in placed:
+        instances.append({"name": inst, "cell": cell,
+                          "trans": [trans.disp.x, trans.disp.y, "MX" if trans.is_mirror() else "R0"],
+                          "nets": nets[inst], "expect": expectation(cell, guards.get(cell))})
+    return {"cell": name, "part": "block", "ports": list(block.ports),
+            "rings": [{"kind": k, "net": ring.NET[k]} for k in block.rings], "instances": instances}
 
 
 def dumps(e: dict) -> str:

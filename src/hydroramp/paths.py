@@ -12,7 +12,7 @@ import json
 import os
 import sys
 
-from .views import BLOCK_VIEWS, VIEWS
+from .views import VIEWS
 
 PARTS = ("", "sweep")
 
@@ -48,8 +48,7 @@ def compare(hdl21_build: str, plain_build: str) -> list[str]:
                                 f"({got.get('why', 'no reason given')})")
         if sorted(ra["cells"]) != sorted(rb["cells"]) or sorted(ra["blocks"]) != sorted(rb["blocks"]):
             raise PathError(f"{a} and {b} hold different cells")
-        views = [(name, kind) for name in ra["cells"] for kind in VIEWS]
-        views += [(name, kind) for name in ra["blocks"] for kind in BLOCK_VIEWS]
+        views = [(name, kind) for name in ra["cells"] + ra["blocks"] for kind in VIEWS]
         for name, kind in views:
             folder, ending = VIEWS[kind]
             fa, fb = (os.path.join(x, folder, name + ending) for x in (a, b))

@@ -2,8 +2,7 @@
 
 python -m hydroramp.views [--path auto|hdl21|plain] [--cases DIR] --out DIR
 writes DIR/cells/NAME.spice, DIR/gds/NAME.gds, DIR/gds/NAME.expect.json and DIR/lef/NAME.lef for the catalogue,
-or for the record files DIR/PART/NAME.json with --cases, then DIR/report.json last. A block whose layout is not
-drawn yet has its netlist alone.
+and its blocks, or for the record files DIR/PART/NAME.json with --cases, then DIR/report.json last.
 """
 from __future__ import annotations
 
@@ -25,9 +24,6 @@ BUILD = os.path.join(os.path.dirname(os.path.abspath(__file__)), "layout", "buil
 # that check-geometry compares.
 VIEWS = {"spice": ("cells", ".spice"), "gds": ("gds", ".gds"), "lef": ("lef", ".lef"),
          "expect": ("gds", ".expect.json")}
-
-# Views of a block while its layout is not drawn
-BLOCK_VIEWS = ("spice",)
 
 # Written by the venv step into the venv: how the optional Hdl21 install went
 INSTALL_NOTE = "hdl21-install.txt"
@@ -89,8 +85,8 @@ def _last_line(text: str) -> str:
     return lines[-1] if lines else "no output"
 
 
-def _draw(stage: str, todo: dict) -> None:
-    """GDS, expectations and LEF of every cell into `stage`, from one KLayout run on record files."""
+def _draw(stage: str, todo: dict, blocks: tuple) -> None:
+    """GDS, expectations and LEF of every cell and block into `stage`, from one KLayout run on record files."""
     kpath = klayout_path()
     if kpath is None:
         raise ViewsError("set PDK_ROOT (or KLAYOUT_PATH) to find the kit's SG13_dev PCells")
@@ -100,7 +96,7 @@ def _draw(stage: str, todo: dict) -> None:
         with open(os.path.join(cases, part, f"{name}.json"), "w") as f:
             f.write(rec.to_json())
     args = [klayout_exe(), "-zz", "-r", BUILD, "-rd", "catalogue=no", "-rd", f"cases={cases}",
-            "-rd", f"cases_gds={stage}", "-rd", f"cases_lef={stage}"]
+            "-rd", f"cases_gds={stage}", "-rd", f"cases_lef={stage}", "-rd", f"blocks={' '.join(blocks)}"]
     try:
         run = subprocess.run(args, env=dict(os.environ, KLAYOUT_PATH=kpath), capture_output=True, text=True,
                              timeout=1800)
@@ -113,8 +109,8 @@ def _draw(stage: str, todo: dict) -> None:
 
 
 def make(todo: dict, places: dict, path: str = "auto", blocks: tuple = ()) -> tuple[str, str]:
-    """Write every view of the cells `todo` (name -> (part, record)) and the views BLOCK_VIEWS of the catalogue's
-    `blocks`, and move them into the folders `places` (view kind -> folder) only when all are made. Returns
+    """Write every view of the cells `todo` (name -> (part, record)) and of the catalogue's `blocks`, and move
+    them into the folders `places` (view kind -> folder) only when all are made. Returns
     (path, why) of the netlists. Raises ViewsError, or RecordError for a record its part refuses, with nothing
     moved."""
     for name, (part, rec) in todo.items():
@@ -150,11 +146,10 @@ def make(todo: dict, places: dict, path: str = "auto", blocks: tuple = ()) -> tu
             cells.CELLS.update(saved)
 
         # Layout views
-        _draw(stage, todo)
+        _draw(stage, todo, blocks)
 
         # Every view of every cell made
-        made = [(name, kind) for name in todo for kind in VIEWS] + [(name, kind) for name in blocks
-                                                                    for kind in BLOCK_VIEWS]
+        made = [(name, kind) for name in list(todo) + list(blocks) for kind in VIEWS]
         for name, kind in made:
             ending = VIEWS[kind][1]
             view = os.path.join(stage, name + ending)

@@ -22,6 +22,7 @@ class Block:
     instances: tuple                   # Instance, in netlist order
     rows: tuple                        # placement: rows bottom up, each ((instance, orientation), ...) left to right
     rings: tuple = ()                  # the block's own rings round all its instances, inside out
+    tracks: tuple = ()                 # the spine's first tracks, left to right; a supply may repeat as a shield
 
     def instance(self, name: str) -> Instance:
         return next(i for i in self.instances if i.name == name)
@@ -38,7 +39,11 @@ class Block:
         return out
 
 
-ORIENTATIONS = ("R0", "R180", "MX", "MY")
+# Nets that the layout carries on Metal4 rails; a spine track of one may repeat as a shield
+SUPPLIES = ("vss", "vdd")
+
+# R0, or mirrored about the x axis; both keep every port at the cell's left edge
+ORIENTATIONS = ("R0", "MX")
 
 
 def check(block: Block, ports_of) -> None:
@@ -76,6 +81,11 @@ def check(block: Block, ports_of) -> None:
     bad = [o for row in block.rows for _, o in row if o not in ORIENTATIONS]
     if bad:
         raise RecordError("rows", " ".join(bad), f"orientations {', '.join(ORIENTATIONS)} ({where})")
+    unknown = [n for n in block.tracks if n not in pins]
+    twice = sorted({n for n in block.tracks if block.tracks.count(n) > 1} - set(SUPPLIES))
+    if unknown or twice:
+        raise RecordError("tracks", " ".join(unknown + twice),
+                          f"nets of the block, each once but a supply ({where})")
 
 
 def wire(name: str, cell: str, part: str, record: Record, ports: list, **nets) -> Instance:

@@ -44,4 +44,8 @@ def block(records: dict = None) -> Block:
 
     # Placement, nmos at the bottom beside vss, pmos above
     rows = ((("sink", "R0"),), (("cascode", "R0"),), (("in_pair", "R0"), ("tail_source", "R0")), (("load", "R0"),))
-    return Block(NAME, PORTS, instances, rows, rings=("ptap",))
+
+    # The folding nodes nearest the cells, with vss tracks between and beside them
+    tracks = ("vdd", "vbp", "vbpc", "vbn", "vbnc", "inp", "inn", "out", "ref", "tail",
+              "vss", "fold_a", "vss", "fold_b", "vss")
+    return Block(NAME, PORTS, instances, rows, rings=("ptap",), tracks=tracks)

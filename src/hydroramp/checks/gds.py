@@ -46,7 +46,9 @@ class View:
     """One cell's GDS, flattened for shapes and extracted for nets. Nets are named by the top cell's
     labels only, so that a block's own names win over the port names of the cells it places."""
 
-    def __init__(self, path: str):
+    def __init__(self, path: str, cell: str | None = None, trans: "db.Trans | None" = None):
+        """The GDS's top cell; or with `cell` one instance of that cell alone, placed by `trans`, with nets
+        named by that cell's own labels."""
         self.layout = db.Layout()
         try:
             self.layout.read(path)
@@ -56,7 +58,22 @@ class View:
         if len(tops) != 1:
             raise ViewError(f"{path}: {len(tops)} top cells, one expected")
         self.top = tops[0]
+        if cell is not None:
+            self.top = self._placed(path, cell, trans)
         self._extract()
+
+    def _placed(self, path: str, name: str, trans: "db.Trans"):
+        child = self.layout.cell(name)
+        if child is None:
+            raise ViewError(f"{path}: no cell {name}")
+        probe = self.layout.create_cell(f"{name}__placed")
+        probe.insert(db.CellInstArray(child.cell_index(), trans))
+        for _, _, _, txt in L.METALS:
+            layer = self.layout.layer(*txt)
+            for s in child.shapes(layer).each():
+                if s.is_text():
+                    probe.shapes(layer).insert(s.text.transformed(trans))
+        return probe
 
     def region(self, lp) -> "db.Region":
         return db.Region(self.top.begin_shapes_rec(self.layout.layer(*lp))).merged()

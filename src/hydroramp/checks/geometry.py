@@ -2,6 +2,8 @@
 
 python -m hydroramp.checks.geometry [--gds build/gds] [--cases tests/cases] [CELL ...]
 Each cell is checked against its record now: the catalogue's, or with --cases the record file CASES/PART/CELL.json.
+A block is checked instance by instance in place, each against its primitive's expectation, and its own rings
+round all its instances.
 A view built from another record, a cell in neither, and a missing, empty or unreadable GDS or expectation file
 fail every check of that cell. Exits 1 on any failure.
 """
@@ -13,7 +15,9 @@ import os
 import sys
 
 from .. import cells
-from ..expect import KEYS
+import klayout.db as db
+
+from ..expect import BLOCK_KEYS, INSTANCE_KEYS, KEYS
 from ..record import Record, RecordError
 from . import centroid, pattern, ring, shield
 from .gds import View, ViewError
@@ -102,6 +106,104 @@ def run_cell(gds_dir: str, name: str, expected: tuple | None = None,
     return out
 
 
+def _trans(value, where: str) -> "db.Trans":
+    """[x, y, orientation] of an instance as a db.Trans."""
+    if not (isinstance(value, list) and len(value) == 3 and all(isinstance(v, int) for v in value[:2])
+            and value[2] in ("R0", "MX")):
+        raise ViewError(f"{where}: transform {value!r} is not [x, y, R0 or MX]")
+    return db.Trans(0, value[2] == "MX", value[0], value[1])
+
+
+def _same_block(exp: str, expect: dict, block) -> None:
+    """The expectation's instances, records, nets and rings are the block's as it is described now."""
+    try:
+        built = [(i["name"], i["cell"], _record(i["expect"]["record"], exp), i["nets"])
+                 for i in expect["instances"]]
+    except (KeyError, TypeError) as e:
+        raise ViewError(f"{exp}: an instance cannot be read ({type(e).__name__}: {e})") from None
+    now = [(i.name, i.cell, i.record, dict(i.nets)) for i in block.instances]
+    if sorted(built, key=repr) != sorted(now, key=repr):
+        names = sorted({b[0] for b in built} ^ {n[0] for n in now}) or sorted(
+            b[0] for b in built if b not in now)
+        raise ViewError(f"{exp} was built from another description of {block.name} than the catalogue's "
+                        f"(instance {', '.join(names)}): rebuild the views")
+    if [r.get("kind") for r in expect["rings"]] != list(block.rings):
+        raise ViewError(f"{exp} was built with other rings than {block.name} has now: rebuild the views")
+
+
+def run_block(gds_dir: str, name: str, block=None) -> list[tuple[str, bool, str]]:
+    """Every check on each instance of block NAME in place, against its primitive's expectation, and the
+    guard ring check of the block's own rings on the whole block. block: its description now; none takes
+    the catalogue's."""
+    gds = os.path.join(gds_dir, f"{name}.gds")
+    exp = os.path.join(gds_dir, f"{name}.expect.json")
+    try:
+        block = block or cells.BLOCKS.get(name)
+        if block is None:
+            raise ViewError(f"{name} is no block of the catalogue")
+        try:
+            expect = json.loads(_read(exp))
+        except (json.JSONDecodeError, UnicodeDecodeError) as e:
+            raise ViewError(f"{exp} cannot be read ({e})") from None
+        if not isinstance(expect, dict) or expect.get("cell") != name or expect.get("part") != "block":
+            raise ViewError(f"{exp} is not the expectation of block {name}")
+        missing = [k for k in BLOCK_KEYS if k not in expect]
+        if missing:
+            raise ViewError(f"{exp} lacks {', '.join(missing)}")
+        for i in expect["instances"]:
+            lack = [k for k in INSTANCE_KEYS if not isinstance(i, dict) or k not in i]
+            if lack:
+                raise ViewError(f"{exp}: an instance lacks {', '.join(lack)}")
+        _same_block(exp, expect, block)
+        _read(gds)
+        whole = View(gds)
+        placed = {(i.cell.name, i.trans) for i in whole.top.each_inst()}
+        views = []
+        for i in expect["instances"]:
+            t = _trans(i["trans"], exp)
+            if (i["cell"], t) not in placed:
+                views.append((i, ViewError(f"not placed at ({t.disp.x / 1000:.3f}, {t.disp.y / 1000:.3f}) µm "
+                                           f"{i['trans'][2]} in the layout")))
+            else:
+                views.append((i, View(gds, i["cell"], t)))
+    except ViewError as e:
+        return [(c.NAME, False, str(e)) for c in CHECKS]
+    out = []
+    for c in CHECKS:
+        fails, passes = [], 0
+        for i, view in views:
+            where = f"{i['name']} ({i['cell']})"
+            if isinstance(view, ViewError):
+                fails.append(f"{where}: {view}")
+                continue
+            try:
+                ok, text = c.check(view, i["expect"])
+            except Exception as e:  # a check that crashes fails
+                ok, text = False, f"crashed: {type(e).__name__}: {e}"
+            if ok:
+                passes += 1
+            else:
+                fails.append(f"{where}: {text}")
+        # The block's own rings round every device of the block
+        own = []
+        if c is ring:
+            devices = ring.guarded(whole, {})
+            for r in expect["rings"]:
+                if not devices:
+                    fails.append(f"block {name}: no device in the layout for its ring to guard")
+                    continue
+                ok, text = ring.one(whole, r["kind"], r["net"], devices)
+                if ok:
+                    own.append(f"block {text}")
+                else:
+                    fails.append(f"block {name}: {text}")
+        if fails:
+            out.append((c.NAME, False, "; ".join(fails)))
+        else:
+            out.append((c.NAME, True, "; ".join([f"{passes} instances pass"] + own)))
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="check-geometry")
     ap.add_argument("--gds", default="build/gds")
@@ -109,7 +211,7 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     known = {name: (entry, "in the catalogue") for name, entry in cells.CELLS.items()}
-    names = a.cells or list(cells.CELLS)
+    names = a.cells or list(cells.CELLS) + list(cells.BLOCKS)
     if a.cases is not None:
         try:
             cases = cells.load_cases(a.cases)
@@ -125,7 +227,9 @@ def main(argv=None) -> int:
         names = a.cells or list(cases)
     failed = 0
     for name in names:
-        if name in known:
+        if name in cells.BLOCKS and a.cases is None:
+            results = run_block(a.gds, name)
+        elif name in known:
             entry, source = known[name]
             results = run_cell(a.gds, name, entry, source)
         else:

@@ -19,22 +19,19 @@ def _rects(region) -> list:
 
 
 def pins(cell) -> dict:
-    """net -> [(LEF layer, (x0, y0, x1, y1))]: each pin shape (purpose 2) under a text (purpose 25)."""
+    """net -> [(LEF layer, (x0, y0, x1, y1))]: each pin shape (purpose 2) under a text (purpose 25), both of the
+    cell's own, so that a block's pins are its own ports and never those of the cells it places."""
     layout = cell.layout()
     out = {}
     for name, draw, pin, txt in L.METALS:
-        pin_r = db.Region(cell.begin_shapes_rec(li(layout, pin)))
-        it = cell.begin_shapes_rec(li(layout, txt))
-        while not it.at_end():
-            s = it.shape()
+        pin_r = db.Region(cell.shapes(li(layout, pin)))
+        for s in cell.shapes(li(layout, txt)).each():
             if s.is_text():
-                t = s.text.transformed(it.trans())
-                p = t.trans.disp
+                p = s.text.trans.disp
                 hit = pin_r.interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
                 for poly in hit.each():
                     b = poly.bbox()
-                    out.setdefault(t.string, []).append((name, (b.left, b.bottom, b.right, b.top)))
-            it.next()
+                    out.setdefault(s.text.string, []).append((name, (b.left, b.bottom, b.right, b.top)))
     return out
 
 

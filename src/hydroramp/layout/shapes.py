@@ -45,6 +45,26 @@ def via2(cell, x, y):
     box(cell, L.METAL3, x - h - 5, y - h - R.VIA2_END, x + h + 5, y + h + R.VIA2_END)
 
 
+def via3(cell, x, y):
+    """A Via3 centred on (x, y) with its Metal3 pad along y and its Metal4 pad along x (V3.c1, M4.c1)."""
+    h = R.VIA3 // 2
+    box(cell, L.VIA3, x - h, y - h, x + h, y + h)
+    box(cell, L.METAL3, x - h - 5, y - h - R.VIA2_END, x + h + 5, y + h + R.VIA2_END)
+    box(cell, L.METAL4, x - h - R.VIA2_END, y - h - 5, x + h + R.VIA2_END, y + h + 5)
+
+
+def stack(cell, x, y, top: int):
+    """Vias from Metal1 up to metal `top` (2, 3 or 4) on (x, y), each lone pad at least PAD square."""
+    h = R.PAD // 2
+    via1(cell, x, y)
+    box(cell, L.METAL2, x - h, y - h, x + h, y + h)
+    if top >= 3:
+        via2(cell, x, y)
+        box(cell, L.METAL3, x - h, y - h, x + h, y + h)
+    if top >= 4:
+        via3(cell, x, y)
+
+
 def label(cell, metal_index, text, x0, y0, x1, y1):
     """A port: pin shape and text on one metal (Metal1 8/2 + 8/25, Metal2 10/2 + 10/25)."""
     _, draw, pin, txt = L.METALS[metal_index]

@@ -10,6 +10,11 @@ Each part gives, from one record:
 - a klayout.db cell of SG13_dev PCells, build/gds/CELL.gds, with its expectations build/gds/CELL.expect.json;
 - a LEF abstract, lef/CELL.lef.
 
+A block gives the same four views from its description in src/hydroramp/blocks/: its primitive cells, each drawn
+from its record as it is alone and placed as an instance, the nets between their ports and the rows they are
+placed in. Its layout is wired on Metal2 and Metal3 tracks in channels between the cells, with vdd and vss on
+Metal4 rails, inside the block's own ring. The OTA is the first block (doc/ota.md).
+
 ## Commands
 
 On a fresh machine of the `chip` kind, with `klayout`, `ngspice`, `magic`, `netgen` and `signoff` on PATH and
@@ -30,12 +35,15 @@ Other targets:
   for the generator's sweep, each with its report.json. Views are written under temporary names and moved into
   place only when every view of every cell is made, and report.json is written last.
 - `make commit-views`: copies the built SPICE and LEF views of the catalogue to cells/ and lef/.
-- `make check-geometry`: the centroid, pattern, guard ring and shield checks on every built cell, one line a check
-  and a cell. Each cell is checked against the record it has now, in the catalogue or its case file, so a view
-  built from another record fails, and so does a missing, empty or unreadable GDS or expectation.
-- `make mc N=300`: the offset benches with more mismatch samples, the OTA's on its schematic.
-- `make crossings`: the pair and mirror benches at the corner crossings, and the OTA's gain fast at 125 °C on
-  1.14 V, outside CI (doc/pair.md, doc/mirror.md, doc/ota.md).
+- `make check-geometry`: the centroid, pattern, guard ring and shield checks on every built cell and block, one line
+  a check and a cell. Each cell is checked against the record it has now, in the catalogue or its case file, so a
+  view built from another record fails, and so does a missing, empty or unreadable GDS or expectation. A block is
+  checked instance by instance in place, each against its primitive's expectation, and its own rings round all
+  its instances.
+- `make mc N=300`: the offset benches with more mismatch samples.
+- `make crossings`: the pair, mirror and OTA benches at the corner crossings, outside CI (doc/pair.md,
+  doc/mirror.md, doc/ota.md).
+- `make pictures`: the OTA's layout as doc/ota_layout.png, from its GDS (tools/layout_png.py).
 - `make gmid`: the gm/ID tables under data/gmid, from ngspice sweeps, outside CI (doc/gmid.md).
 - `python3 design/ota.py [--check]`: the OTA's sizing from its budgets, with predicted gain, GBW, phase margin
   and offset; `--check` fails unless the block holds the records it prints (doc/ota.md).
@@ -138,9 +146,9 @@ signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of s
   four motifs, 1 and 4 dummies, every ring kind with both devices; for mos, A alone and A with B, and 0 dummies
   with A alone; for caps, plates of 2.4 and 30 µm, four motifs and 0 to 4 dummy rings). Their views are built,
   never committed.
-- signoff/adc_core.toml: the core's cells (so far the OTA and its five primitive cells), its benches and rows,
-  with the locked signoff/adc_core.limits.toml. The OTA's layout is not drawn yet, so its rows are judged on
-  its schematic (the items ota_gain/schematic and ota_pm/schematic) and stay in signoff/pending.
+- signoff/adc_core.toml: the core's cells (so far the OTA and its five primitive cells), its benches, rows and
+  planted faults, with the locked signoff/adc_core.limits.toml. The OTA's rows are judged on the netlist
+  extracted from its block layout.
 - signoff/pending: the one list of open items, printed at the end of `make test`.
 
 ## Layout
@@ -155,13 +163,15 @@ signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of s
 | src/hydroramp/netlist.py | the Hdl21 path and the plain writer |
 | src/hydroramp/views.py | every view of a set of cells, moved into place together, and report.json |
 | src/hydroramp/paths.py | the comparison of an hdl21 build with a plain one |
-| src/hydroramp/layout/ | the KLayout drawing code and the LEF writer |
+| src/hydroramp/layout/ | the KLayout drawing code (block.py places and wires a block's cells) and the LEF writer |
 | src/hydroramp/checks/ | the geometry checks |
 | src/hydroramp/cell.py | hydroramp-cell, one cell from a record file |
 | tools/venv.sh | the venv, with Hdl21 as an optional step |
+| tools/layout_png.py | a layout picture from a GDS (make pictures) |
 | design/ | the gm/ID table generator (gmid_tables.py) and the OTA's sizing code (ota.py) |
 | data/gmid/ | the gm/ID tables, generated |
 | benches/ | ngspice decks in signoff's form |
+| tests/faults/ | the planted faults, each a patch that signoff's faults check applies to a copy |
 | cells/, lef/ | committed views, generated |
 | tests/cases/ | the sweep's record files, PART/NAME.json |
 | doc/ | design review (design_review.rst), datasheets, performance |

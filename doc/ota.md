@@ -2,8 +2,9 @@
 
 The OTA is the integrator's amplifier. It is a folded cascode with a pmos input pair, nmos folding sinks and
 nmos cascodes, a pmos low-voltage cascode mirror to a single-ended output, and a pmos tail source. Each group is
-a primitive cell drawn from one record, and the block `ota` instances them by name. Its layout is not drawn yet,
-so every figure below is of the schematic.
+a primitive cell drawn from one record, and the block `ota` places them as instances in one layout, wired on
+tracks and inside a ptap ring of its own. Its rows are judged on the netlist that Magic extracts from that layout,
+with its wiring resistance and capacitance.
 
 In the integrator the non-inverting input sits at vstart (0.28 V) and int_cap runs from the output to the
 inverting input. The input common mode therefore stays near 0.28 V, where only a pmos pair works, and only the
@@ -36,9 +37,69 @@ diode-connected kit devices fed by ideal currents (see Bias).
 | ota_load | mirror | pmos 0.3 / 2, ABBA × 2, 1 dummy, ntap | 1.2 / 2 µm | cascode mirror, ref on the A side | 0.064 µA each |
 
 Pair letter A folds into fold_a, whose cascode feeds the mirror's reference. B folds into fold_b under the
-output, so a rise of inp raises out. The block's own ring round all five cells is a ptap ring. The five cells
-are clean in drc, lvs, pex and lef of `signoff run signoff/adc_core.toml`, and their areas add up to
-3,307 µm² (ota_sink alone 1,691 µm²), past the OTA's 3,000 µm² budget before any wiring.
+output, so a rise of inp raises out. The five cells' areas add up to 3,307 µm² (ota_sink alone 1,691 µm²).
+
+## Layout
+
+![The OTA's layout](ota_layout.png)
+
+The picture is made from build/gds/ota.gds by `make pictures` (tools/layout_png.py). The block layout is drawn by
+src/hydroramp/layout/block.py from the block's description in src/hydroramp/blocks/ota.py, the same description
+that gives the netlist, so new records redraw it with nothing changed by hand. Each cell is drawn from its record
+exactly as it is alone and placed as an instance.
+
+| row, bottom up | instances |
+|---|---|
+| 1 | ota_sink |
+| 2 | ota_cascode |
+| 3 | ota_in_pair, ota_tail |
+| 4 | ota_load |
+
+Every port of a cell is labelled at the left end of its Metal2 bus and leaves the cell to the left on a Metal2
+stub. The first cell of a row reaches the spine, a column of Metal3 tracks at the block's left edge, one net a
+track. ota_tail, the second cell of its row, reaches a local channel of Metal3 tracks just left of it, which rise
+into the channel above the row, where Metal2 tracks carry tail and vbp to the spine. vdd and vss run on Metal4
+rails across the block in each channel, and each cell's ring is tied to its rail by a Metal3 riser from its top
+side. The spine's vss tracks join every vss rail, and so does the block's ptap ring at both ends of each rail.
+The spine is ordered so that fold_a and fold_b lie next to the cells, each between two vss tracks, because their
+coupling enters the loop directly. Signal ports are labelled at the top of their spine tracks on Metal3, vdd and
+vss on the lowest rails on Metal4, all in the top cell.
+
+| figure | value | run |
+|---|---|---|
+| size (LEF) | 214.58 × 64.58 µm, 13,858 µm² | ota.area_um2 of `signoff run signoff/adc_core.toml` |
+| budget | 3,000 µm² | |
+| wiring capacitance of the block | 534.4 fF and 791 resistors, the cells' own wiring included | pex of the same run |
+| Magic's extraction of the block | 1.3 s, of which 0.8 s is the resistance extraction (extresist) and 0.2 s Magic's start | the run's extract.tcl, timed three times alone |
+
+The area misses its budget by 4.6 times. The sink's row of 16 fingers, 200.6 µm long, sets the block's width,
+and the rows above it leave most of that width empty. The records and the rows are chosen together in the next
+step of the design (DR-39). The extraction takes a second. The slow extractions of P-5 came from two nmos rows with
+a double ring of 142 and 198 fingers, and the OTA holds no such row.
+
+The layout is clean in drc, lvs (11 devices and 9 ports, device sizes compared inside the instances), pex, lef and
+rebuilt of `signoff run signoff/adc_core.toml`, and so are its five cells. `make check-geometry` holds each
+instance in place to its primitive's expectation, so the input pair's ntap ring is held to the input pair alone
+and never met by the block's ring, and then holds the block's ptap ring round every device of the block.
+
+### Redrawn from other records
+
+The block was drawn again in a scratch copy of this commit with only ota_sink's record changed in
+src/hydroramp/blocks/ota.py, and signed off with `signoff run signoff/adc_core.toml --only drc,lvs,pex,lef`,
+`signoff sim signoff/adc_core.toml ota_loop` and `signoff sim signoff/adc_core.toml ota_ac --at vout=0.3`, outside
+CI. Both redrawn blocks are clean in drc, lvs, pex, lef and the geometry checks.
+
+| ota_sink record (nmos, l 10 µm) | w 1.25 µm, ABBA × 4 (this design) | w 2.5 µm, ABBA × 2 | w 5 µm, ABBA × 1 |
+|---|---|---|---|
+| block size (LEF) | 13,858 µm² | 8,291 µm² | 6,997 µm² |
+| wiring capacitance | 534.4 fF | 428.1 fF | 385.0 fF |
+| phase margin, tt / slow_cold / fast_hot | 38.0 / 30.4 / 48.3° | 50.7 / 52.8 / 53.8° | 62.5 / 64.5 / 62.1° |
+| gain at vout 0.3 V, tt / slow_cold / fast_hot | 63.70 / 66.93 / 54.91 dB | 60.50 / 58.27 / 54.44 dB | 52.36 / 46.88 / 51.54 dB |
+| supply current at tt | 0.51 µA | 0.58 µA | 0.73 µA |
+
+These are no design. The bias stand-in's vbn diode keeps the old finger width, and the nmos model's current per
+µm depends on it (P-33), so the wider sinks carry 3 to 87 % more current than the design's at the same vbn and the gain and margin
+move with the current as much as with the layout. The records are re-chosen with a bias that follows them next.
 
 ## Sizing
 
@@ -113,40 +174,66 @@ The loop bench holds stand-ins for the cells that are not built yet. They are be
 | Ccmp, out to vss | 30 fF | the comparator's input |
 | Rhold and Ihold | 100 MΩ across Cint, 3.2 nA out of inn | the DC path that holds out near 0.6 V |
 
-## Results on the schematic
+## Results
 
-All figures in this section come from `signoff run signoff/adc_core.toml` on the commit that carries this
-datasheet, which runs ota_ac at each vout and at vout 0.28 V with 40 mismatch samples, and ota_loop. The
-crossings come from the OTA's lines of `make crossings`,
-`signoff sim signoff/adc_core.toml ota_ac --schematic --corner fast_hot --at temp=125 --at vdd=1.14 --at vout=0.3,0.9`
-and the same with `--corner slow_cold`. The loop's crossing frequency and the supply current come from
-`signoff sim signoff/adc_core.toml ota_loop --schematic` and `signoff sim signoff/adc_core.toml ota_ac --schematic --at vout=0.3`.
+The extracted figures come from `signoff run signoff/adc_core.toml` on the commit that carries this datasheet,
+which runs ota_ac at each vout and at vout 0.28 V with 40 mismatch samples, and ota_loop, on the netlist that
+Magic extracts from the OTA's layout. The schematic figures come from the same command on e41b4d6, before the
+layout was drawn, with the same records. The loop's crossing comes from the ota_loop runs of the same commands.
 
-| row | bound | tt | slow_cold | fast_hot |
+| row | bound | corner | schematic | extracted |
 |---|---|---|---|---|
-| ota_gain, vout 0.3 V | ≥ 50 dB | 63.70 | 66.93 | 54.91 |
-| ota_gain, vout 0.6 V | ≥ 50 dB | 66.77 | 70.17 | 61.68 |
-| ota_gain, vout 0.9 V | ≥ 50 dB | 69.50 | 72.85 | 64.07 |
-| ota_pm | ≥ 60° | 67.8 | 63.4 | 71.8 |
-| ota_sys_offset, vout 0.28 V | ±2 mV | −0.28 | −0.16 | −0.71 |
-| ota_offset_sigma, vout 0.28 V, 40 samples | ≤ 1.1 mV | 0.863 | | |
-| ugf_khz | | 2,213 | 2,648 | 1,808 |
-| idd_ua, vout 0.3 V | ≤ 3.0 µA at fast_hot | 0.512 | 0.477 | 0.609 |
+| ota_gain, vout 0.3 V | ≥ 50 dB | tt | 63.70 | 63.70 |
+| | | slow_cold | 66.93 | 66.93 |
+| | | fast_hot | 54.91 | 54.91 |
+| ota_gain, vout 0.6 V | ≥ 50 dB | tt | 66.77 | 66.77 |
+| | | slow_cold | 70.17 | 70.17 |
+| | | fast_hot | 61.68 | 61.69 |
+| ota_gain, vout 0.9 V | ≥ 50 dB | tt | 69.50 | 69.50 |
+| | | slow_cold | 72.85 | 72.85 |
+| | | fast_hot | 64.07 | 64.09 |
+| ota_pm | ≥ 60° | tt | 67.8 | 38.0 |
+| | | slow_cold | 63.4 | 30.4 |
+| | | fast_hot | 71.8 | 48.3 |
+| loop crossing (kHz) | | tt | 2,213 | 1,504 |
+| | | slow_cold | 2,648 | 1,694 |
+| | | fast_hot | 1,808 | 1,321 |
+| ota_sys_offset, vout 0.28 V | ±2 mV | tt | −0.28 | −0.28 |
+| | | slow_cold | −0.16 | −0.16 |
+| | | fast_hot | −0.71 | −0.71 |
+| ota_offset_sigma, vout 0.28 V, 40 samples | ≤ 1.1 mV | tt | 0.863 | 0.769 |
+| idd_ua, vout 0.3 V | ≤ 3.0 µA at fast_hot | tt | 0.512 | 0.512 |
+| | | slow_cold | 0.477 | 0.477 |
+| | | fast_hot | 0.609 | 0.609 |
 
-ota_offset_sigma is a stretch row until the layout is drawn, because the locked pending list has no key for its
-extracted item. It binds once the layout exists.
+The gain, the offset and the currents do not move, because the wiring adds no DC path. The phase margin falls by
+23 to 33°, with the loop's crossing lower too: ota_pm fails at every corner and stands in signoff/pending. With
+the five cells' extracted netlists inside the OTA's schematic, a run outside the project read 39.7°, 32.3° and
+49.4°, so the block's own wiring costs about 2° more. DR-35 traces the loss to the sink's 16 narrow fingers,
+whose 22 fF between fold_a and fold_b sit on nodes that carry 0.064 µA. The records are re-chosen on the
+extracted block next. The 40-sample sigma reads 11 % under the schematic's, inside the 11 % error of a
+40-sample sigma.
 
 ### Crossings
 
-| crossing | gain at vout 0.3 / 0.9 V | offset at 0.3 V | sigma of 40 samples at 0.3 / 0.9 V |
-|---|---|---|---|
-| ff, 125 °C, 1.14 V | 54.82 / 54.00 dB | −0.61 mV | 1.09 / 1.10 mV |
-| ss, 125 °C, 1.14 V | 54.89 / 57.87 dB | −0.46 mV | 0.91 / 0.93 mV |
+Run once outside CI with the OTA's lines of `make crossings`, on the extracted netlist of this commit's layout:
+`signoff sim signoff/adc_core.toml ota_ac --corner fast_hot --at temp=125 --at vdd=1.14 --at vout=0.3,0.9`, the
+same with `--corner slow_cold`, the same two for ota_loop, and for the passives against the transistors
+`signoff sim signoff/crossings_core.toml ota_ac --corner slow_cold_passives_fast --at vout=0.3,0.9` and
+`--corner fast_hot_passives_slow`, with ota_loop beside them.
 
-At ff 125 °C on 1.14 V the loop's phase margin is 72.1°
-(`signoff sim signoff/adc_core.toml ota_loop --schematic --corner fast_hot --at temp=125 --at vdd=1.14`).
-Note that these runs draw their mismatch samples at the crossing itself, where the sigma reaches the 1.1 mV
-budget at ff. The row holds it at tt, as the specification's mismatch rows do.
+| crossing | gain at vout 0.3 / 0.9 V | offset at 0.3 V | sigma of 40 samples at 0.3 / 0.9 V | phase margin |
+|---|---|---|---|---|
+| ff, 125 °C, 1.14 V | 54.82 / 54.00 dB | −0.61 mV | 0.931 / 0.935 mV | 48.9° |
+| ss, 125 °C, 1.14 V | 54.89 / 57.87 dB | −0.46 mV | 0.802 / 0.806 mV | 42.1° |
+| ss, −40 °C, 1.14 V, res and cap bcs | 66.93 / 72.85 dB | −0.15 mV | | 30.4° |
+| ff, 125 °C, 1.26 V, res and cap wcs | 54.91 / 64.09 dB | −0.66 mV | | 48.3° |
+
+The gain holds at every crossing, the lowest being 54.00 dB at ff 125 °C on 1.14 V with the output at 0.9 V. The
+phase margin misses there as it does at the corners. The OTA holds no kit resistor or capacitor, so the passives'
+crossings read the corners' gain and margin. Their offsets differ from the corners' by up to 0.04 mV, which is
+not explained here. Note that these runs draw their mismatch samples at the crossing itself, where the sigma
+reaches 0.935 mV at ff. The row holds it at tt, as the specification's mismatch rows do.
 
 ## Predicted and simulated
 
@@ -190,14 +277,14 @@ The operating points below were read in the exploration runs of the schematic, b
 to the design grid. The gain at the reset level comes from
 `signoff sim signoff/adc_core.toml ota_ac --schematic --corner fast_hot --at vout=0.28`.
 
-- The OTA's layout, and so every extracted figure, waits for the block layout. Its rows stay in signoff/pending.
+- ota_pm misses on the extracted OTA at every corner (38.0°, 30.4° and 48.3°). Its row stays in signoff/pending
+  until the records are re-chosen on the extracted block.
+- The OTA's LEF size, 13,858 µm², is 4.6 times its 3,000 µm² budget.
 - At fast_hot the reference-side load cascode is in triode, at 0.078 V against a saturation voltage of 0.151 V,
   because vbpc leaves the load mirror's gate too little room. It costs about −0.7 mV of systematic offset,
   within the ±2 mV row.
 - The output branches carry 0.039 µA at slow_cold and 0.095 µA at fast_hot, because the vbn diode runs at
   VDS = VGS while the sinks do not. A cascoded vbn reference in the bias block would hold it steadier.
 - With the output at the reset level of 0.28 V at fast_hot the gain is 51.63 dB. No row covers that point.
-- The five cells' areas add up to 3,307 µm², past the OTA's 3,000 µm² budget before any wiring.
 - The input pair's gate leaks 7 pA at tt and 22 pA at fast_hot into the virtual ground, beside a ramp current
   near 8 nA.
-- The phase margin at slow_cold, 63.4°, is 3.4° above its bound with the stand-in loads.

@@ -50,14 +50,16 @@ extracted netlist, where every finger is a device of its own:
 gm/ID from an ngspice operating point of the schematic at tt with the bench's bias: 18.9 /V for lib_pair,
 8.8 /V for lib_pair_p4, 25.4 /V for lib_pair_n.
 
-| cell | threshold (µV) | current factor (µV) | width (µV) | length (µV) | all, in quadrature (µV) | 40 samples (µV) | 300 samples (µV) |
-|---|---|---|---|---|---|---|---|
-| lib_pair | 775 | 62 | 75 | 37 | 782 | 830.8 | 825.7 (+5.6 %) |
-| lib_pair_p4 | 1,096 | 187 | 450 | 57 | 1,201 | 1,285.4 | 1,213.6 (+1.0 %) |
-| lib_pair_n | 2,750 | 139 | 79 | 79 | 2,756 | 2,513.0 | 3,071.6 (+11.5 %) |
+| cell | threshold (µV) | current factor (µV) | width (µV) | length (µV) | all, in quadrature (µV) | 40 samples (µV) | 300 samples (µV) | 1,000 samples (µV) |
+|---|---|---|---|---|---|---|---|---|
+| lib_pair | 775 | 62 | 75 | 37 | 782 | 830.8 | 825.7 (+5.6 %) | |
+| lib_pair_p4 | 1,096 | 187 | 450 | 57 | 1,201 | 1,285.4 | 1,213.6 (+1.0 %) | |
+| lib_pair_n | 2,750 | 139 | 79 | 79 | 2,756 | 2,513.0 | 3,071.6 (+11.5 %) | 2,870.5 (+4.2 %) |
 
 The 40-sample figures are from `signoff run signoff/primitives.toml`; the 300-sample ones from
-`signoff sim signoff/primitives.toml BENCH --samples 300` (what `make mc N=300` runs). lib_pair_p4's figures are
+`signoff sim signoff/primitives.toml BENCH --samples 300` (what `make mc N=300` runs), and lib_pair_n's 1,000-sample
+one from `signoff sim signoff/primitives.toml pair_dc_n --samples 1000` on the commit that carries this figure
+(3.5 minutes on 8 cores). lib_pair_p4's figures are
 from its layout with its own bulk taps; lib_pair and lib_pair_n were not re-run, because their layouts did not
 change when the taps came in (an XOR of every layer of their GDS before and after is empty). The 40-sample sigma has
 a relative error of about 11 %, the 300-sample one about 4 %.
@@ -66,8 +68,11 @@ a relative error of about 11 %, the 300-sample one about 4 %.
 - The width term is per instance, so it depends on how the netlist splits a device: the schematic, one device
   of ng fingers a side, sees 4 nm / (n·w_f) where the extracted netlist sees 4 nm / (√n·w_f). Sizing code
   that predicts offset from the schematic under-reads narrow, low-gm/ID pairs.
-- lib_pair_n reads 11.5 % over its prediction with 300 samples, about three standard errors. The cause is not
-  found; the row hydroramp:study:pair_n_sigma of signoff/pending holds it.
+- lib_pair_n read 11.5 % over its prediction with 300 samples, about three standard errors. With 1,000 samples it
+  reads 2,870.5 µV, 4.2 % over the prediction. The standard error of a sigma from N samples is about 1/√(2N) of
+  it, 2.2 % at 1,000 samples, so the excess is 1.9 standard errors, and the 300-sample figure was a high draw
+  (1.7 of its standard errors of 4.1 % above the 1,000-sample one). The prediction holds within the error of
+  the run, and the study is closed. A sigma from 40 samples, as signoff's rows take it, carries 11 %.
 
 ## Corner crossings
 
