@@ -647,16 +647,18 @@ Findings of the project
      - doc/ota.md, predicted and simulated.
      - open
    * - P-38
-     - A cell whose row has bulk taps of its own (ring none, or a pmos row in a ptap or double ring) cannot be
-       placed in a block. Its end taps carry Metal2 straps across all its buses, so no port can leave the
-       cell on Metal2 to the left.
-     - medium
-     - The block layout refuses such a cell by name and port ("not reachable on Metal2 at the cell's left
-       edge") instead of drawing a short. The OTA's cells all sit in a ring of their bulk net. The end taps'
-       Metal1 already joins the dummies' buses, so the straps can give way to a Metal2 pad on the bulk port
-       when a block needs such a cell.
-     - tests/test_block_layout.py: a stand-in cell with a strap left of its labels is refused.
-     - open
+     - A cell whose row had bulk taps of its own (ring none, or a pmos row in a ptap or double ring) could not be
+       placed in a block. Its end taps carried Metal2 straps across all its buses, so no port could leave the
+       cell on Metal2 to the left. 22 of the built cells, lib_pair_p4 among them, were such cells.
+     - high
+     - The end taps' Metal1 joins the dummies' buses through a Via1 each, a mirror's two rows of taps are
+       joined on Metal1, and the bulk port sits on a Metal2 pad at the tap strip's left end. The block layout
+       still refuses a cell whose port is blocked, by name and port, instead of drawing a short.
+     - tests/test_block_layout.py: every port of every built MOS cell of the catalogue and the sweep leaves its
+       cell on Metal2 (the 22 cells failed it before the fix); a stand-in cell with a strap left of its labels is
+       refused. drc and lvs of the changed cells in ``signoff run`` on signoff/primitives.toml and
+       signoff/sweep.toml.
+     - met
    * - P-39
      - The OTA's layout with the records sized on its schematic keeps its gain and offset, but its phase
        margin falls to 38.0°, 30.4° and 48.3°, against 67.8°, 63.4° and 71.8° on the schematic.

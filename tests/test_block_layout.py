@@ -132,3 +132,31 @@ def test_shield_tracks_stand_between_the_named_nets():
                   tracks=("vss", "inp", "vss", "mid", "vss"))
     spine = blockdraw._tracks(block, ["inp", "out", "mid", "vss"])
     assert spine == ["vss", "inp", "vss", "mid", "vss", "out"]
+
+
+def _primitive_gds():
+    """Every built MOS cell of the catalogue and the sweep: the cells a block may place."""
+    import glob
+    import json
+    import os
+    root = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build")
+    out = []
+    for path in sorted(glob.glob(os.path.join(root, "gds", "*.expect.json"))
+                       + glob.glob(os.path.join(root, "sweep", "gds", "*.expect.json"))):
+        with open(path) as f:
+            if json.load(f).get("part") in ("pair", "mirror", "mos"):
+                out.append(path[:-len(".expect.json")] + ".gds")
+    assert out, "no built cell: run make views first"
+    return out
+
+
+@pytest.mark.parametrize("path", _primitive_gds(), ids=lambda p: p.split("/")[-1][:-4])
+def test_every_port_leaves_its_cell_on_metal2(path):
+    """Row taps of their own (ring none, a pmos row in a ptap or double ring) included."""
+    layout = db.Layout()
+    layout.read(path)
+    cell = layout.top_cell()
+    prim = blockdraw.Primitive(cell, [], blockdraw.pins(cell))
+    for port, (metal, pin) in prim.pins.items():
+        if metal == 1:
+            blockdraw._stub_clear(prim, port, pin)

@@ -47,11 +47,11 @@ def draw_mirror(layout, name, rec):
         h = R.STRAP_W // 2
         box(cell, L.METAL3, x - h, ys[0] - R.VIA2 // 2 - R.VIA2_END, x + h, ys[1] + R.VIA2 // 2 + R.VIA2_END)
 
-    # Row taps: the end taps' Metal2 straps run on across the gap, so that both rows' bulk buses are one net
+    # Row taps: Metal1 joins the end taps across the gap, so that both rows' bulk buses are one net
     if taps:
         bottom = min(t.bottom for t in upper.taps)
         for x0, x1 in lower.tap_x:
-            box(cell, L.METAL2, x0, high, x1, bottom)
+            box(cell, L.METAL1, x0, high, x1, bottom)
     contents = bbox_of(cell, [L.ACTIV, L.GATPOLY, L.METAL1, L.METAL2, L.METAL3, L.PSD])
     well = island(cell, [lower, upper], contents) if rec.is_pmos and taps else None
     rings = draw_rings(cell, rec, contents, well)

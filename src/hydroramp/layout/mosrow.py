@@ -152,8 +152,9 @@ def draw(cell, rec, nets, taps: bool, prefix: str) -> Row:
 
 
 def _taps(cell, rec, row, bulk_buses, x0, x1, y_top):
-    """Bulk taps of the row: a full-length strip under the gate buses and one at each row end, with a
-    Metal2 strap on each end tap that joins the dummies' buses to it (LU.a, LU.b)."""
+    """Bulk taps of the row: a full-length strip under the gate buses and one at each row end, whose Metal1
+    joins the dummies' buses through a Via1 on each (LU.a, LU.b). No Metal2 runs along an end tap, so that
+    every port can leave the row on Metal2 past it."""
     bottom = row.bottom
     y1 = min(b[0] for b in bottom.values()) - R.BUS_PITCH + R.BUS_W
     y0 = y1 - R.TAP_W
@@ -171,13 +172,15 @@ def _taps(cell, rec, row, bulk_buses, x0, x1, y_top):
     first = y1 - R.ACT_ENC_CONT + R.CONT_SPACE
     for t in ends:
         _cont_line(cell, first, t.center().x, y_top - R.ACT_ENC_CONT, horizontal=False)
-        box(cell, L.METAL2, t.left, y0, t.right, y_top)
-        via1(cell, t.center().x, strip.center().y)
         for net, b in list(row.top.items()) + list(bottom.items()):
             if net in bulk_buses:
                 via1(cell, t.center().x, snap((b[0] + b[1]) // 2))
+
+    # The bulk port's pad on the strip's left end
     left = ends[0]
-    row.port = db.Box(left.left, y0, left.right, y1)
+    row.port = db.Box(left.left, y0, left.left + R.TAP_PAD, y1)
+    box(cell, L.METAL2, row.port.left, row.port.bottom, row.port.right, row.port.top)
+    via1(cell, left.center().x, strip.center().y)
     row.tap_x = tuple((t.left, t.right) for t in ends)
 
 

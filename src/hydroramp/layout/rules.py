@@ -19,6 +19,7 @@ NW_ENC = 310          # NWell round Activ, p+ inside and n+ tap inside (NW.c, NW
 RING_MARGIN = 400     # contents to a ring's Activ
 ISLAND_MARGIN = 620   # an NWell island's edge to a ptap ring's Activ
 RING_GAP = 1300       # ptap ring to ntap ring (NWell regions 1.8 µm apart, NW.b1)
+TAP_PAD = 500         # a lone Metal2 pad along a tap strip (M2.d 0.144 µm² at 0.3 µm wide)
 TIE_GAP = 500         # a row's end Activ to its own bulk tap (pSD.d 180 past the tap's pSD)
 VIA2 = 190            # V2.a
 VIA2_END = 50         # V2.c1, M3.c1

@@ -42,8 +42,8 @@ holds with voltages taken down from vdd.
 - mid_a, mid_b and ref join the rows on Metal3 straps 0.3 µm wide, one in each of the first three gaps between
   fingers, with a Via2 on each bus they join.
 - Dummies, bulk taps and rings are as in the pair (Interdigitated pair datasheet, Structure). With a ring of the
-  bulk net, the bulk buses of both rows run out to it. With row taps, each row has its own, and the end taps'
-  Metal2 straps run on across the gap between the rows. A pmos mirror with row taps has one NWell island over
+  bulk net, the bulk buses of both rows run out to it. With row taps, each row has its own, and Metal1 joins
+  the end taps of the two rows across the gap between them. A pmos mirror with row taps has one NWell island over
   both rows.
 - Ports are labelled on Metal2 at the left end of the cascode row's buses (ref, out, cas), and the ring nets on
   the rings' Metal1. Where no ring carries the bulk net, the bulk port is on the mirror row's left end tap.

@@ -11,8 +11,8 @@ report.json of that run.
 - Metal2 buses above the row are s (nearest), da, db, then the bulk bus of the dummies. Below the row are ga, gb, then the dummies' gate bus.
 - Dummies are `dummies` fingers at each row end with gate, source and drain on the bulk net. LVS drops them as shorted devices.
 - Where the innermost ring is of the bulk net (an ntap ring round pmos, a ptap or double ring round nmos), the dummies' buses run out to that ring.
-- Otherwise the row has bulk taps of its own: a strip under the gate buses along the whole row and one at each row end, each 0.5 µm from the nearest finger, with Cont all along them. A Metal2 strap on each end tap joins the dummies' buses to the taps. A pmos row with such taps (lib_pair_p4, ring none or ptap round pmos) sits in an NWell island, and its taps are ntap. Every P+ Activ is then within 20 µm of an NWell tie (LU.a), and every N+ Activ within 20 µm of a substrate tie (LU.b), however long the row.
-- Ports are labelled on metal in the top cell: da db ga gb s on Metal2, the ring nets (vdd, vss) on the ring's Metal1. Where no ring carries the bulk net, the bulk port is labelled on the left end tap's strap.
+- Otherwise the row has bulk taps of its own: a strip under the gate buses along the whole row and one at each row end, each 0.5 µm from the nearest finger, with Cont all along them. The dummies' buses reach the end taps' Metal1 through a Via1 each, and no Metal2 runs along an end tap, so every port leaves the row on Metal2 at its left edge, as a block needs. A pmos row with such taps (lib_pair_p4, ring none or ptap round pmos) sits in an NWell island, and its taps are ntap. Every P+ Activ is then within 20 µm of an NWell tie (LU.a), and every N+ Activ within 20 µm of a substrate tie (LU.b), however long the row.
+- Ports are labelled on metal in the top cell: da db ga gb s on Metal2, the ring nets (vdd, vss) on the ring's Metal1. Where no ring carries the bulk net, the bulk port is labelled on a Metal2 pad at the left end of the tap strip.
 - Every shape the project draws is on the 5 nm grid. Centres of odd widths are rounded down to the grid, and the drawing code refuses an off-grid shape, so a drawing error stops the build.
 
 ## Cells
