@@ -111,7 +111,9 @@ def test_missing_file_fails_every_check(built, ext):
 
 
 @pytest.mark.parametrize("text", ["", "{", "[]", '{"cell": "ota", "part": "pair"}',
-                                  '{"cell": "ota", "part": "block", "ports": [], "rings": []}'])
+                                  '{"cell": "ota", "part": "block", "ports": [], "rings": []}',
+                                  '{"cell": "ota", "part": "block", "ports": [], "rings": [1], "instances": []}',
+                                  '{"cell": "ota", "part": "block", "ports": [], "rings": [], "instances": [1]}'])
 def test_garbled_expectation_fails_every_check(built, text):
     folder = built("ota")
     with open(os.path.join(folder, "ota.expect.json"), "w") as f:
@@ -120,7 +122,8 @@ def test_garbled_expectation_fails_every_check(built, text):
     assert failed(res) == set(res)
 
 
-@pytest.mark.parametrize("field, value", [("trans", [0, 0]), ("trans", [0, 0, "R90"]), ("nets", None)])
+@pytest.mark.parametrize("field, value", [("trans", [0, 0]), ("trans", [0, 0, "R90"]), ("trans", None),
+                                          ("nets", None), ("expect", {})])
 def test_garbled_instance_fails_every_check(built, field, value):
     folder = built("ota")
     path = os.path.join(folder, "ota.expect.json")
@@ -149,3 +152,16 @@ def test_main_checks_blocks_with_the_catalogue(capsys):
     assert geometry.main(["--gds", os.path.join(os.path.dirname(__file__), "..", "build", "gds"), "ota"]) == 0
     out = capsys.readouterr().out
     assert "pass ring ota: 5 instances pass; block ptap ring closed on vss" in out
+
+
+def test_expectation_with_other_rings_fails_every_check(built):
+    folder = built("ota")
+    path = os.path.join(folder, "ota.expect.json")
+    with open(path) as f:
+        e = json.load(f)
+    e["rings"] = [{"kind": "ntap", "net": "vdd"}]
+    with open(path, "w") as f:
+        json.dump(e, f)
+    res = run(folder)
+    assert failed(res) == set(res)
+    assert all("other rings than ota has now" in text for _, text in res.values())

@@ -1,4 +1,6 @@
 """Block layout on stand-in primitives: every net joined on its tracks and rails, and each refusal named."""
+import dataclasses
+
 import pytest
 
 import klayout.db as db
@@ -98,24 +100,20 @@ def test_port_on_metal3_refused():
         blockdraw.draw(layout, block, prims)
 
 
-def test_ring_wired_to_a_signal_refused():
-    layout = db.Layout()
-    block, prims = three(layout)
-    a = block.instances[0]
-    rewired = Instance(a.name, a.cell, a.part, a.record, (("x", "inp"), ("y", "mid"), ("vss", "out")))
-    block = Block(block.name, block.ports, (rewired,) + block.instances[1:], block.rows, block.rings)
-    with pytest.raises(blockdraw.BlockLayoutError, match="a: ring port vss is wired to out"):
-        blockdraw.draw(layout, block, prims)
+def rewired(block, name, nets):
+    """The block with instance `name` on other nets."""
+    insts = tuple(dataclasses.replace(i, nets=nets) if i.name == name else i for i in block.instances)
+    return dataclasses.replace(block, instances=insts)
 
 
-def test_port_without_a_label_refused():
+@pytest.mark.parametrize("name, nets, text", [
+    ("a", (("x", "inp"), ("y", "mid"), ("vss", "out")), "a: ring port vss is wired to out"),
+    ("b", (("x", "mid"), ("y", "out"), ("vss", "vss"), ("z", "mid")), "b: port z of fake_b has no label")])
+def test_ring_on_a_signal_or_a_port_without_a_label_refused(name, nets, text):
     layout = db.Layout()
     block, prims = three(layout)
-    b = block.instances[1]
-    more = Instance(b.name, b.cell, b.part, b.record, b.nets + (("z", "mid"),))
-    block = Block(block.name, block.ports, (block.instances[0], more, block.instances[2]), block.rows, block.rings)
-    with pytest.raises(blockdraw.BlockLayoutError, match="b: port z of fake_b has no label"):
-        blockdraw.draw(layout, block, prims)
+    with pytest.raises(blockdraw.BlockLayoutError, match=text):
+        blockdraw.draw(layout, rewired(block, name, nets), prims)
 
 
 def test_label_on_no_pin_shape_refused():
@@ -128,8 +126,7 @@ def test_label_on_no_pin_shape_refused():
 
 def test_shield_tracks_stand_between_the_named_nets():
     block, _ = three(db.Layout())
-    block = Block(block.name, block.ports, block.instances, block.rows, block.rings,
-                  tracks=("vss", "inp", "vss", "mid", "vss"))
+    block = dataclasses.replace(block, tracks=("vss", "inp", "vss", "mid", "vss"))
     spine = blockdraw._tracks(block, ["inp", "out", "mid", "vss"])
     assert spine == ["vss", "inp", "vss", "mid", "vss", "out"]
 

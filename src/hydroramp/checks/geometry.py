@@ -18,6 +18,7 @@ from .. import cells
 import klayout.db as db
 
 from ..expect import BLOCK_KEYS, INSTANCE_KEYS, KEYS
+from ..parts import ring as ringpart
 from ..record import Record, RecordError
 from . import centroid, pattern, ring, shield
 from .gds import View, ViewError
@@ -127,7 +128,11 @@ def _same_block(exp: str, expect: dict, block) -> None:
             b[0] for b in built if b not in now)
         raise ViewError(f"{exp} was built from another description of {block.name} than the catalogue's "
                         f"(instance {', '.join(names)}): rebuild the views")
-    if [r.get("kind") for r in expect["rings"]] != list(block.rings):
+    try:
+        rings = [(r["kind"], r["net"]) for r in expect["rings"]]
+    except (KeyError, TypeError) as e:
+        raise ViewError(f"{exp}: a ring cannot be read ({type(e).__name__}: {e})") from None
+    if rings != [(k, ringpart.NET[k]) for k in block.rings]:
         raise ViewError(f"{exp} was built with other rings than {block.name} has now: rebuild the views")
 
 
@@ -184,6 +189,7 @@ def run_block(gds_dir: str, name: str, block=None) -> list[tuple[str, bool, str]
                 passes += 1
             else:
                 fails.append(f"{where}: {text}")
+
         # The block's own rings round every device of the block
         own = []
         if c is ring:
