@@ -84,10 +84,10 @@ and never met by the block's ring, and then holds the block's ptap ring round ev
 
 ### Redrawn from other records
 
-The block was drawn again in a scratch copy of this commit with only ota_sink's record changed in
-src/hydroramp/blocks/ota.py, and signed off with `signoff run signoff/adc_core.toml --only drc,lvs,pex,lef`,
-`signoff sim signoff/adc_core.toml ota_loop` and `signoff sim signoff/adc_core.toml ota_ac --at vout=0.3`, outside
-CI. Both redrawn blocks are clean in drc, lvs, pex, lef and the geometry checks.
+The block was drawn again in a scratch copy of 654d83f, the commit that drew the OTA's layout, with only
+ota_sink's record changed in src/hydroramp/blocks/ota.py. It was signed off outside CI with
+`signoff run signoff/adc_core.toml --only drc,lvs,pex,lef`, `signoff sim signoff/adc_core.toml ota_loop` and
+`signoff sim signoff/adc_core.toml ota_ac --at vout=0.3`. Both redrawn blocks are clean in drc, lvs, pex, lef and the geometry checks.
 
 | ota_sink record (nmos, l 10 µm) | w 1.25 µm, ABBA × 4 (this design) | w 2.5 µm, ABBA × 2 | w 5 µm, ABBA × 1 |
 |---|---|---|---|

@@ -29,6 +29,11 @@ from one KLayout process in under 30 s, and `make test` under 60 minutes on 2 co
 | a clean clone's whole CI with an empty HOME, with 478 tests and the second build on python3.13 compared with the first | `env -i PATH=$PATH PDK_ROOT=$PDK_ROOT PYENV_ROOT=$PYENV_ROOT HOME= /usr/bin/time -f "wall %e s" bash .ci/run` in a fresh clone of c8e6ce5 | 203.4 s |
 | sign-off of the core so far (drc, lvs, pex and lef of the OTA's five cells, rebuilt, the OTA's rows on its schematic at three corners with 40 mismatch samples), while the next row's CI ran beside it | `/usr/bin/time -f "%e s wall" signoff run signoff/adc_core.toml` on e41b4d6 | 21.6 s |
 | a clean clone's whole CI with an empty HOME, with 691 tests, the OTA, the gm/ID tables, the mos part and signoff/adc_core.toml | `env -i PATH=$PATH PDK_ROOT=$PDK_ROOT PYENV_ROOT=$PYENV_ROOT HOME= /usr/bin/time -f "wall %e s" bash .ci/run` in a fresh clone of e41b4d6 | 334.8 s |
+| every view of the 20 catalogue cells, the OTA block and the 53 sweep cells | `time make views` on 654d83f | 8.6 s |
+| sign-off of the core with the OTA's layout (drc, lvs, pex, lef, rebuilt, the OTA's rows on its extracted netlist at three corners with 40 mismatch samples, the faults check) | `time signoff run signoff/adc_core.toml` on 654d83f | 38.2 s (2.7 min user) |
+| `make test`, all three sign-off runs included | `time make test PYTHON=python3.11` on 654d83f | 228.5 s |
+| a clean clone's whole CI with an empty HOME, with the OTA's layout | `env -i PATH=$PATH PDK_ROOT=$PDK_ROOT PYENV_ROOT=$PYENV_ROOT HOME= /usr/bin/time -f "wall %e s" bash .ci/run` in a fresh clone of 654d83f | 294.4 s |
+| the same, with the row taps' Metal2 straps gone | the same in a fresh clone of CICOMMIT | CITIME |
 
 The sign-off times of the primitives and the sweep were taken while the run of 16 random records went on beside them,
 so they are longer than on an idle machine (the primitives took 21.6 s before).
