@@ -41,7 +41,7 @@ def _to_origin(cell):
 
 def draw_primitive(layout, name):
     """One catalogue cell drawn into `layout`, its box moved to the origin. Returns the cell, its rings as
-    (kind, net, Activ outer box) and the box a ring cell guards, or None."""
+    (kind, net, Activ outer box) and the box a ring cell guards as (x0, y0, x1, y1), or None."""
     kind, rec = catalogue.CELLS[name]
     catalogue.check(name)
     guarded = None
@@ -60,7 +60,8 @@ def draw_primitive(layout, name):
     t = _to_origin(cell)
     rings = [(k, net, outer.transformed(t)) for k, net, outer in rings]
     if guarded is not None:
-        guarded = guarded.transformed(t)
+        g = guarded.transformed(t)
+        guarded = (g.left, g.bottom, g.right, g.top)
     return cell, rings, guarded
 
 
@@ -87,8 +88,7 @@ def _write(layout, cell, name, gdsdir, lefdir, expectation):
 def build_one(name, gdsdir, lefdir):
     layout = _layout()
     cell, rings, guarded = draw_primitive(layout, name)
-    gb = None if guarded is None else (guarded.left, guarded.bottom, guarded.right, guarded.top)
-    _write(layout, cell, name, gdsdir, lefdir, expect.expectation(name, gb))
+    _write(layout, cell, name, gdsdir, lefdir, expect.expectation(name, guarded))
 
 
 def build_block(name, gdsdir, lefdir):
@@ -97,11 +97,10 @@ def build_block(name, gdsdir, lefdir):
     catalogue.check_block(name)
     layout = _layout()
     prims, guards = {}, {}
-    for cell_name in block.cells():
-        cell, rings, guarded = draw_primitive(layout, cell_name)
-        prims[cell_name] = blockdraw.Primitive(cell, rings, blockdraw.pins(cell))
-        guards[cell_name] = None if guarded is None else (guarded.left, guarded.bottom, guarded.right, guarded.top)
     try:
+        for cell_name in block.cells():
+            cell, rings, guards[cell_name] = draw_primitive(layout, cell_name)
+            prims[cell_name] = blockdraw.Primitive(cell, rings, blockdraw.pins(cell))
         cell, placed, rings = blockdraw.draw(layout, block, prims)
     except blockdraw.BlockLayoutError as e:
         fail(f"{name}: {e}")

@@ -33,7 +33,7 @@ from one KLayout process in under 30 s, and `make test` under 60 minutes on 2 co
 | sign-off of the core with the OTA's layout (drc, lvs, pex, lef, rebuilt, the OTA's rows on its extracted netlist at three corners with 40 mismatch samples, the faults check) | `time signoff run signoff/adc_core.toml` on 654d83f | 38.2 s (2.7 min user) |
 | `make test`, all three sign-off runs included | `time make test PYTHON=python3.11` on 654d83f | 228.5 s |
 | a clean clone's whole CI with an empty HOME, with the OTA's layout | `env -i PATH=$PATH PDK_ROOT=$PDK_ROOT PYENV_ROOT=$PYENV_ROOT HOME= /usr/bin/time -f "wall %e s" bash .ci/run` in a fresh clone of 654d83f | 294.4 s |
-| the same, with the row taps' Metal2 straps gone | the same in a fresh clone of CICOMMIT | CITIME |
+| the same, with the row taps' Metal2 straps gone and 787 tests | the same in a fresh clone of c957550 | 251.5 s |
 
 The sign-off times of the primitives and the sweep were taken while the run of 16 random records went on beside them,
 so they are longer than on an idle machine (the primitives took 21.6 s before).
