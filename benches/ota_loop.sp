@@ -1,4 +1,4 @@
-ota_loop: phase margin and unity-gain frequency of the OTA in the integrator loop, output near 0.6 V
+ota_loop: phase margin and unity-gain frequency of the OTA in the integrator loop, output held near {vout}
 * The integrator as the core places the OTA, with stand-ins for what is not built yet:
 *   Cint 0.9 pF out to inn: int_cap, the value that lib_caps_a16 reads at tt (886.91 fF).
 *   Cbottom 45 fF inn to vss: int_cap's bottom plate on the virtual ground, 43.37 fF to vss in lib_caps_a16.
@@ -6,10 +6,12 @@ ota_loop: phase margin and unity-gain frequency of the OTA in the integrator loo
 *   Cshield 100 fF out to vss: int_cap's top plate to the TopMetal1 ring round each unit. lib_caps holds
 *   105 fF for 18 units of the same 5.04 um top plate, and int_cap has 16.
 *   Ccmp 30 fF out to vss: the comparator's input, the gate of one device of an nmos pair.
-* DC path: Rhold (100 MOhm) across Cint and Ihold (3.2 nA) out of inn hold out 0.32 V above inn, so near
-* 0.6 V. The input pair's gate leakage, 7 pA at tt and 22 pA at fast_hot, moves it by 2.2 mV at most. Their
-* corner, 1.77 kHz, lies far below the loop's crossing.
-* An output that the op leaves more than 0.1 V from 0.6 V prints the failing figures below.
+* DC path: Rhold (100 MOhm) across Cint and Ihold out of inn hold out ({vout} - 0.28 V) above inn, so near
+* {vout}, 0.6 V unless a row sets it. The input pair's gate leakage, 7 pA at tt and 22 pA at fast_hot, moves
+* it by 2.2 mV at most. Their corner, 1.77 kHz, lies far below the loop's crossing.
+* An output that the op leaves more than 0.1 V from {vout} prints the failing figures below. vout_v is the
+* output's level at the operating point. The op starts from a nodeset at the held point: without it, the op
+* failed to converge at slow_cold with the output branches 15 % below their current.
 * Loop broken at the OTA's output by Middlebrook's double injection. Run one drives Vbreak (out minus
 * dutout) with 1 V: tv = -v(dutout) / v(out). Run two drives Ibreak, 1 A into out: the OTA sends -i(Vbreak)
 * into out and the loads take 1 - i(Vbreak), so ti = i(Vbreak) / (1 - i(Vbreak)). The loop gain is
@@ -29,13 +31,18 @@ Cbottom inn 0 45f
 Cswitch inn 0 5f
 Cshield out 0 100f
 Ccmp out 0 30f
+.param vout = 0.6
 Rhold out inn 100Meg
-Ihold inn 0 3.2n
+Ihold inn 0 {(vout - 0.28) / 100Meg}
+Vtarget target 0 {vout}
+.nodeset v(inn)=0.28 v(out)={vout}
 .control
 * Operating point
 op
-let held = abs(v(out) - 0.6) lt 0.1
+let held = abs(v(out) - v(target)) lt 0.1
 set held = "$&held"
+let level = v(out)
+echo "vout_v = $&level"
 
 * Voltage injection
 ac dec 50 1 1e9

@@ -24,9 +24,11 @@ VDS = 0.6
 VGS_MAX_MV = 1200
 STEP_MV = 5
 STEPS = VGS_MAX_MV // STEP_MV
-COLUMNS = ("l_um", "vgs_v", "id_w", "gm_id", "gm_gds", "ft_hz", "vth_v", "vdsat_v", "gds_w", "cgg_w")
-UNITS = ("µm", "V", "A/µm", "1/V", "1", "Hz", "V", "V", "S/µm", "F/µm")
-PARAMS = ("gm", "gds", "vth", "vdss", "cgg", "cgsol", "cgdol")
+AD_UM = 0.34      # the kit's drain and source length of one finger: ad = as = W · 0.34 µm for ng 1
+COLUMNS = ("l_um", "vgs_v", "id_w", "gm_id", "gm_gds", "ft_hz", "vth_v", "vdsat_v", "gds_w", "cgg_w",
+           "cgd_w", "cjd_w", "cjs_w")
+UNITS = ("µm", "V", "A/µm", "1/V", "1", "Hz", "V", "V", "S/µm", "F/µm", "F/µm", "F/µm", "F/µm")
+PARAMS = ("gm", "gds", "vth", "vdss", "cgg", "cgsol", "cgdol", "cgd", "cjd", "cjs")
 
 
 class TableError(RuntimeError):
@@ -128,6 +130,7 @@ def sweep(device: str, corner: str, work: str) -> dict:
             rows.append({
                 "l_um": float(l), "vgs_mv": k * STEP_MV, "id": i_d, "gm": p_["gm"], "gds": p_["gds"],
                 "vth": p_["vth"], "vdsat": p_["vdss"], "cgg": cgg,
+                "cgd": p_["cgdol"] + abs(p_["cgd"]), "cjd": p_["cjd"], "cjs": p_["cjs"],
             })
         out[l] = rows
     return out
@@ -142,6 +145,9 @@ def header(device: str, corner: str) -> list:
         " currents, conductances and capacitances per µm of width",
         "# id_w: drain terminal current; cgg_w: intrinsic and overlap gate capacitance; ft = gm / (2 pi cgg);"
         " pmos values are magnitudes",
+        "# cgd_w: overlap and intrinsic gate-drain capacitance; cjd_w, cjs_w: drain junction at the table's |VDS|"
+        f" and source junction at VSB 0, for the kit's diffusion of ng 1 (ad = as = W · {AD_UM} µm);"
+        f" for a diffusion of area A, C = cj_w · A / {AD_UM} µm",
         "# near VGS 0 leakage holds id_w up: gm_id rises to a peak first, and is negative where gate-drain"
         " tunnelling falls as |VGS| rises; hydroramp.gmid reads the branch above the peak",
         "# units: " + ", ".join(f"{c} {u}" for c, u in zip(COLUMNS, UNITS)),
@@ -155,7 +161,8 @@ def table_text(device: str, corner: str, data: dict) -> str:
             lines.append(",".join([
                 l, f"{r['vgs_mv'] / 1000:.3f}", fmt(r["id"] / W_UM), fmt(r["gm"] / r["id"]),
                 fmt(r["gm"] / r["gds"]), fmt(r["gm"] / (2 * math.pi * r["cgg"])), fmt(r["vth"]),
-                fmt(r["vdsat"]), fmt(r["gds"] / W_UM), fmt(r["cgg"] / W_UM)]))
+                fmt(r["vdsat"]), fmt(r["gds"] / W_UM), fmt(r["cgg"] / W_UM), fmt(r["cgd"] / W_UM),
+                fmt(r["cjd"] / W_UM), fmt(r["cjs"] / W_UM)]))
     return "\n".join(lines) + "\n"
 
 

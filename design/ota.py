@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import argparse
-import math
 import os
 import sys
 from dataclasses import dataclass
@@ -10,9 +9,12 @@ from fractions import Fraction
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "src"))
 
-from hydroramp import gmid  # noqa: E402
+from hydroramp import gmid, parasitics  # noqa: E402
 from hydroramp.blocks import ota  # noqa: E402
 from hydroramp.record import Record, fmt_um  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ota_model  # noqa: E402
 
 PMOS, NMOS = "sg13_lv_pmos", "sg13_lv_nmos"
 
@@ -46,15 +48,15 @@ class Choice:
 
 # Currents
 TAIL_A = 0.4e-6                     # both input devices
-BRANCH_A = 0.064e-6                 # each output branch: cascode and load
+BRANCH_A = 0.088e-6                 # each output branch: cascode and load
 
 # Device groups
 CHOICES = (
-    Choice("ota_in_pair", "pair", PMOS, 30.7, Fraction(2), 2, "ABBA", 1, "ntap"),
+    Choice("ota_in_pair", "pair", PMOS, 27.26, Fraction(8), 2, "ABBA", 1, "ntap"),
     Choice("ota_tail", "mos", PMOS, 16.0, Fraction(4), 8, "A", 1, "ntap"),
-    Choice("ota_sink", "pair", NMOS, 25.4, Fraction(10), 4, "ABBA", 1, "ptap"),
-    Choice("ota_cascode", "mos", NMOS, 29.4, Fraction(5, 2), 2, "ABBA", 1, "ptap"),
-    Choice("ota_load", "mirror", PMOS, 23.4, Fraction(2), 2, "ABBA", 1, "ntap"),
+    Choice("ota_sink", "pair", NMOS, 25.4, Fraction(10), 1, "ABBA", 1, "ptap"),
+    Choice("ota_cascode", "mos", NMOS, 29.4, Fraction(2), 2, "ABBA", 1, "ptap"),
+    Choice("ota_load", "mirror", PMOS, 15.52, Fraction(3), 1, "ABBA", 1, "ntap"),
 )
 
 
@@ -77,109 +79,90 @@ def records() -> dict:
     return {c.cell: (c.part, record(c)) for c in CHOICES}
 
 
-def device_width(rec: Record) -> float:
-    """Total width of one letter's device, µm."""
-    return float(rec.w) * rec.count("A")
+# Bias stand-in
+BIAS_FILE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "ota_bias.inc")
+TAIL_DIODE_FINGERS = 2
+VBNC_DENSITY_RATIO = 35             # vbnc's diode over the cascodes, current per square
+VBNC_DIODE = (Fraction(1, 2), Fraction(7))          # w, l in µm
+VBPC_DIODE = (Fraction(3, 10), Fraction(10))
+VBPC_A = 0.055e-6
+SHIFT_DEVICE = (Fraction(3, 20), Fraction(4))
+SHIFT_A = 0.05e-6
 
 
-def _edge(device: str, corner: str, l, inside: float, outside: float) -> float:
-    """The gm/ID where the table ends, between one it holds and one it does not."""
-    for _ in range(50):
-        mid = (inside + outside) / 2
-        try:
-            gmid.lookup(device, corner, l, mid)
-            inside = mid
-        except gmid.GmidError:
-            outside = mid
-    return inside
+def _amps(x: float) -> str:
+    return f"{x * 1e6:.6g}u"
 
 
-def at_density(device: str, corner: str, l, id_w: float) -> tuple:
-    """(table point, at the peak) at a current density, by bisection in gm/ID on the branch above the peak.
-    A density below the peak's gives the peak point, flagged, because the tables' leakage at |VDS| 0.6 V caps
-    gm/ID there; a density above the table's strongest inversion fails."""
-    peak = _edge(device, corner, l, 10.0, 100.0)
-    low = _edge(device, corner, l, peak, 0.0)
-    top = gmid.lookup(device, corner, l, peak)
-    if id_w <= top.id_w:
-        return top, True
-    if id_w > gmid.lookup(device, corner, l, low).id_w:
-        raise gmid.GmidError(f"{device} {corner} L {l} µm: density {id_w:.4g} A/µm lies outside the table")
-    lo, hi = low, peak
-    for _ in range(60):
-        mid = (lo + hi) / 2
-        if gmid.lookup(device, corner, l, mid).id_w > id_w:
-            lo = mid
-        else:
-            hi = mid
-    return gmid.lookup(device, corner, l, (lo + hi) / 2), False
+def _device(name: str, d: str, g: str, s: str, b: str, device: str, w, l, fingers: int) -> str:
+    return f"{name} {d} {g} {s} {b} {device} w={fmt_um(Fraction(w))}u l={fmt_um(Fraction(l))}u ng={fingers}"
 
 
-@dataclass(frozen=True)
-class Prediction:
-    corner: str
-    gain_db: float
-    gbw_hz: float                   # loop unity-gain frequency in the integrator
-    pm_deg: float
-    offset_sigma_v: float
-    supply_a: float
-    fold_pole_hz: float
-    mirror_pole_hz: float
-    at_peak: tuple                  # groups whose density lies below the tables' gm/ID peak
+def bias_text(recs: dict) -> str:
+    """The bias stand-in that ota_ac and ota_loop include, from the cells' records and the currents."""
+    tail, sink, cascode, load = (recs[c][1] for c in ("ota_tail", "ota_sink", "ota_cascode", "ota_load"))
+    tail_fingers, sink_fingers, cascode_fingers = tail.count("A"), sink.count("A"), cascode.count("A")
+    diode_a = (TAIL_A / 2 + BRANCH_A) / sink_fingers
+    hold_fingers = max(1, round(diode_a / (BRANCH_A / cascode_fingers)))
+    cascode_squares = float(cascode.w) * cascode_fingers / float(cascode.l)
+    vbnc_a = VBNC_DENSITY_RATIO * BRANCH_A / cascode_squares * float(VBNC_DIODE[0] / VBNC_DIODE[1])
+    load_fingers = load.count("A")
+    lines = [
+        "* ota_bias: generated by design/ota.py (python3 design/ota.py --bias) from the OTA's records; do not edit",
+        "* Stand-in for the OTA's bias block, included by ota_ac and ota_loop. Each bias voltage comes from kit",
+        "* devices fed by ideal currents, so that it follows the corner as the bias block's will. Its currents are",
+        "* the bias block's share of the supply and not the OTA's.",
+        f"* vbp: {TAIL_DIODE_FINGERS} fingers of ota_tail at {_amps(TAIL_A * TAIL_DIODE_FINGERS / tail_fingers)}A,"
+        f" for {_amps(TAIL_A)}A in the tail's {tail_fingers} fingers.",
+        f"* vbn: one finger of ota_sink at the current of one sink finger, {_amps(diode_a)}A. Its drain is held at",
+        f"* the folding nodes' level by a cascode of ota_cascode's fingers ({hold_fingers}) on vbnc at the cascodes'"
+        " current",
+        "* density, and its gate is driven from the cascode's drain through an nmos follower, because at fast_hot",
+        "* vbn lies below the folding nodes and a gate tied to the cascode's drain would leave that cascode in",
+        "* triode. The parameter branch scales the output branches' current (sink less half the tail).",
+        f"* vbnc: a diode at {VBNC_DENSITY_RATIO} times the cascodes' current density per square, so that the"
+        " folding nodes",
+        "* sit near 0.165 V at 125 C on every process, where the gain with the output at 0.3 V peaks.",
+        f"* vbpc: a long narrow diode at {_amps(VBPC_A)}A, which holds the load mirror's reference-side cascode in",
+        "* saturation at every corner and leaves the rest of the mirror's headroom to its devices.",
+        "* ota_load_replica: one device of ota_load, for ota_ac's reading of the load cascode's saturation voltage.",
+        ".param branch = 1",
+        ".subckt ota_bias vbp vbpc vbn vbnc vdd vss",
+        _device("Xbp", "vbp", "vbp", "vdd", "vdd", tail.device, tail.w * TAIL_DIODE_FINGERS, tail.l,
+                TAIL_DIODE_FINGERS),
+        f"Ibp vbp vss {_amps(TAIL_A * TAIL_DIODE_FINGERS / tail_fingers)}",
+        _device("Xbn", "hold", "vbn", "vss", "vss", sink.device, sink.w, sink.l, 1),
+        _device("Xhold", "top", "vbnc", "hold", "vss", cascode.device, cascode.w * hold_fingers, cascode.l,
+                hold_fingers),
+        f"Ibn vdd top {{({TAIL_A / 2:.6g} + {BRANCH_A:.6g} * branch) / {sink_fingers}}}",
+        _device("Xshift", "vdd", "top", "vbn", "vss", NMOS, *SHIFT_DEVICE, 1),
+        f"Ishift vbn vss {_amps(SHIFT_A)}",
+        _device("Xbnc", "vbnc", "vbnc", "vss", "vss", NMOS, *VBNC_DIODE, 1),
+        f"Ibnc vdd vbnc {_amps(vbnc_a)}",
+        _device("Xbpc", "vbpc", "vbpc", "vdd", "vdd", PMOS, *VBPC_DIODE, 1),
+        f"Ibpc vbpc vss {_amps(VBPC_A)}",
+        ".ends ota_bias",
+        ".subckt ota_load_replica d g s b",
+        _device("Xm", "d", "g", "s", "b", load.device, load.w * load_fingers, load.l, load_fingers),
+        ".ends ota_load_replica",
+    ]
+    return "\n".join(lines) + "\n"
 
 
-def predict(recs: dict, corner: str) -> Prediction:
-    """Small-signal prediction from the tables at each group's current density (|VDS| of the tables, 0.6 V)."""
-    point, width, peaked = {}, {}, []
-    for c in CHOICES:
-        rec = recs[c.cell][1]
-        width[c.cell] = device_width(rec)
-        point[c.cell], at_peak = at_density(c.device, corner, c.l, current(c.cell) / width[c.cell])
-        if at_peak:
-            peaked.append(c.cell)
+def predict(recs: dict, corner: str, table=None) -> ota_model.Prediction:
+    """The OTA in the integrator loop at the design's currents, on the schematic or, with the parasitics table,
+    extracted."""
+    return ota_model.predict(recs, TAIL_A, BRANCH_A, corner, table)
 
-    def gm(cell):
-        return point[cell].gm_id * current(cell)
 
-    def gds(cell):
-        return point[cell].gds_w * width[cell]
-
-    def cgg(cell):
-        return point[cell].cgg_w * width[cell]
-
-    # Gain: the cascoded sink against the cascoded mirror
-    down = gm("ota_cascode") / gds("ota_cascode") / (gds("ota_sink") + gds("ota_in_pair"))
-    up = gm("ota_load") / gds("ota_load") / gds("ota_load")
-    gain = gm("ota_in_pair") * down * up / (down + up)
-
-    # Integrator loop: feedback factor and the load int_cap leaves at the output
-    c_in = cgg("ota_in_pair") + VIRTUAL_GROUND_F
-    beta = INT_CAP_F / (INT_CAP_F + c_in)
-    c_load = OUTPUT_F + INT_CAP_F * c_in / (INT_CAP_F + c_in)
-    ugf = gm("ota_in_pair") * beta / (2 * math.pi * c_load)
-
-    # Non-dominant poles: the folding node (the cascode's gate capacitance, junctions left out) and the mirror
-    fold = gm("ota_cascode") / (2 * math.pi * cgg("ota_cascode"))
-    mirror = gm("ota_load") / (2 * math.pi * 2 * cgg("ota_load"))
-    pm = 90 - math.degrees(math.atan(ugf / fold) + math.atan(ugf / mirror) - math.atan(ugf / (2 * mirror)))
-
-    # Offset: the pair, and the sink and load pairs through their gm over the input pair's
-    recs_of = {c.cell: recs[c.cell][1] for c in CHOICES}
-
-    def sigma(cell):
-        rec = recs_of[cell]
-        return PAIR_COEFFICIENT_VUM[rec.device] / math.sqrt(width[cell] * float(rec.l))
-
-    terms = [sigma("ota_in_pair"), sigma("ota_sink") * gm("ota_sink") / gm("ota_in_pair"),
-             sigma("ota_load") * gm("ota_load") / gm("ota_in_pair")]
-    offset = math.sqrt(sum(t * t for t in terms))
-    return Prediction(corner, 20 * math.log10(gain), ugf, pm, offset, TAIL_A + 2 * BRANCH_A, fold, mirror,
-                      tuple(peaked))
+at_density = ota_model.at_density
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="design/ota.py", description=__doc__)
-    ap.add_argument("--check", action="store_true", help="exit 1 unless the block's records are these")
+    ap.add_argument("--check", action="store_true",
+                    help="exit 1 unless the block's records and the bias stand-in are these")
+    ap.add_argument("--bias", action="store_true", help="write the bias stand-in benches/ota_bias.inc")
     a = ap.parse_args(argv)
     recs = records()
 
@@ -188,15 +171,22 @@ def main(argv=None) -> int:
     for cell, (part, rec) in recs.items():
         print(f"{cell:12s} {part:7s} {rec.to_json()}")
 
-    # Predictions
-    print("\ncorner     gain_db  gbw_khz  pm_deg  offset_sigma_mv  supply_ua  fold_pole_khz  mirror_pole_khz")
+    # Predictions, on the schematic and with the extracted cells and wiring
+    try:
+        table = parasitics.load()
+        extracted = {corner: predict(recs, corner, table) for corner in ota_model.CORNERS}
+    except parasitics.ParasiticsError as e:
+        print(f"\nparasitics: {e}")
+        return 1
+    print("\ncorner     gain_db  ugf_khz  pm_deg  offset_sigma_mv  supply_ua  fold_pole_khz  mirror_pole_khz"
+          "  extracted: ugf_khz  pm_deg")
     predictions = []
-    for corner in ("tt", "slow_cold", "fast_hot"):
-        p = predict(recs, corner)
+    for corner in ota_model.CORNERS:
+        p, x = predict(recs, corner), extracted[corner]
         predictions.append(p)
-        print(f"{corner:10s} {p.gain_db:7.1f}  {p.gbw_hz / 1e3:7.0f}  {p.pm_deg:6.1f}  {p.offset_sigma_v * 1e3:15.3f}"
-              f"  {p.supply_a * 1e6:9.2f}  {p.fold_pole_hz / 1e3:13.0f}  {p.mirror_pole_hz / 1e3:15.0f}"
-              + (f"  at the tables' peak: {' '.join(p.at_peak)}" if p.at_peak else ""))
+        print(f"{corner:10s} {p.gain_db:7.1f}  {p.ugf_hz / 1e3:7.0f}  {p.pm_deg:6.1f}  {p.offset_sigma_v * 1e3:15.3f}"
+              f"  {(TAIL_A + 2 * BRANCH_A) * 1e6:9.2f}  {p.fold_pole_hz / 1e3:13.0f}  {p.mirror_pole_hz / 1e3:15.0f}"
+              f"  {x.ugf_hz / 1e3:18.0f}  {x.pm_deg:6.1f}")
 
     # Budgets
     rc = 0
@@ -215,6 +205,20 @@ def main(argv=None) -> int:
             rc = 1
         else:
             print("\ncheck: hydroramp.blocks.ota holds these records")
+        try:
+            with open(BIAS_FILE) as f:
+                committed = f.read()
+        except OSError:
+            committed = None
+        if committed != bias_text(recs):
+            print(f"check: {os.path.relpath(BIAS_FILE)} is not the stand-in of these records; python3 design/ota.py --bias")
+            rc = 1
+        else:
+            print(f"check: {os.path.relpath(BIAS_FILE)} is the stand-in of these records")
+    if a.bias:
+        with open(BIAS_FILE, "w", newline="\n") as f:
+            f.write(bias_text(recs))
+        print(f"wrote {os.path.relpath(BIAS_FILE)}")
     return rc
 
 

@@ -293,6 +293,72 @@ The rules and rows that answer them are in doc/comparator.md.
      - conv_time at every corner.
      - not built (hydroramp:spec:conv_time)
 
+Findings of the review of the OTA's margin after extraction
+-----------------------------------------------------------
+
+The runs named here are ``signoff run signoff/adc_core.toml`` and the OTA's sims listed in doc/ota.md, on the
+commit that carries this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 25 22 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - DR-35
+     - The OTA sized on its schematic loses half its phase margin to its own cells: 39.7°, 32.3° and 49.4°
+       with the cells' extracted netlists, against 67.8°, 63.4° and 71.8°.
+     - high
+     - The records are chosen on the extracted block. The sink is one 5.45 µm finger a letter, the output
+       branches carry 0.088 µA, and an 8 µm input pair lowers the loop's crossing to 0.64 MHz at tt.
+     - ota_pm and ota_pm_window on the extracted ota: 62.4° at worst over three corners and vout 0.3, 0.6
+       and 0.9 V. The predictor within 2.2° of the extracted margin.
+     - met
+   * - DR-36
+     - The OTA cannot carry the ramp current within its share of the offset.
+     - high
+     - The ramp current is returned at the output by a matched pmos source, built with the integrator.
+     - ota_loaded_offset at every corner.
+     - not built (hydroramp:spec:ota_loaded_offset)
+   * - DR-37
+     - The records would be chosen on branch currents that the bias block will not give. The plain vbn diode
+       gave 0.039 to 0.095 µA.
+     - high
+     - The stand-in, generated from the records by ``design/ota.py --bias``, makes vbn from a sink finger whose
+       drain a cascode on vbnc holds at the folding nodes' level, its gate driven through an nmos follower. The
+       branches read 0.086, 0.086 and 0.083 µA against 0.088 µA, and the margin holds 61.5° at worst at both
+       ends of ±15 % at slow_cold and fast_hot.
+     - branch_ua of ota_ac at three corners; ota_loop with ``--at branch=0.85,1.15`` (doc/ota.md).
+     - met with the stand-in
+   * - DR-38
+     - The predictor read 7 to 14° high on the schematic, and a table by cell name would predict the wrong cell.
+     - high
+     - The gm/ID tables hold the junction and gate-drain capacitance. design/ota_model.py solves the loop from
+       every device's capacitance, and adds the parasitics table, keyed by record, with one row for the block's
+       wiring. A record with no row stops design/ota.py.
+     - tests/test_ota_model.py: the margin within 5° of committed schematic and extracted runs.
+       tests/test_parasitics.py: one cell extracted again against its row. tests/test_design_ota.py: a record
+       without a row exits 1. Predicted against simulated within 2.2° (doc/ota.md).
+     - met
+   * - DR-39
+     - The OTA's area was held on the sum of its cells.
+     - low
+     - The area is the LEF size, 7,346 µm², and the tail shares the load's row, which took it from 11,178 µm².
+       It still misses the 3,000 µm² budget, because the pair's row of 8 µm fingers is 92.8 µm long.
+     - ota.area_um2 of ``signoff run signoff/adc_core.toml``.
+     - open
+   * - DR-41
+     - A diode as wide as a wide-fingered mirror costs current.
+     - low
+     - The vbn reference is one 5.45 µm finger, 1:2 of a sink letter, at 0.144 µA, which is 0.072 µA more than
+       a 1:4 reference, and its follower takes 0.05 µA. doc/ota.md states both for the bias block.
+     - The stand-in's currents in doc/ota.md, 0.549 µA in all.
+     - met for the stand-in; the bias block is not built
+
 Findings of the project
 -----------------------
 
@@ -619,33 +685,33 @@ Findings of the project
      - low
      - The row was a stretch row until the layout was drawn. It binds now, because the locked pending list
        holds its key.
-     - ``signoff run signoff/adc_core.toml``: 0.769 mV on the extracted OTA over 40 samples.
+     - ``signoff run signoff/adc_core.toml``: 0.921, 0.924 and 0.898 mV on the extracted OTA over 40 samples at
+       tt, slow_cold and fast_hot, the row now drawn at every corner.
      - met
    * - P-35
      - With currents near the budget the OTA's phase margin in the integrator fell to 24.8 to 45.2°, because its
        crossing reached the folding and mirror poles at 5 to 12 MHz.
      - high
-     - The currents are scaled down to a 0.4 µA tail and 0.064 µA output branches, with smaller devices.
-       The OTA draws 0.61 µA at fast_hot.
-     - ota_pm on the schematic: 63.4° at worst (doc/ota.md).
-     - met on the schematic
+     - The currents are scaled down to a 0.4 µA tail, and the output branches now carry 0.088 µA. The OTA
+       draws 0.587 µA at fast_hot.
+     - ota_pm on the extracted ota: 62.4° at worst (doc/ota.md).
+     - met
    * - P-36
      - The five OTA cells take 3,307 µm² before any wiring, past the OTA's 3,000 µm² budget. The long sinks
        alone take 1,691 µm².
      - low
-     - None yet. The block's LEF size is 13,858 µm², because the sink's 200.6 µm row sets its width. The
-       records and rows are chosen together next (DR-39). The same block drawn with the sink as four 5 µm
-       fingers takes 6,997 µm² (doc/ota.md).
+     - The cells now take 3,356 µm², the pair's 8 µm fingers alone 1,554 µm². The block's LEF size is
+       7,346 µm² (DR-39).
      - ota.area_um2 of ``signoff run signoff/adc_core.toml``.
      - open
    * - P-37
      - The sizing code predicts the gain 2.3 to 5.6 dB high and the phase margin 7 to 14° high, because the
        tables hold every device at |VDS| 0.6 V and the folding pole counts the cascodes' gate alone.
      - low
-     - Stated beside the simulated figures in doc/ota.md. The offset and the loop's crossing agree within
-       12 %.
+     - The phase margin now comes within 2.2° on the schematic and extracted (DR-38). The gain still reads 6 to
+       8 dB high and the offset sigma up to 39 % high, both stated beside the simulated figures.
      - doc/ota.md, predicted and simulated.
-     - open
+     - open for the gain
    * - P-38
      - A cell whose row had bulk taps of its own (ring none, or a pmos row in a ptap or double ring) could not be
        placed in a block. Its end taps carried Metal2 straps across all its buses, so no port could leave the
@@ -667,4 +733,37 @@ Findings of the project
        fingers and nothing else changed, the block reads 62.5°, 64.5° and 62.1°, but its gain at slow_cold
        falls to 46.9 dB, because the bias stand-in's vbn diode still has the old finger width (DR-41).
      - ota_pm in ``signoff run signoff/adc_core.toml``; the redrawn records in doc/ota.md.
-     - open (adc_core:spec:ota_pm)
+     - met by the records of DR-35
+   * - P-40
+     - ota_ac's DC servo found false operating points in mismatch samples: an op after alter started from the
+       last solution, and the first op fell back to a transient op that left the servo open, with the output at
+       a rail. Up to three samples of forty failed the sigma row at slow_cold and tt.
+     - medium
+     - ota_ac sweeps inn open loop, coarse then fine, downwards from the output's low end where the op
+       converges, and reads the replica in the fine sweep. ota_loop starts its op from a nodeset at the held
+       point.
+     - tests/test_ota_benches.py on the stand-in OTAs. ota_offset_sigma at three corners of 40 samples with no
+       run lost.
+     - met
+   * - P-41
+     - With the load mirror in moderate inversion the gain at ss and ff, 125 °C, 1.14 V, with the output at
+       0.9 V reads 44.91 and 45.90 dB.
+     - medium
+     - None yet. The mirror in weak inversion held that point but left its reference-side cascode in triode at
+       fast_hot. A cascode row wider than the mirror row would serve both, which one record cannot describe.
+     - ``make crossings``, outside CI.
+     - open (hydroramp:spec:ota_gain_hot_low_supply)
+   * - P-42
+     - A 40-sample sigma moves with the extracted netlist's device order: the same records read 0.70 mV with
+       the tail beside the pair and 0.92 mV with it beside the load.
+     - low
+     - The row is held with its margin at the worst reading, and the schematic's 0.70 mV is given beside it.
+     - ota_offset_sigma at three corners.
+     - open, a limit of 40 samples
+   * - P-43
+     - The parasitics table's wiring rows are keyed by the five records, not by the block's rows or tracks, so
+       a changed placement reads the old wiring.
+     - low
+     - The table is made again whenever the block's description changes.
+     - tests/test_parasitics.py extracts one cell again against its row; the wiring row has no such test.
+     - open

@@ -108,7 +108,7 @@ def test_instance_placed_twice_or_not_at_all_fails():
 def test_orientation_the_layout_does_not_place_fails(orientation):
     """R180 and MY would put every port at the cell's right edge, away from its channel."""
     b = ota.block()
-    rows = b.rows[:-1] + ((("load", orientation),),)
+    rows = b.rows[:-1] + ((("load", orientation),) + b.rows[-1][1:],)
     with pytest.raises(RecordError, match="orientations R0, MX"):
         blocks.check(changed(b, rows=rows), ports_of)
 

@@ -2,13 +2,14 @@
 import dataclasses
 import importlib.util
 import os
+import re
 import sys
 
 import pytest
 
 from hydroramp import gmid
 from hydroramp.blocks import ota as block
-from hydroramp.record import Record
+from hydroramp.record import Record, fmt_um
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -97,3 +98,49 @@ def test_offset_terms_in_both_orders(design):
         changed["ota_sink"] = (part, Record(**{**rec.to_dict(), "fingers": fingers}))
         moved = design.predict(changed, "tt").offset_sigma_v - base
         assert moved * sense > 0
+
+
+def test_bias_stand_in_is_the_records(design, monkeypatch, tmp_path, capsys):
+    """A stand-in written for other records, or none at all, fails the check."""
+    stale = tmp_path / "ota_bias.inc"
+    stale.write_text(design.bias_text(design.records()).replace("Ibp vbp vss", "Ibp vbp vss 2*"))
+    monkeypatch.setattr(design, "BIAS_FILE", str(stale))
+    assert design.main(["--check"]) == 1
+    assert "is not the stand-in of these records" in capsys.readouterr().out
+    monkeypatch.setattr(design, "BIAS_FILE", str(tmp_path / "missing.inc"))
+    assert design.main(["--check"]) == 1
+
+
+@pytest.mark.parametrize("fingers", [1, 4])
+def test_bias_diode_carries_one_sink_finger(design, fingers):
+    """The vbn reference is one sink finger at the sink's current shared over its fingers, so that every
+    sink finger copies it: (tail / 2 + branch) / fingers, by hand."""
+    recs = dict(design.records())
+    part, rec = recs["ota_sink"]
+    recs["ota_sink"] = (part, Record(**{**rec.to_dict(), "fingers": fingers}))
+    text = design.bias_text(recs)
+    expression = re.search(r"^Ibn vdd top \{(.*)\}$", text, re.M).group(1)
+    amps = eval(expression, {"branch": 1})
+    assert amps == pytest.approx((design.TAIL_A / 2 + design.BRANCH_A) / (2 * fingers), rel=1e-6)
+    assert re.search(rf"^Xbn hold vbn vss vss sg13_lv_nmos w={fmt_um(rec.w)}u l={fmt_um(rec.l)}u ng=1$", text, re.M)
+
+
+def test_bias_tail_diode_is_two_tail_fingers(design):
+    """Two of the tail's eight fingers at a quarter of its current."""
+    text = design.bias_text(design.records())
+    rec = design.records()["ota_tail"][1]
+    assert re.search(rf"^Xbp vbp vbp vdd vdd sg13_lv_pmos w={fmt_um(rec.w * 2)}u l={fmt_um(rec.l)}u ng=2$", text, re.M)
+    current = re.search(r"^Ibp vbp vss (\S+)u$", text, re.M).group(1)
+    assert float(current) * 1e-6 == pytest.approx(design.TAIL_A * 2 / rec.count("A"), rel=1e-6)
+
+
+def test_record_without_parasitics_fails(design, monkeypatch, capsys):
+    """A record that the parasitics table has no row for stops the sizing code with the command that makes
+    the row."""
+    records = dict(block.RECORDS)
+    part, rec = records["ota_cascode"]
+    records["ota_cascode"] = (part, Record(**{**rec.to_dict(), "fingers": rec.fingers + 1}))
+    monkeypatch.setattr(design, "records", lambda: records)
+    assert design.main([]) == 1
+    out = capsys.readouterr().out
+    assert "parasitics:" in out and "design/parasitics.py" in out

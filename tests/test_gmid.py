@@ -139,9 +139,11 @@ def test_between_the_two_nearest_lengths(device, corner, l, a, b):
     g = 12
     pa, pl, pb = (gmid.lookup(device, corner, x, g) for x in (a, l, b))
     assert pl.l_um == l and pl.gm_id == g
-    for c in ("vgs_v", "id_w", "gm_gds", "ft_hz", "vth_v", "gds_w", "cgg_w"):
+    for c in ("vgs_v", "id_w", "gm_gds", "ft_hz", "vth_v", "gds_w", "cgg_w", "cgd_w", "cjd_w", "cjs_w"):
         va, vl, vb = getattr(pa, c), getattr(pl, c), getattr(pb, c)
-        assert min(va, vb) <= vl <= max(va, vb), (c, va, vl, vb)
+        # the junctions hardly move with L: a log blend of two equal values may land one rounding step off
+        lo, hi = min(va, vb) * (1 - 1e-12), max(va, vb) * (1 + 1e-12)
+        assert lo <= vl <= hi, (c, va, vl, vb)
     # both orders: ID/W and ft fall as L grows, the gate capacitance and the gain rise
     assert pa.id_w > pl.id_w > pb.id_w and pa.ft_hz > pl.ft_hz > pb.ft_hz
     assert pa.cgg_w < pl.cgg_w < pb.cgg_w and pa.gm_gds < pl.gm_gds < pb.gm_gds
@@ -237,15 +239,22 @@ def test_a_copy_reads_the_same(tmp_path):
     assert gmid.leakage("sg13_lv_nmos", "tt", 3, folder=folder) == gmid.leakage("sg13_lv_nmos", "tt", 3)
 
 
-def garble_column(lines):
-    h, _ = first_data(lines)
-    k = lines[h].split(",").index("ft_hz")
-    for i in range(h, len(lines)):
-        if lines[i]:
-            cells = lines[i].split(",")
-            del cells[k]
-            lines[i] = ",".join(cells)
-    return h + 1, "header has no column 'ft_hz'"
+def drop_column(column):
+    """A garble that removes `column` from the header and every row."""
+    def garble(lines):
+        h, _ = first_data(lines)
+        k = lines[h].split(",").index(column)
+        for i in range(h, len(lines)):
+            if lines[i]:
+                cells = lines[i].split(",")
+                del cells[k]
+                lines[i] = ",".join(cells)
+        return h + 1, f"header has no column '{column}'"
+    garble.__name__ = f"drop_{column}"
+    return garble
+
+
+garble_column = drop_column("ft_hz")
 
 
 def garble_value(row, column, value):
@@ -269,19 +278,19 @@ def garble_short(lines):
     _, d = first_data(lines)
     i = d + 500
     lines[i] = lines[i].rsplit(",", 1)[0]
-    return i + 1, r"short row, 9 of 10 cells"
+    return i + 1, rf"short row, {len(gmid.COLUMNS) - 1} of {len(gmid.COLUMNS)} cells"
 
 
 def garble_long(lines):
     _, d = first_data(lines)
     lines[d] += ",1"
-    return d + 1, r"long row, 11 of 10 cells"
+    return d + 1, rf"long row, {len(gmid.COLUMNS) + 1} of {len(gmid.COLUMNS)} cells"
 
 
 def garble_blank(lines):
     _, d = first_data(lines)
     lines[d + 3] = ""
-    return d + 4, r"short row, 1 of 10 cells"
+    return d + 4, rf"short row, 1 of {len(gmid.COLUMNS)} cells"
 
 
 def garble_order(lines):
@@ -307,7 +316,8 @@ def garble_header_only(lines):
     return h + 2, r"no data rows after the header"
 
 
-@pytest.mark.parametrize("garble", [garble_column, garble_cell, garble_nan, garble_short, garble_long,
+@pytest.mark.parametrize("garble", [garble_column, drop_column("cgd_w"), drop_column("cjd_w"),
+                                    drop_column("cjs_w"), garble_cell, garble_nan, garble_short, garble_long,
                                     garble_blank, garble_order, garble_empty, garble_comments_only,
                                     garble_header_only])
 def test_garbled_table(tmp_path, garble):
@@ -375,7 +385,8 @@ def run_at(tmp_path, text, corner):
     title, body = text.split("\n", 1)
     full = "\n".join([title, f".lib {ngspice.NGSPICE}/models/cornerMOSlv.lib {section}", f".temp {temp}", body])
     (tmp_path / "bench.sp").write_text(full)
-    shutil.copy(os.path.join(ngspice.NGSPICE, ".spiceinit"), tmp_path / ".spiceinit")
+    with open(os.path.join(ngspice.NGSPICE, ".spiceinit")) as f:
+        (tmp_path / ".spiceinit").write_text(f.read() + "\nset num_threads=1\n")
     env = dict(os.environ, PDK_ROOT=ngspice.PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, env=env, capture_output=True, text=True,
                        timeout=300)
@@ -437,3 +448,38 @@ def test_one_point_narrow_finger(tmp_path):
     assert biased["id"] == pytest.approx(i_d, rel=1e-4)
     assert biased["gm"] == pytest.approx(gm_id * i_d, rel=0.05), biased
     assert abs(biased["vg"] - p.vgs_v) < 0.02, (biased, p.vgs_v)
+
+
+# --- capacitances against another width -------------------------------------------------------------------
+
+def table_row(device, corner, l, vgs):
+    """One row of a committed table, column -> float, read here apart from the module."""
+    with open(os.path.join(DATA, f"{device}_{corner}.csv")) as f:
+        lines = [x for x in f.read().splitlines() if not x.startswith("#")]
+    cols = lines[0].split(",")
+    for line in lines[1:]:
+        r = {c: float(v) for c, v in zip(cols, line.split(","))}
+        if r["l_um"] == l and math.isclose(r["vgs_v"], vgs, abs_tol=1e-9):
+            return r
+    raise AssertionError(f"{device} {corner}: no row at L {l} µm, VGS {vgs} V")
+
+
+@pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_capacitances_per_width(tmp_path, device):
+    """One finger of W 2 µm at the table's bias (tt, L 1 µm, |VGS| and |VDS| 0.6 V, bulk on its source):
+    its PSP cgdol + |cgd| and cjd per µm within 3 % of the table's cgd_w and cjd_w from W 5 µm. The kit's
+    drain of W · 0.34 µm keeps cjd per µm nearly the same; its perimeter and the narrow channel move them by
+    2.1 % at most."""
+    w = 2
+    row = table_row(device, "tt", 1, 0.6)
+    nodes, vs = ("d g 0 0", None) if device == "sg13_lv_nmos" else ("d g s s", 1.2)
+    inner = f"@n.xm.n{device}"
+    lines = [f"* capacitances of {device} at W {w} µm", "vg g 0 0.6", "vd d 0 0.6"]
+    if vs is not None:
+        lines.append(f"vs s 0 {vs}")
+    lines += [f"xm {nodes} {device} w={w}u l=1u ng=1", ".control", "op",
+              f"let cgd = ({inner}[cgdol] + abs({inner}[cgd])) / {w}", f"let cjd = {inner}[cjd] / {w}",
+              "print cgd cjd", ".endc", ".end", ""]
+    got = run_at(tmp_path, "\n".join(lines), "tt")
+    assert got["cgd"] == pytest.approx(row["cgd_w"], rel=0.03), (got, row)
+    assert got["cjd"] == pytest.approx(row["cjd_w"], rel=0.03), (got, row)

@@ -1,6 +1,7 @@
 """The OTA benches against stand-in OTAs of ideal elements of known gain, offset, current and loop."""
 import cmath
 import math
+import os
 import re
 
 import pytest
@@ -16,17 +17,28 @@ def bench(name, **values):
     return ngspice.deck(name, **values).replace("$ROOT", ngspice.ROOT)
 
 
+# The nets that ota_ac reads for its load cascode replica: mid_a 150 mV under vdd, ref at 0.9 V
+LOAD_SOURCE_DRAIN_MV = 150
+LOAD_NETS = f"""Xload vdd standin_load
+Vref ref vss 0.9
+"""
+LOAD = f""".subckt standin_load vdd
+Vmid mid_a vdd -{LOAD_SOURCE_DRAIN_MV / 1000}
+.ends standin_load
+"""
+
+
 def amplifier(gain_db, offset_mv, idd_ua, rest):
     """A transconductor of 1 uS into a resistor to `rest`: DC gain gain_db, balanced with inp offset_mv above
     inn, drawing idd_ua from vdd."""
     gain = 10 ** (gain_db / 20)
-    return f""".subckt ota {PORTS}
+    return LOAD + f""".subckt ota {PORTS}
 Voffset shifted inn {offset_mv}m
 Gm vss out inp shifted 1u
 Rout out rest {gain * 1e6}
 Vrest rest vss {rest}
 Isupply vdd vss {idd_ua}u
-.ends ota
+{LOAD_NETS}.ends ota
 """
 
 
@@ -45,8 +57,8 @@ Vrest rest vss 0.6
 """
 
 
-STUCK_HIGH = f".subckt ota {PORTS}\nRstuck out vdd 1k\n.ends ota\n"
-STUCK_LOW = f".subckt ota {PORTS}\nRstuck out vss 1k\n.ends ota\n"
+STUCK_HIGH = LOAD + f".subckt ota {PORTS}\nRstuck out vdd 1k\n{LOAD_NETS}.ends ota\n"
+STUCK_LOW = LOAD + f".subckt ota {PORTS}\nRstuck out vss 1k\n{LOAD_NETS}.ends ota\n"
 
 
 def value(text):
@@ -113,9 +125,9 @@ def test_ac_stuck_output_prints_failing_figures(tmp_path, cells):
 
 def test_ac_output_short_of_target_prints_failing_figures(tmp_path):
     """An output clamped 1.5 mV under vout, just past the bench's 1 mV."""
-    cells = f""".subckt ota {PORTS}
+    cells = LOAD + f""".subckt ota {PORTS}
 Bclamp out vss v = min(0.6 + 1000 * (v(inp) - v(inn)), 0.5985)
-.ends ota
+{LOAD_NETS}.ends ota
 """
     figures = ngspice.run(tmp_path, bench("ota_ac", vout=0.6), cells)
     assert figures["gain_db"] == 0
@@ -124,9 +136,39 @@ Bclamp out vss v = min(0.6 + 1000 * (v(inp) - v(inn)), 0.5985)
 
 def test_ac_no_gain_prints_failing_gain(tmp_path):
     """An output held at 0.6 V by a source, whatever its inputs: the output is held but has no gain."""
-    cells = f".subckt ota {PORTS}\nVfixed out vss 0.6\n.ends ota\n"
+    cells = LOAD + f".subckt ota {PORTS}\nVfixed out vss 0.6\n{LOAD_NETS}.ends ota\n"
     figures = ngspice.run(tmp_path, bench("ota_ac", vout=0.6), cells)
     assert figures["gain_db"] < 50
+
+
+def test_ac_reads_the_load_cascode_through_its_replica(tmp_path):
+    """The replica takes the held source and drain of the reference-side load cascode and the bias stand-in's
+    vbpc, and reads the kit model's saturation voltage and current there, as a plain operating point of the
+    same device does."""
+    figures = ngspice.run(tmp_path, bench("ota_ac", vout=0.6), amplifier(60, 0, 0, 0.6))
+    assert figures["load_cascode_vsd_mv"] == pytest.approx(LOAD_SOURCE_DRAIN_MV, abs=1e-6)
+    replica = re.search(r"^Xm d g s b (.*)$", open(os.path.join(ngspice.ROOT, "benches", "ota_bias.inc")).read(),
+                        re.M).group(1)
+    vbpc = figures["vbpc_v"]
+    alone = f"""operating point of one load device
+Vd d 0 0.9
+Vg g 0 {vbpc}
+Vs s 0 {1.2 - LOAD_SOURCE_DRAIN_MV / 1000}
+Vb b 0 1.2
+Xm d g s b {replica}
+.control
+op
+let vdsat = @n.xm.nsg13_lv_pmos[vdss] * 1000
+let current = -i(Vs) * 1e6
+echo "vdsat_mv = $&vdsat"
+echo "current_ua = $&current"
+.endc
+.end
+"""
+    (tmp_path / "alone").mkdir()
+    point = ngspice.run(tmp_path / "alone", alone, "")
+    assert figures["load_cascode_vdsat_mv"] == pytest.approx(point["vdsat_mv"], rel=1e-6)
+    assert figures["branch_ua"] == pytest.approx(point["current_ua"], rel=1e-6)
 
 
 @pytest.mark.parametrize("pole_hz,above", [(2.8e6, True), (2.3e6, False)])

@@ -1,6 +1,7 @@
 """The cell catalogue: every cell a name and a record. Names are stable role names, the same in every view."""
 from __future__ import annotations
 
+import json
 import os
 
 from .record import Record, RecordError
@@ -106,3 +107,59 @@ def load_cases(folder: str) -> dict:
     if not out:
         raise RecordError("cases", folder, "at least one PART/NAME.json record file")
     return out
+
+
+def load_records(path: str) -> dict:
+    """The OTA's cells from a records file, JSON {cell: [part, record fields]}: every cell of the block once,
+    each in the part the block wires and checked against it. Returns cell -> (part, Record)."""
+    where = f"(in {path})"
+    try:
+        with open(path, encoding="utf-8") as f:
+            text = f.read()
+    except OSError as e:
+        raise RecordError("records", path, f"a readable records file ({e.strerror})") from None
+    except UnicodeDecodeError:
+        raise RecordError("records", path, "a records file of UTF-8 text") from None
+    try:
+        entries = json.loads(text)
+    except json.JSONDecodeError as e:
+        raise RecordError("records", f"line {e.lineno} column {e.colno}", f"valid JSON ({e.msg}) {where}") from None
+    if not isinstance(entries, dict):
+        raise RecordError("records", type(entries).__name__, f"a JSON object of cell: [part, record] {where}")
+    wanted = ota.RECORDS
+    unknown = sorted(set(entries) - set(wanted))
+    if unknown:
+        raise RecordError("cell", " ".join(unknown), f"a cell of block {ota.NAME}, one of "
+                                                     f"{', '.join(wanted)} {where}")
+    missing = [c for c in wanted if c not in entries]
+    if missing:
+        raise RecordError("cell", " ".join(missing), f"missing; block {ota.NAME} needs every one of "
+                                                     f"{', '.join(wanted)} {where}")
+    out = {}
+    for cell in wanted:
+        entry = entries[cell]
+        if not (isinstance(entry, list) and len(entry) == 2 and isinstance(entry[0], str)):
+            raise RecordError("cell", cell, f"a pair [part, record fields] {where}")
+        kind, fields = entry
+        if kind != wanted[cell][0]:
+            raise RecordError("part", kind, f"{wanted[cell][0]} for {cell}, the part block {ota.NAME} wires "
+                                            f"{where}")
+        try:
+            rec = Record.from_dict(fields)
+            check_part(kind, rec)
+        except RecordError as e:
+            raise RecordError(e.field, e.value, f"{e.limit} (cell {cell} in {path})") from None
+        out[cell] = (kind, rec)
+
+    # The block wired from them
+    try:
+        blocks.check(ota.block(out), lambda part, rec: PARTS[part].ports(rec))
+    except RecordError as e:
+        raise RecordError(e.field, e.value, f"{e.limit} {where}") from None
+    return out
+
+
+def dump_records(records: dict) -> str:
+    """A records file's text for cell -> (part, Record), as load_records reads it."""
+    return json.dumps({cell: [kind, rec.to_dict()] for cell, (kind, rec) in records.items()},
+                      indent=1, sort_keys=True) + "\n"

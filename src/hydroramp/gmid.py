@@ -14,10 +14,11 @@ W_MIN = Fraction("0.15")                        # µm
 GRID = Fraction(1, 200)                         # 5 nm, in µm
 TABLE_W = 5                                     # µm, the one finger of W that the tables were swept with
 FOLDER = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "data", "gmid")
-COLUMNS = ("l_um", "vgs_v", "id_w", "gm_id", "gm_gds", "ft_hz", "vth_v", "vdsat_v", "gds_w", "cgg_w")
+COLUMNS = ("l_um", "vgs_v", "id_w", "gm_id", "gm_gds", "ft_hz", "vth_v", "vdsat_v", "gds_w", "cgg_w",
+           "cgd_w", "cjd_w", "cjs_w")
 # Blended in their logarithm between two table Ls, because they scale roughly as a power of L. The voltages are
 # blended linearly.
-SCALED = ("id_w", "gm_gds", "ft_hz", "gds_w", "cgg_w")
+SCALED = ("id_w", "gm_gds", "ft_hz", "gds_w", "cgg_w", "cgd_w", "cjd_w", "cjs_w")
 LEAKAGE_COLUMNS = ("device", "corner", "l_um", "leakage_a_per_square")
 LEAKAGE_FILE = "leakage.csv"
 
@@ -40,6 +41,9 @@ class Point:
     vdsat_v: float    # V
     gds_w: float      # S/µm
     cgg_w: float      # gate capacitance with overlaps, F/µm
+    cgd_w: float      # gate-drain capacitance, overlap and intrinsic, F/µm
+    cjd_w: float      # drain junction at |VDS| 0.6 V, F/µm, for the kit's ad = W · 0.34 µm
+    cjs_w: float      # source junction at VSB 0, F/µm, for the kit's as = W · 0.34 µm
 
 
 # Tables

@@ -1,8 +1,9 @@
 """Every view of a set of cells, moved into place only when all views of every cell are made.
 
-python -m hydroramp.views [--path auto|hdl21|plain] [--cases DIR] --out DIR
+python -m hydroramp.views [--path auto|hdl21|plain] [--cases DIR | --records FILE] --out DIR
 writes DIR/cells/NAME.spice, DIR/gds/NAME.gds, DIR/gds/NAME.expect.json and DIR/lef/NAME.lef for the catalogue,
-and its blocks, or for the record files DIR/PART/NAME.json with --cases, then DIR/report.json last.
+and its blocks, or for the record files DIR/PART/NAME.json with --cases, or for the OTA and its five cells from
+the records file FILE ({cell: [part, record fields]}) with --records, then DIR/report.json last.
 """
 from __future__ import annotations
 
@@ -16,6 +17,7 @@ import sys
 import tempfile
 
 from . import cells, netlist
+from .blocks import ota
 from .record import RecordError
 
 BUILD = os.path.join(os.path.dirname(os.path.abspath(__file__)), "layout", "build.py")
@@ -85,8 +87,9 @@ def _last_line(text: str) -> str:
     return lines[-1] if lines else "no output"
 
 
-def _draw(stage: str, todo: dict, blocks: tuple) -> None:
-    """GDS, expectations and LEF of every cell and block into `stage`, from one KLayout run on record files."""
+def _draw(stage: str, todo: dict, blocks: tuple, records: dict = None) -> None:
+    """GDS, expectations and LEF of every cell and block into `stage`, from one KLayout run on record files;
+    with `records`, the OTA drawn from them."""
     kpath = klayout_path()
     if kpath is None:
         raise ViewsError("set PDK_ROOT (or KLAYOUT_PATH) to find the kit's SG13_dev PCells")
@@ -97,6 +100,11 @@ def _draw(stage: str, todo: dict, blocks: tuple) -> None:
             f.write(rec.to_json())
     args = [klayout_exe(), "-zz", "-r", BUILD, "-rd", "catalogue=no", "-rd", f"cases={cases}",
             "-rd", f"cases_gds={stage}", "-rd", f"cases_lef={stage}", "-rd", f"blocks={' '.join(blocks)}"]
+    if records is not None:
+        block_records = os.path.join(stage, "block_records.json")
+        with open(block_records, "w") as f:
+            f.write(cells.dump_records(records))
+        args += ["-rd", f"records={block_records}"]
     try:
         run = subprocess.run(args, env=dict(os.environ, KLAYOUT_PATH=kpath), capture_output=True, text=True,
                              timeout=1800)
@@ -108,11 +116,30 @@ def _draw(stage: str, todo: dict, blocks: tuple) -> None:
         raise ViewsError(f"KLayout failed (exit {run.returncode}): {_last_line(run.stderr + run.stdout)}")
 
 
-def make(todo: dict, places: dict, path: str = "auto", blocks: tuple = ()) -> tuple[str, str]:
+def make(todo: dict, places: dict, path: str = "auto", blocks: tuple = (), records: dict = None) -> tuple[str, str]:
     """Write every view of the cells `todo` (name -> (part, record)) and of the catalogue's `blocks`, and move
-    them into the folders `places` (view kind -> folder) only when all are made. Returns
-    (path, why) of the netlists. Raises ViewsError, or RecordError for a record its part refuses, with nothing
-    moved."""
+    them into the folders `places` (view kind -> folder) only when all are made. With `records` (the OTA's
+    cells, cell -> (part, record), each also in `todo`) the OTA is built from them in place of the catalogue's.
+    Returns (path, why) of the netlists. Raises ViewsError, or RecordError for a record its part refuses, with
+    nothing moved."""
+    if records is None:
+        return _make(todo, places, path, blocks, None)
+    differ = sorted(c for c, entry in records.items() if todo.get(c) != entry)
+    if differ:
+        raise ViewsError(f"cell {' '.join(differ)} of the block's records is not among the cells to build")
+    saved_cells, saved_blocks = dict(cells.CELLS), dict(cells.BLOCKS)
+    try:
+        cells.CELLS.update(records)
+        cells.BLOCKS[ota.NAME] = ota.block(records)
+        return _make(todo, places, path, blocks, records)
+    finally:
+        cells.CELLS.clear()
+        cells.CELLS.update(saved_cells)
+        cells.BLOCKS.clear()
+        cells.BLOCKS.update(saved_blocks)
+
+
+def _make(todo: dict, places: dict, path: str, blocks: tuple, records) -> tuple[str, str]:
     for name, (part, rec) in todo.items():
         cells.check_part(part, rec)
     for name in blocks:
@@ -146,7 +173,7 @@ def make(todo: dict, places: dict, path: str = "auto", blocks: tuple = ()) -> tu
             cells.CELLS.update(saved)
 
         # Layout views
-        _draw(stage, todo, blocks)
+        _draw(stage, todo, blocks, records)
 
         # Every view of every cell made
         made = [(name, kind) for name in list(todo) + list(blocks) for kind in VIEWS]
@@ -182,11 +209,18 @@ def write_report(path: str, names: list, chosen: str, why: str, blocks: list = (
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="hydroramp.views")
     ap.add_argument("--path", default="auto", choices=["auto", "hdl21", "plain"])
-    ap.add_argument("--cases", help="a folder of record files PART/NAME.json instead of the catalogue")
+    source = ap.add_mutually_exclusive_group()
+    source.add_argument("--cases", help="a folder of record files PART/NAME.json instead of the catalogue")
+    source.add_argument("--records", help="a records file of the OTA's cells; builds the OTA and its cells alone")
     ap.add_argument("--out", default="build")
     a = ap.parse_args(argv)
+    records = None
     try:
-        if a.cases:
+        if a.records:
+            records = cells.load_records(a.records)
+            todo = dict(records)
+            blocks = [ota.NAME]
+        elif a.cases:
             todo = cells.load_cases(a.cases)
             clash = sorted(set(todo) & (set(cells.CELLS) | set(cells.BLOCKS)))
             if clash:
@@ -196,7 +230,7 @@ def main(argv=None) -> int:
             todo = dict(cells.CELLS)
             blocks = list(cells.BLOCKS)
         places = {kind: os.path.join(a.out, folder) for kind, (folder, _) in VIEWS.items()}
-        chosen, why = make(todo, places, a.path, tuple(blocks))
+        chosen, why = make(todo, places, a.path, tuple(blocks), records)
         report = write_report(os.path.join(a.out, "report.json"), list(todo), chosen, why, blocks)
     except (ViewsError, RecordError, OSError) as e:
         print(f"views: {e}", file=sys.stderr)

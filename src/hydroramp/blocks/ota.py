@@ -11,11 +11,11 @@ PARTS = {"pair": pair, "mirror": mirror, "mos": mos}
 
 # Records written by design/ota.py (python3 design/ota.py --check holds them equal)
 RECORDS = {
-    "ota_in_pair": ("pair", Record("sg13_lv_pmos", "9.15", 2, fingers=2, pattern="ABBA", dummies=1, ring="ntap")),
+    "ota_in_pair": ("pair", Record("sg13_lv_pmos", "9.15", 8, fingers=2, pattern="ABBA", dummies=1, ring="ntap")),
     "ota_tail": ("mos", Record("sg13_lv_pmos", "0.5", 4, fingers=8, pattern="A", dummies=1, ring="ntap")),
-    "ota_sink": ("pair", Record("sg13_lv_nmos", "1.25", 10, fingers=4, pattern="ABBA", dummies=1, ring="ptap")),
-    "ota_cascode": ("mos", Record("sg13_lv_nmos", "0.5", "2.5", fingers=2, pattern="ABBA", dummies=1, ring="ptap")),
-    "ota_load": ("mirror", Record("sg13_lv_pmos", "0.3", 2, fingers=2, pattern="ABBA", dummies=1, ring="ntap")),
+    "ota_sink": ("pair", Record("sg13_lv_nmos", "5.45", 10, fingers=1, pattern="ABBA", dummies=1, ring="ptap")),
+    "ota_cascode": ("mos", Record("sg13_lv_nmos", "0.55", 2, fingers=2, pattern="ABBA", dummies=1, ring="ptap")),
+    "ota_load": ("mirror", Record("sg13_lv_pmos", "0.3", 3, fingers=1, pattern="ABBA", dummies=1, ring="ntap")),
 }
 
 
@@ -43,7 +43,7 @@ def block(records: dict = None) -> Block:
     )
 
     # Placement, nmos at the bottom beside vss, pmos above
-    rows = ((("sink", "R0"),), (("cascode", "R0"),), (("in_pair", "R0"), ("tail_source", "R0")), (("load", "R0"),))
+    rows = ((("sink", "R0"),), (("cascode", "R0"),), (("in_pair", "R0"),), (("load", "R0"), ("tail_source", "R0")))
 
     # The folding nodes nearest the cells, with vss tracks between and beside them
     tracks = ("vdd", "vbp", "vbpc", "vbn", "vbnc", "inp", "inn", "out", "ref", "tail",

@@ -45,8 +45,17 @@ Other targets:
   doc/mirror.md, doc/ota.md).
 - `make pictures`: the OTA's layout as doc/ota_layout.png, from its GDS (tools/layout_png.py).
 - `make gmid`: the gm/ID tables under data/gmid, from ngspice sweeps, outside CI (doc/gmid.md).
-- `python3 design/ota.py [--check]`: the OTA's sizing from its budgets, with predicted gain, GBW, phase margin
-  and offset; `--check` fails unless the block holds the records it prints (doc/ota.md).
+- `python -m hydroramp.views --records FILE --out DIR`: every view of the OTA and its five cells alone, from the
+  records in FILE, `{"ota_in_pair": ["pair", {record fields}], ...}`. A missing or unknown cell, or a record
+  its part refuses, fails with one line and writes nothing.
+- `python3 design/parasitics.py [--records FILE ...]`: the OTA's extracted parasitics table,
+  data/parasitics/ota.csv, from signoff's extraction of its cells and block, outside CI (doc/parasitics.md).
+- `python3 design/ota.py [--check] [--bias]`: the OTA's sizing from its budgets, with predicted gain, loop
+  crossing, phase margin and offset on the schematic and extracted (design/ota_model.py); `--bias` writes the
+  bias stand-in benches/ota_bias.inc, and `--check` fails unless the block holds the records it prints and the
+  stand-in is theirs (doc/ota.md).
+- `python3 tools/ota_loop_fixture.py --view schematic|extracted --out FILE`: the test fixture of ota_loop's
+  figures from the last `signoff sim` of it, which tests/test_ota_model.py holds the model to.
 - `make studies`: studies of the mirror on the schematic and the extracted cell, outside CI (doc/mirror.md).
 - `make clean`: removes build/. `make distclean` removes the venv too.
 
@@ -159,6 +168,7 @@ signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of s
 | src/hydroramp/cells.py | the cell catalogue: every cell a name and a record, and the blocks |
 | src/hydroramp/blocks/ | each block's description: instances of primitive cells, their nets and placement (ota) |
 | src/hydroramp/gmid.py | the sizing functions that read the gm/ID tables |
+| src/hydroramp/parasitics.py | the reader of the parasitics table |
 | src/hydroramp/parts/ | each part's ports and devices (ring, pair, mirror, mos, caps) |
 | src/hydroramp/netlist.py | the Hdl21 path and the plain writer |
 | src/hydroramp/views.py | every view of a set of cells, moved into place together, and report.json |
@@ -168,8 +178,10 @@ signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of s
 | src/hydroramp/cell.py | hydroramp-cell, one cell from a record file |
 | tools/venv.sh | the venv, with Hdl21 as an optional step |
 | tools/layout_png.py | a layout picture from a GDS (make pictures) |
-| design/ | the gm/ID table generator (gmid_tables.py) and the OTA's sizing code (ota.py) |
+| tools/ota_loop_fixture.py | the test fixtures of ota_loop's figures, from its run folders |
+| design/ | the gm/ID table generator (gmid_tables.py), the parasitics generator (parasitics.py), the OTA's sizing code (ota.py) and its small-signal model (ota_model.py) |
 | data/gmid/ | the gm/ID tables, generated |
+| data/parasitics/ | the OTA's parasitics table, generated |
 | benches/ | ngspice decks in signoff's form |
 | tests/faults/ | the planted faults, each a patch that signoff's faults check applies to a copy |
 | cells/, lef/ | committed views, generated |

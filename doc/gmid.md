@@ -46,6 +46,15 @@ Each file starts with `#` lines. They name the generator, the library section, t
 | vdsat_v | V | PSP's saturation voltage |
 | gds_w | S/µm | output conductance per µm |
 | cgg_w | F/µm | gate capacitance with overlaps, per µm |
+| cgd_w | F/µm | gate-drain capacitance, overlap `cgdol` and intrinsic \|`cgd`\|, per µm |
+| cjd_w | F/µm | drain junction `cjd` at \|VDS\| 0.6 V, per µm |
+| cjs_w | F/µm | source junction `cjs` at VSB 0, per µm |
+
+The junction columns hold for the table's geometry. The kit gives one finger a drain and a source of
+W · 0.34 µm each, with ad = as = 1.7 µm² at W 5 µm. For a diffusion of another area A, scale the column by area,
+C = cj_w · A / 0.34 µm. A shared diffusion between two fingers has its own area and perimeter, so a layout's
+junctions come from its extracted ad and as, not from W alone (doc/parasitics.md). At W 2 µm, cgd_w and cjd_w
+of one finger stay within 2.1 % of the table's values (tests/test_gmid.py::test_capacitances_per_width).
 
 Near VGS = 0, leakage holds ID up, so gm/ID rises with VGS to a peak before it falls. At slow_cold the pmos
 drain current near VGS = 0 is mostly gate-to-drain tunnelling, which falls as |VGS| rises. There gm and gm/ID
@@ -60,8 +69,8 @@ VGS = 0 and |VDS| 0.6 V, times L/W: the leakage of one square.
 
 - `lookup(device, corner, l, gm_id)` returns a `Point` with the table's columns at that gm/ID and L.
   - Within one L, the point is linear in VGS on the branch above the gm/ID peak.
-  - Between the two nearest table Ls, it is blended in log L. Currents, gain, ft, gds and Cgg are blended in
-    their logarithm, and the voltages linearly.
+  - Between the two nearest table Ls, it is blended in log L. Currents, gain, ft, gds and the capacitances are
+    blended in their logarithm, and the voltages linearly.
 - `width(device, gm_id, id, l, corner)` returns the total W in µm = ID / (ID/W), as a `Fraction` rounded to
   the nearest point of the 5 nm grid.
 - `leakage(device, corner, l)` returns the leakage of one square in A.

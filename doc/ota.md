@@ -10,6 +10,10 @@ In the integrator the non-inverting input sits at vstart (0.28 V) and int_cap ru
 inverting input. The input common mode therefore stays near 0.28 V, where only a pmos pair works, and only the
 output moves, from 0.28 V in reset to 0.9 V at the ramp's end.
 
+The records were chosen on the extracted block. A cell's own wiring loads the folding and mirror nodes, so the
+records that kept 63 to 68° on the schematic fell to 30 to 48° once drawn. The present records keep 62.4° at
+worst after extraction, at every corner and output level.
+
 ## Ports
 
 | port | direction | meaning |
@@ -23,21 +27,22 @@ output moves, from 0.28 V in reset to 0.9 V at the ramp's end.
 | vbnc | in | gate of the nmos cascodes |
 | vdd, vss | supply | 1.2 V and ground |
 
-The bias voltages come from the bias block, which is not built yet. The benches make them with a stand-in of
-diode-connected kit devices fed by ideal currents (see Bias).
+The bias voltages come from the bias block, which is not built yet. The benches make them with a stand-in that
+builds each voltage as the bias block must (see Bias).
 
 ## Cells
 
-| cell | part | record (w per finger, l in µm) | one device | role | current at tt |
+| cell | part | record (w per finger, l in µm) | one device | role | current |
 |---|---|---|---|---|---|
-| ota_in_pair | pair | pmos 9.15 / 2, ABBA × 2, 1 dummy, ntap | 36.6 / 2 µm | input pair, A on inp, B on inn | 0.2 µA each |
+| ota_in_pair | pair | pmos 9.15 / 8, ABBA × 2, 1 dummy, ntap | 36.6 / 8 µm | input pair, A on inp, B on inn | 0.2 µA each |
 | ota_tail | mos | pmos 0.5 / 4, A × 8, 1 dummy, ntap | 4 / 4 µm | tail source | 0.4 µA |
-| ota_sink | pair | nmos 1.25 / 10, ABBA × 4, 1 dummy, ptap | 10 / 10 µm | folding sinks, gates on vbn | 0.264 µA each |
-| ota_cascode | mos | nmos 0.5 / 2.5, ABBA × 2, 1 dummy, ptap | 2 / 2.5 µm | nmos cascodes, gates on vbnc | 0.064 µA each |
-| ota_load | mirror | pmos 0.3 / 2, ABBA × 2, 1 dummy, ntap | 1.2 / 2 µm | cascode mirror, ref on the A side | 0.064 µA each |
+| ota_sink | pair | nmos 5.45 / 10, ABBA × 1, 1 dummy, ptap | 10.9 / 10 µm | folding sinks, gates on vbn | 0.288 µA each |
+| ota_cascode | mos | nmos 0.55 / 2, ABBA × 2, 1 dummy, ptap | 2.2 / 2 µm | nmos cascodes, gates on vbnc | 0.088 µA each |
+| ota_load | mirror | pmos 0.3 / 3, ABBA × 1, 1 dummy, ntap | 0.6 / 3 µm | cascode mirror, ref on the A side | 0.088 µA each |
 
 Pair letter A folds into fold_a, whose cascode feeds the mirror's reference. B folds into fold_b under the
-output, so a rise of inp raises out. The five cells' areas add up to 3,307 µm² (ota_sink alone 1,691 µm²).
+output, so a rise of inp raises out. The OTA draws 0.576 µA at tt and 0.587 µA at fast_hot, a fifth of its
+3.0 µA budget.
 
 ## Layout
 
@@ -45,66 +50,38 @@ output, so a rise of inp raises out. The five cells' areas add up to 3,307 µm²
 
 The picture is made from build/gds/ota.gds by `make pictures` (tools/layout_png.py). The block layout is drawn by
 src/hydroramp/layout/block.py from the block's description in src/hydroramp/blocks/ota.py, the same description
-that gives the netlist, so new records redraw it with nothing changed by hand. Each cell is drawn from its record
-exactly as it is alone and placed as an instance.
+that gives the netlist. Each cell is drawn from its record exactly as it is alone and placed as an instance.
 
 | row, bottom up | instances |
 |---|---|
 | 1 | ota_sink |
 | 2 | ota_cascode |
-| 3 | ota_in_pair, ota_tail |
-| 4 | ota_load |
+| 3 | ota_in_pair |
+| 4 | ota_load, ota_tail |
 
-Every port of a cell is labelled at the left end of its Metal2 bus and leaves the cell to the left on a Metal2
-stub. The first cell of a row reaches the spine, a column of Metal3 tracks at the block's left edge, one net a
-track. ota_tail, the second cell of its row, reaches a local channel of Metal3 tracks just left of it, which rise
-into the channel above the row, where Metal2 tracks carry tail and vbp to the spine. vdd and vss run on Metal4
-rails across the block in each channel, and each cell's ring is tied to its rail by a Metal3 riser from its top
-side. The spine's vss tracks join every vss rail, and so does the block's ptap ring at both ends of each rail.
-The spine is ordered so that fold_a and fold_b lie next to the cells, each between two vss tracks, because their
-coupling enters the loop directly. Signal ports are labelled at the top of their spine tracks on Metal3, vdd and
-vss on the lowest rails on Metal4, all in the top cell.
+Every port of a cell leaves it to the left on a Metal2 stub. The first cell of a row reaches the spine, a column of
+Metal3 tracks at the block's left edge, one net a track, and ota_tail reaches a local channel beside it. vdd and
+vss run on Metal4 rails in each channel. fold_a and fold_b lie next to the cells in the spine, each between two
+vss tracks. The input pair's row of 8 µm fingers sets the block's width, so the tail source shares the top row
+with the load mirror instead of the pair's row.
 
-| figure | value | run |
-|---|---|---|
-| size (LEF) | 214.58 × 64.58 µm, 13,858 µm² | ota.area_um2 of `signoff run signoff/adc_core.toml` |
-| budget | 3,000 µm² | |
-| wiring capacitance of the block | 534.4 fF and 791 resistors, the cells' own wiring included | pex of the same run |
-| Magic's extraction of the block | 1.3 s, of which 0.8 s is the resistance extraction (extresist) and 0.2 s Magic's start | the run's extract.tcl, timed three times alone |
+| figure | value |
+|---|---|
+| size (LEF) | 106.72 × 68.83 µm, 7,346 µm² |
+| budget | 3,000 µm² |
+| wiring capacitance of the block, the cells' own wiring included | 460.5 fF |
 
-The area misses its budget by 4.6 times. The sink's row of 16 fingers, 200.6 µm long, sets the block's width,
-and the rows above it leave most of that width empty. The records and the rows are chosen together in the next
-step of the design (DR-39). The extraction takes a second. The slow extractions of P-5 came from two nmos rows with
-a double ring of 142 and 198 fingers, and the OTA holds no such row.
-
-The layout is clean in drc, lvs (11 devices and 9 ports, device sizes compared inside the instances), pex, lef and
-rebuilt of `signoff run signoff/adc_core.toml`, and so are its five cells. `make check-geometry` holds each
-instance in place to its primitive's expectation, so the input pair's ntap ring is held to the input pair alone
-and never met by the block's ring, and then holds the block's ptap ring round every device of the block.
-
-### Redrawn from other records
-
-The block was drawn again in a scratch copy of 654d83f, the commit that drew the OTA's layout, with only
-ota_sink's record changed in src/hydroramp/blocks/ota.py. It was signed off outside CI with
-`signoff run signoff/adc_core.toml --only drc,lvs,pex,lef`, `signoff sim signoff/adc_core.toml ota_loop` and
-`signoff sim signoff/adc_core.toml ota_ac --at vout=0.3`. Both redrawn blocks are clean in drc, lvs, pex, lef and the geometry checks.
-
-| ota_sink record (nmos, l 10 µm) | w 1.25 µm, ABBA × 4 (this design) | w 2.5 µm, ABBA × 2 | w 5 µm, ABBA × 1 |
-|---|---|---|---|
-| block size (LEF) | 13,858 µm² | 8,291 µm² | 6,997 µm² |
-| wiring capacitance | 534.4 fF | 428.1 fF | 385.0 fF |
-| phase margin, tt / slow_cold / fast_hot | 38.0 / 30.4 / 48.3° | 50.7 / 52.8 / 53.8° | 62.5 / 64.5 / 62.1° |
-| gain at vout 0.3 V, tt / slow_cold / fast_hot | 63.70 / 66.93 / 54.91 dB | 60.50 / 58.27 / 54.44 dB | 52.36 / 46.88 / 51.54 dB |
-| supply current at tt | 0.51 µA | 0.58 µA | 0.73 µA |
-
-These are no design. The bias stand-in's vbn diode keeps the old finger width, and the nmos model's current per
-µm depends on it (P-33), so the wider sinks carry 3 to 87 % more current than the design's at the same vbn and the gain and margin
-move with the current as much as with the layout. The records are re-chosen with a bias that follows them next.
+The figures come from `signoff run signoff/adc_core.toml` on the commit that carries this datasheet. The area
+misses its budget by 2.4 times. The pair's length, chosen for the phase margin (see Sizing), sets the width, and
+its row of 36.6 µm devices takes 1,554 µm² alone. The layout is clean in drc, lvs, pex, lef and rebuilt, and so
+are its five cells, and `make check-geometry` holds each instance in place to its primitive's expectation.
 
 ## Sizing
 
-`python3 design/ota.py` turns the budgets into the five records and prints its predictions. `--check` exits 1
-unless hydroramp.blocks.ota holds the records it prints, and a budget that is missed also exits 1.
+`python3 design/ota.py` turns the design's choices into the five records, writes the bias stand-in with
+`--bias`, and prints its predictions on the schematic and extracted. `--check` exits 1 unless
+hydroramp.blocks.ota holds the records it prints and benches/ota_bias.inc is the stand-in it writes. A record
+with no row in the parasitics table, or a budget that is missed, also exits 1.
 
 | budget | value |
 |---|---|
@@ -112,56 +89,83 @@ unless hydroramp.blocks.ota holds the records it prints, and a budget that is mi
 | input offset sigma | 1.1 mV, with pair coefficients 3.1 mV·µm (pmos) and 5.5 mV·µm (nmos) |
 | output range at every corner | 0.28 V to 0.9 V |
 
-For each group the code holds its current, its gm/ID at tt and its L. It reads the total width from the gm/ID
-tables (doc/gmid.md) and splits it into the record's fingers on a 50 nm design grid. The choices came from a
-search on the schematic, which scored the gain at the hard point, the phase margin and the offset. The sizing
-code holds that choice as each group's gm/ID at its current density, as the tables read it.
+| group | gm/ID at tt (1/V) | L (µm) | fingers | current |
+|---|---|---|---|---|
+| input pair | 27.26 | 8 | ABBA × 2 | 0.2 µA each |
+| tail | 16.0 | 4 | A × 8 | 0.4 µA |
+| sinks | 25.4 | 10 | ABBA × 1 | 0.288 µA each |
+| nmos cascodes | 29.4 | 2 | ABBA × 2 | 0.088 µA each |
+| load mirror | 15.52 | 3 | ABBA × 1 | 0.088 µA each |
 
-| group | gm/ID at tt (1/V) | L (µm) | current |
-|---|---|---|---|
-| input pair | 30.7 | 2 | 0.2 µA each |
-| tail | 16.0 | 4 | 0.4 µA |
-| sinks | 25.4 | 10 | 0.264 µA each |
-| nmos cascodes | 29.4 | 2.5 | 0.064 µA each |
-| load mirror | 23.4 | 2 | 0.064 µA each |
+The code reads each group's width from the gm/ID tables (doc/gmid.md) at tt and splits it into the record's
+fingers on a 50 nm grid. The predictions come from design/ota_model.py, a small-signal model of the OTA in the
+integrator loop of ota_loop. It takes every device's gm, gds, gate, overlap and junction capacitance from the
+tables at its current density, solves the loop's node equations over frequency and reads the crossing and the
+margin as the bench does. With the parasitics table (doc/parasitics.md) it adds each cell's extracted
+capacitance, the extracted drain and source diffusion in place of the schematic's, and the block's own wiring.
 
-Most of the current goes to the input pair, which sets both gain and offset. The output branches carry only
-0.064 µA, which keeps the sinks' output resistance high and the loop's crossing below the folding and mirror
-poles. The sinks are long (10 µm) for their output resistance and their offset. The OTA draws 0.51 µA at tt
-and 0.61 µA at fast_hot, a fifth of its budget, because the phase margin fell below 60° at larger currents
-(see Attempts).
+The choices follow from what the extraction adds. The folding nodes carry 60 to 130 fF of wiring and junction
+against a cascode gm near 2.5 µS, so the non-dominant poles cannot move far, and the loop's crossing must come
+down instead.
+- The input pair is 8 µm long. Its gate capacitance on inn lowers the loop's feedback factor and its crossing
+  from about 1.5 MHz to 0.64 MHz at tt, while its width, which sets the overlap and junction on the folding
+  nodes, stays 36.6 µm. Its gate leaks about four times the 22 pA of the 2 µm pair into virtual ground at
+  fast_hot, about 1 % of the ramp current, which moves the ramp's span and not its nonlinearity.
+- The sinks are one 5.45 µm finger a letter, ABBA × 1. Sixteen fingers of 1.25 µm cost 19.7° at slow_cold.
+- The output branches carry 0.088 µA, 38 % more than the first design, for the cascodes' and load's gm.
+- The load mirror sits in moderate inversion (0.6 / 3 µm), so that its source-gate voltage at fast_hot covers
+  the saturation voltages of both its devices (see Load cascode).
 
 The hard point is the gain with the output at 0.3 V at 125 °C, where the nmos sink and cascode under the output
-share 0.3 V. It is met with a tracking cascode bias, not gain boosting: vbnc is the gate of a diode that runs 35
-times the cascodes' current density per square. Its VGS exceeds the cascodes' by an amount that grows with
-temperature and hardly with process, so that the folding node sits near 0.165 V at 125 °C on every process,
-where the gain at 0.3 V peaks. The bias block must make vbnc this way.
+share 0.3 V. It is met with a tracking cascode bias: vbnc is the gate of a diode that runs 35 times the
+cascodes' current density per square, so that the folding nodes sit near 0.165 V at 125 °C on every process.
 
 ## Bias
 
-The stand-in lies in benches/ota_bias.inc. Its four ideal currents add up to 0.416 µA, which is the bias
+The stand-in, benches/ota_bias.inc, is generated by `python3 design/ota.py --bias` from the records, so that each
+reference device keeps the finger width of the devices it mirrors. It makes each voltage as the bias block must.
+
+| net | made by | current |
+|---|---|---|
+| vbp | a diode of two ota_tail fingers (1 / 4 µm, 2 fingers) | 0.1 µA |
+| vbn | one ota_sink finger (5.45 / 10 µm), its drain held at the folding nodes' level by seven ota_cascode fingers on vbnc, its gate driven from their drain through an nmos follower (0.15 / 4 µm) | 0.144 µA, and 0.05 µA in the follower |
+| vbnc | a diode (0.5 / 7 µm) at 35 times the cascodes' current density per square | 0.2 µA |
+| vbpc | a diode (0.3 / 10 µm) | 0.055 µA |
+
+At fast_hot vbn lies about 0.1 V below the folding nodes. A gate tied straight to the drain of the diode's
+cascode then holds that cascode in triode, and a first stand-in of that form gave output branches of 0.115 µA
+at fast_hot against 0.064 µA. The follower shifts the drain's voltage down to vbn, so that the cascode keeps its
+headroom. The follower is the stand-in's choice, and the bias block may make the shift another way.
+
+A diode must have fingers as wide as the devices it mirrors. One 5.45 µm finger against a sink letter of two
+makes the vbn reference 1:2, at 0.144 µA. The first design's reference was 1:4 of a sink of sixteen narrow
+fingers, which at the present currents would draw 0.072 µA, so the wide sink finger costs the bias block
+0.072 µA more, and the follower 0.05 µA more. The stand-in's currents add up to 0.549 µA. They are the bias
 block's share of the supply and not the OTA's.
 
-| net | diode | current | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| vbp | pmos w 1 µm, l 4 µm, 2 fingers | 0.1 µA | 0.794 V | 0.655 V | 0.973 V |
-| vbpc | pmos w 0.3 µm, l 10 µm | 0.05 µA | 0.691 V | 0.564 V | 0.853 V |
-| vbn | nmos w 2.5 µm, l 10 µm, 2 fingers | 0.066 µA | 0.193 V | 0.276 V | 0.084 V |
-| vbnc | nmos w 0.5 µm, l 7 µm | 0.2 µA | 0.323 V | 0.394 V | 0.236 V |
+### What the bias block must make
 
-The bias voltages were read in the operating points of the exploration runs of the schematic, before the
-records were rounded to the design grid.
+- vbn from a sink finger whose drain a cascode on vbnc holds at the folding nodes' level, with its gate driven
+  through a level shift at fast_hot, at 1:2 of a sink letter.
+- vbnc from a diode at about 35 times the cascodes' current density per square.
+- vbpc that holds the load mirror's reference-side cascode in saturation at fast_hot (177 mV against 166 mV in
+  the stand-in). The output's side then has 0.24 V above 0.9 V on a 1.14 V supply (see Crossings).
+- The output branches within ±15 % of 0.088 µA at every corner. With the stand-in they read 0.086, 0.086 and
+  0.083 µA at tt, slow_cold and fast_hot (branch_ua of ota_ac at vout 0.3 V).
 
 ## Benches
 
 | bench | prints | conditions |
 |---|---|---|
-| benches/ota_ac.sp | gain_db, offset_mv, idd_ua | inp at 0.28 V, out held at {vout} by a DC servo on inn that is open for AC, gain at 1 Hz |
-| benches/ota_loop.sp | pm_deg, ugf_khz | the integrator loop broken at the output by Middlebrook's double injection, out near 0.6 V |
+| benches/ota_ac.sp | gain_db, offset_mv, idd_ua, branch_ua, load_cascode_vsd_mv, load_cascode_vdsat_mv | inp at 0.28 V, inn swept open loop to the point where out equals {vout} |
+| benches/ota_loop.sp | pm_deg, ugf_khz, vout_v | the integrator loop broken at the output by Middlebrook's double injection, out held near {vout}, 0.6 V by default |
 
-offset_mv is inp − inn at the held point, positive where the OTA needs inp above inn. idd_ua is the OTA's own
-supply current. An output that ends more than 1 mV from {vout} prints a gain of 0 dB and an offset of 10⁶ mV.
-A loop that never crosses 0 dB, or has no negative feedback, prints a phase margin of 0.
+ota_ac sweeps inn from 0.38 V down to 0.18 V in 1 mV steps, then the step in which out passes {vout} in 2 µV
+steps. The gain is the fine sweep's slope there and the offset is inp − inn there. An output that never passes
+{vout} prints a gain of 0 dB and an offset of 10⁶ mV. The first form of the bench held the output with a DC servo
+on inn, whose op failed to converge in up to three mismatch samples of forty and fell back to a transient op.
+The load cascode's figures come from a replica of one ota_load device, because an extracted netlist renumbers the
+cells' devices.
 
 The loop bench holds stand-ins for the cells that are not built yet. They are bench elements.
 
@@ -172,119 +176,167 @@ The loop bench holds stand-ins for the cells that are not built yet. They are be
 | Cswitch, inn to vss | 5 fF | the reset switch held off |
 | Cshield, out to vss | 100 fF | int_cap's top plate to its shield rings, scaled from lib_caps |
 | Ccmp, out to vss | 30 fF | the comparator's input |
-| Rhold and Ihold | 100 MΩ across Cint, 3.2 nA out of inn | the DC path that holds out near 0.6 V |
+| Rhold and Ihold | 100 MΩ across Cint, ({vout} − 0.28 V) / 100 MΩ out of inn | the DC path that holds out near {vout} |
 
 ## Results
 
 The extracted figures come from `signoff run signoff/adc_core.toml` on the commit that carries this datasheet,
-which runs ota_ac at each vout and at vout 0.28 V with 40 mismatch samples, and ota_loop, on the netlist that
-Magic extracts from the OTA's layout. The schematic figures come from the same command on e41b4d6, before the
-layout was drawn, with the same records. The loop's crossing comes from the ota_loop runs of the same commands.
+and the loop's crossing from `signoff sim signoff/adc_core.toml ota_loop --samples 0 --at vout=0.3,0.6,0.9`. The
+schematic figures come from the same sims with `--schematic`, the schematic's sigma from
+`signoff sim signoff/adc_core.toml ota_ac --schematic --at vout=0.28,0.3,0.6,0.9`.
 
 | row | bound | corner | schematic | extracted |
 |---|---|---|---|---|
-| ota_gain, vout 0.3 V | ≥ 50 dB | tt | 63.70 | 63.70 |
-| | | slow_cold | 66.93 | 66.93 |
-| | | fast_hot | 54.91 | 54.91 |
-| ota_gain, vout 0.6 V | ≥ 50 dB | tt | 66.77 | 66.77 |
-| | | slow_cold | 70.17 | 70.17 |
-| | | fast_hot | 61.68 | 61.69 |
-| ota_gain, vout 0.9 V | ≥ 50 dB | tt | 69.50 | 69.50 |
-| | | slow_cold | 72.85 | 72.85 |
-| | | fast_hot | 64.07 | 64.09 |
-| ota_pm | ≥ 60° | tt | 67.8 | 38.0 |
-| | | slow_cold | 63.4 | 30.4 |
-| | | fast_hot | 71.8 | 48.3 |
-| loop crossing (kHz) | | tt | 2,213 | 1,504 |
-| | | slow_cold | 2,648 | 1,694 |
-| | | fast_hot | 1,808 | 1,321 |
-| ota_sys_offset, vout 0.28 V | ±2 mV | tt | −0.28 | −0.28 |
-| | | slow_cold | −0.16 | −0.16 |
-| | | fast_hot | −0.71 | −0.71 |
-| ota_offset_sigma, vout 0.28 V, 40 samples | ≤ 1.1 mV | tt | 0.863 | 0.769 |
-| idd_ua, vout 0.3 V | ≤ 3.0 µA at fast_hot | tt | 0.512 | 0.512 |
-| | | slow_cold | 0.477 | 0.477 |
-| | | fast_hot | 0.609 | 0.609 |
+| ota_gain, vout 0.3 / 0.6 / 0.9 V | ≥ 50 dB | tt | 59.17 / 62.29 / 62.52 | 59.18 / 62.29 / 62.57 |
+| | | slow_cold | 59.08 / 63.05 / 62.09 | 59.06 / 63.05 / 62.20 |
+| | | fast_hot | 53.35 / 60.40 / 61.31 | 53.38 / 60.41 / 61.35 |
+| ota_pm, vout 0.6 V | ≥ 60° | tt | 72.3 | 63.2 |
+| | | slow_cold | 71.0 | 62.4 |
+| | | fast_hot | 73.8 | 64.0 |
+| ota_pm_window, vout 0.3 / 0.9 V | ≥ 60° | tt | 72.4 / 72.3 | 63.3 / 63.2 |
+| | | slow_cold | 71.1 / 71.0 | 62.5 / 62.4 |
+| | | fast_hot | 74.1 / 73.7 | 64.6 / 64.0 |
+| loop crossing, vout 0.6 V (kHz) | | tt | 741 | 638 |
+| | | slow_cold | 881 | 760 |
+| | | fast_hot | 604 | 518 |
+| ota_sys_offset, vout 0.28 V | ±2 mV | tt | −0.43 | −0.43 |
+| | | slow_cold | −0.32 | −0.32 |
+| | | fast_hot | −0.74 | −0.74 |
+| ota_offset_sigma, vout 0.28 V, 40 samples | ≤ 1.1 mV | tt | 0.703 | 0.921 |
+| | | slow_cold | 0.707 | 0.924 |
+| | | fast_hot | 0.691 | 0.898 |
+| idd_ua, vout 0.3 V | ≤ 3.0 µA at fast_hot | tt / slow_cold / fast_hot | | 0.576 / 0.573 / 0.587 |
 
-The gain, the offset and the currents do not move, because the wiring adds no DC path. The phase margin falls by
-23 to 33°, with the loop's crossing lower too: ota_pm fails at every corner and stands in signoff/pending. With
-the five cells' extracted netlists inside the OTA's schematic, a run outside the project read 39.7°, 32.3° and
-49.4°, so the block's own wiring costs about 2° more. DR-35 traces the loss to the sink's 16 narrow fingers,
-whose 22 fF between fold_a and fold_b sit on nodes that carry 0.064 µA. The records are re-chosen on the
-extracted block next. The 40-sample sigma reads 11 % under the schematic's, inside the 11 % error of a
-40-sample sigma.
+The gain, the offset and the currents move by 0.11 dB, 1 µV and 0.4 nA at most with the extraction, because the
+wiring adds no DC path. The
+phase margin falls by 9 to 10°, to 62.4° at worst. The 40-sample sigma reads 0.70 mV on the schematic and
+0.92 mV extracted. The two netlists draw their mismatch in a different device order, and the same records drawn
+with the tail beside the pair read 0.70 to 0.71 mV extracted, so the difference lies within the error of a
+40-sample sigma. The row holds with 16 % to spare at its worst corner.
+
+With the output at the reset level of 0.28 V at fast_hot the gain is 50.20 dB. No row covers that point.
+
+### The output branches over their window
+
+The bias stand-in's parameter branch scales the output branches' current. Run with
+`signoff sim signoff/adc_core.toml ota_loop --samples 0 --corner C --at branch=0.85,1.15` and the same for ota_ac
+at vout 0.3 V, on the extracted netlist.
+
+| corner | branch | branch_ua | ota_pm at 0.6 V | ota_pm_window at 0.3 / 0.9 V | gain at 0.3 V |
+|---|---|---|---|---|---|
+| slow_cold | 0.85 | 0.074 µA | 61.5° | 61.6 / 61.6° | 60.80 dB |
+| slow_cold | 1.15 | 0.099 µA | 62.8° | 63.0 / 62.9° | 57.33 dB |
+| fast_hot | 0.85 | 0.071 µA | 62.9° | 63.5 / 62.9° | 53.21 dB |
+| fast_hot | 1.15 | 0.096 µA | 64.7° | 65.2 / 64.6° | 53.23 dB |
+
+The margin holds 60° at both ends of the ±15 % window. At fast_hot with the branches 15 % low the reference-side
+load cascode falls just out of saturation (155 mV against 163 mV).
+
+### Load cascode
+
+ota_ac prints the reference-side load cascode's source-drain voltage beside the model's saturation voltage
+(`signoff sim signoff/adc_core.toml ota_ac --samples 0 --at vout=0.3`, extracted).
+
+| corner | source-drain | saturation |
+|---|---|---|
+| tt | 322.7 mV | 132.7 mV |
+| slow_cold | 417.5 mV | 108.7 mV |
+| fast_hot | 177.5 mV | 166.5 mV |
+
+In the first design it sat in triode at fast_hot, at 0.078 V against 0.151 V, because its mirror devices ran in
+weak inversion at a source-gate voltage of 0.2 V, below the two saturation voltages together. The replica's
+reading was compared once, in a scratch copy on the first design's records with the sink redrawn, with the
+schematic's own operating point of the same device: 111.95 against 111.88 mV of saturation voltage at tt and
+148.86 against 148.84 mV at fast_hot. tests/test_ota_benches.py holds the replica to a plain operating point of
+the device at the same voltages.
 
 ### Crossings
 
-Run once outside CI with the OTA's lines of `make crossings`, on the extracted netlist of this commit's layout:
-`signoff sim signoff/adc_core.toml ota_ac --corner fast_hot --at temp=125 --at vdd=1.14 --at vout=0.3,0.9`, the
-same with `--corner slow_cold`, the same two for ota_loop, and for the passives against the transistors
-`signoff sim signoff/crossings_core.toml ota_ac --corner slow_cold_passives_fast --at vout=0.3,0.9` and
-`--corner fast_hot_passives_slow`, with ota_loop beside them.
+Run once outside CI with the OTA's lines of `make crossings` on the extracted netlist.
 
-| crossing | gain at vout 0.3 / 0.9 V | offset at 0.3 V | sigma of 40 samples at 0.3 / 0.9 V | phase margin |
+| crossing | gain at vout 0.3 / 0.9 V | offset at 0.3 V | sigma of 40 samples at 0.3 / 0.9 V | phase margin at 0.6 V |
 |---|---|---|---|---|
-| ff, 125 °C, 1.14 V | 54.82 / 54.00 dB | −0.61 mV | 0.931 / 0.935 mV | 48.9° |
-| ss, 125 °C, 1.14 V | 54.89 / 57.87 dB | −0.46 mV | 0.802 / 0.806 mV | 42.1° |
-| ss, −40 °C, 1.14 V, res and cap bcs | 66.93 / 72.85 dB | −0.15 mV | | 30.4° |
-| ff, 125 °C, 1.26 V, res and cap wcs | 54.91 / 64.09 dB | −0.66 mV | | 48.3° |
+| ff, 125 °C, 1.14 V | 53.22 / 45.90 dB | −0.61 mV | 0.904 / 0.903 mV | 64.5° |
+| ss, 125 °C, 1.14 V | 53.02 / 44.91 dB | −0.56 mV | 0.938 / 0.936 mV | 64.6° |
+| ss, −40 °C, 1.14 V, res and cap bcs | 59.06 / 62.20 dB | −0.29 mV | | 62.4° |
+| ff, 125 °C, 1.26 V, res and cap wcs | 53.38 / 61.35 dB | −0.68 mV | | 64.0° |
 
-The gain holds at every crossing, the lowest being 54.00 dB at ff 125 °C on 1.14 V with the output at 0.9 V. The
-phase margin misses there as it does at the corners. The OTA holds no kit resistor or capacitor, so the passives'
-crossings read the corners' gain and margin. Their offsets differ from the corners' by up to 0.04 mV, which is
-not explained here. Note that these runs draw their mismatch samples at the crossing itself, where the sigma
-reaches 0.935 mV at ff. The row holds it at tt, as the specification's mismatch rows do.
+The gain with the output at 0.9 V at 125 °C on 1.14 V misses 50 dB. The load mirror in moderate inversion needs
+about 0.33 V for its two devices at 125 °C, and 1.14 V leaves 0.24 V above 0.9 V, so the output's cascode leaves
+saturation. The first design, with the mirror in weak inversion, read 54.0 dB there, but its reference-side
+cascode sat in triode at fast_hot. The point is listed as the own row hydroramp:spec:ota_gain_hot_low_supply in
+signoff/pending. It is not written in signoff/adc_core.toml, because signoff takes an open row there only when
+the locked list names it. The OTA holds no kit resistor or capacitor, so the
+passives' crossings read the corners' figures.
 
 ## Predicted and simulated
 
-The sizing code's predictions use the tables at each group's current density, at their |VDS| of 0.6 V. The
-second simulation that checks them is the schematic run above.
+Predictions from `python3 design/ota.py`. The simulations are the runs of Results.
 
-| figure | corner | predicted | simulated |
-|---|---|---|---|
-| gain | tt | 70.1 dB | 66.77 dB at vout 0.6 V |
-| gain | slow_cold | 72.5 dB | 70.17 dB |
-| gain | fast_hot | 67.3 dB | 61.68 dB |
-| loop crossing (GBW in the integrator) | tt | 2,222 kHz | 2,213 kHz |
-| loop crossing | slow_cold | 2,841 kHz | 2,648 kHz |
-| loop crossing | fast_hot | 1,606 kHz | 1,808 kHz |
-| phase margin | tt | 78.3° | 67.8° |
-| phase margin | slow_cold | 77.8° | 63.4° |
-| phase margin | fast_hot | 79.0° | 71.8° |
-| offset sigma | tt | 0.855 mV | 0.863 mV |
+| figure | corner | predicted, schematic | simulated, schematic | predicted, extracted | simulated, extracted |
+|---|---|---|---|---|---|
+| phase margin | tt | 74.3° | 72.3° | 65.4° | 63.2° |
+| | slow_cold | 73.0° | 71.0° | 64.2° | 62.4° |
+| | fast_hot | 74.8° | 73.8° | 66.0° | 64.0° |
+| loop crossing | tt | 726 kHz | 741 kHz | 627 kHz | 638 kHz |
+| | slow_cold | 892 kHz | 881 kHz | 772 kHz | 760 kHz |
+| | fast_hot | 566 kHz | 604 kHz | 487 kHz | 518 kHz |
+| gain at vout 0.6 V | tt | 69.2 dB | 62.29 dB | | |
+| | slow_cold | 71.3 dB | 63.05 dB | | |
+| | fast_hot | 66.7 dB | 60.41 dB | | |
+| offset sigma | tt | 0.931 mV | 0.703 mV | | 0.921 mV |
+| | slow_cold | 0.916 mV | 0.707 mV | | 0.924 mV |
+| | fast_hot | 0.960 mV | 0.691 mV | | 0.898 mV |
 
-The offset and the crossing agree within 12 %. The gain reads 2.3 to 5.6 dB high, because the tables hold every
-device at 0.6 V while the sinks sit at 0.13 to 0.18 V in the circuit, where their output resistance is lower.
-The phase margin reads 7 to 14° high, because the predicted folding pole counts only the cascodes' gate
-capacitance and leaves out the junctions and the input pair's drain on the folding node.
+The phase margin comes within 2.2° of the simulation on the schematic and extracted at every corner, and the
+crossing within 7 %. The gain reads 6 to 8 dB high, because the tables hold every device at |VDS| 0.6 V while the
+sinks sit near 0.15 V. The offset reads up to 39 % high on the schematic: the pair coefficients are the kit's
+worst sizes, and the sink and load terms count their gm at the tables' bias. tests/test_ota_model.py holds the
+model's margin within 5° of the schematic's and the extracted block's, from fixtures that tools/ota_loop_fixture.py
+writes from these runs.
 
-## Attempts at the hard point
+## Attempts
 
-The search on the schematic tried these before the design above. Each is given with its worst figure.
+Every record set tried on the extracted block, with the bias stand-in written for its records. Each was run with
+`signoff run signoff/adc_core.toml --only drc,lvs,pex` and the ota_loop and ota_ac sims in a scratch copy, with
+the tail beside the pair (so the areas are larger than the final layout's). The margin is the worst over the
+three corners and vout 0.3, 0.6 and 0.9 V, the gain is at fast_hot with the output at 0.3 V, and the sigma is the
+worst corner's of 40 samples.
 
-| attempt | gain at fast_hot, vout 0.3 V | phase margin |
-|---|---|---|
-| tail 1.2 µA, pair W/L 2, sinks l 8 µm, cascodes l 1 µm, vbnc fixed | 30 to 46.6 dB | |
-| pair W/L 16, about 0.2 µA an output branch | 50.3 dB | |
-| sinks l 10 µm, cascodes l 4 to 6 µm, best fixed vbnc or a bias diode | 53.1 to 53.7 dB | 24.8° at slow_cold |
-| the same with cascodes and load at l 1 µm | 49.6 dB | 44° |
-| a very large pair (W 80 µm, l 8 µm) to lower the feedback factor | 52.75 dB | 62.6° |
-| vbnc from a diode 0.15 µm wide, ss 125 °C on 1.14 V | 48.95 dB | |
+| records changed from the first design (pair 9.15 / 2 × 2, sink 1.25 / 10 × 4, cascode 0.5 / 2.5 × 2, load 0.3 / 2 × 2), currents | margin | gain | area | sigma |
+|---|---|---|---|---|
+| none, tail 0.4 µA, branches 0.064 µA | 38.7°, at 0.6 V only | | 13,858 µm² | |
+| sink 5 / 10 × 1 | 45.5° | 54.5 dB | 6,997 µm² | |
+| sink 5 / 10 × 1, tail 0.32 µA, branches 0.08 µA | 53.6° | 53.5 dB | 6,787 µm² | 1.15 mV |
+| pair 4.5 / 4 × 2, sink 5 / 10 × 1 | 49.5° | 53.9 dB | 7,794 µm² | 0.97 mV |
+| the same, branches 0.08 µA | 53.6° | 53.4 dB | 7,856 µm² | 0.92 mV |
+| the same, branches 0.112 µA | 58.4° | 52.7 dB | 7,996 µm² | 1.19 mV |
+| pair 6 / 3 × 2, sink 5 / 10 × 1 | 47.8° | 54.3 dB | 7,326 µm² | 1.05 mV |
+| pair 3 / 6 × 2, branches 0.096 µA | 58.7° | 52.2 dB | 9,018 µm² | 1.00 mV |
+| pair 9.15 / 6 × 2, sink 5 / 10 × 1 | 58.3° | 54.0 dB | 9,730 µm² | 0.85 mV |
+| pair 9.15 / 8 × 2, sink 5 / 10 × 1 | 61.5° | 53.6 dB | 11,097 µm² | 1.10 mV |
+| pair 9.15 / 10 × 2, sink 5 / 10 × 1 | 63.6° | 53.4 dB | 12,463 µm² | 1.08 mV |
+| pair 9.15 / 8 × 2, branches 0.08 µA (load cascode in triode at fast_hot) | 64.1° | 53.2 dB | 11,178 µm² | 0.97 mV |
+| the same with cascodes at l 2 | 64.8° | 53.5 dB | 11,162 µm² | 0.88 mV |
+| pair 9.15 / 8 × 2, branches 0.08 µA, load 0.3 / 3 × 1, vbpc 0.045 µA | 59.7° | 53.1 dB | 11,162 µm² | 0.76 mV |
+| the same, cascodes at l 2, branches 0.088 µA | 60.6° | 53.3 dB | 11,178 µm² | 0.70 mV |
+| the same, cascodes at l 1.5 | 60.1° | 52.8 dB | 11,210 µm² | 0.88 mV |
+| the same with cascodes at l 2, load 0.3 / 2.5 × 1 | 63.1° | 53.3 dB | 11,178 µm² | 1.03 mV |
+| the same, vbpc 0.04 µA | 59.1° | 53.2 dB | 11,178 µm² | 0.69 mV |
+| the same, vbpc 0.05 µA | 63.7° | 53.3 dB | 11,178 µm² | 1.06 mV |
+| load 0.3 / 3 × 1, cascodes at l 2, branches 0.088 µA, vbpc 0.055 µA (this design) | 62.4° | 53.4 dB | 11,178 µm², 7,346 µm² with the tail beside the load | 0.70 mV, 0.92 mV redrawn |
+
+A larger output-branch current raises the folding and mirror poles but raises the sink's and load's share of the
+offset. A smaller tail lowers the crossing but raises the same share. A longer pair lowers the crossing without
+either, at the cost of area and gate leakage. An output compensation capacitor was ruled out: a cap_cmim array
+of 16 units takes about 4,000 µm², and an nmos gate capacitor tried at 5 / 5 µm held 57 to 64° but its gate
+leakage pulled the gain at fast_hot with the output at 0.9 V to 33.9 dB.
 
 ## Open items
 
-The operating points below were read in the exploration runs of the schematic, before the records were rounded
-to the design grid. The gain at the reset level comes from
-`signoff sim signoff/adc_core.toml ota_ac --schematic --corner fast_hot --at vout=0.28`.
-
-- ota_pm misses on the extracted OTA at every corner (38.0°, 30.4° and 48.3°). Its row stays in signoff/pending
-  until the records are re-chosen on the extracted block.
-- The OTA's LEF size, 13,858 µm², is 4.6 times its 3,000 µm² budget.
-- At fast_hot the reference-side load cascode is in triode, at 0.078 V against a saturation voltage of 0.151 V,
-  because vbpc leaves the load mirror's gate too little room. It costs about −0.7 mV of systematic offset,
-  within the ±2 mV row.
-- The output branches carry 0.039 µA at slow_cold and 0.095 µA at fast_hot, because the vbn diode runs at
-  VDS = VGS while the sinks do not. A cascoded vbn reference in the bias block would hold it steadier.
-- With the output at the reset level of 0.28 V at fast_hot the gain is 51.63 dB. No row covers that point.
-- The input pair's gate leaks 7 pA at tt and 22 pA at fast_hot into the virtual ground, beside a ramp current
-  near 8 nA.
+- The OTA's LEF size, 7,346 µm², is 2.4 times its 3,000 µm² budget.
+- ota_gain_hot_low_supply: 44.91 and 45.90 dB at ss and ff, 125 °C, 1.14 V, with the output at 0.9 V.
+- The wiring rows of the parasitics table are keyed by the five records, not by the block's rows or tracks. The
+  table was made again after the tail moved beside the load.
+- The input pair's gate leaks into the virtual ground, about four times the 7 pA and 22 pA of the first design's
+  pair at tt and fast_hot.
