@@ -34,3 +34,14 @@ def pytest_terminal_summary(terminalreporter):
         terminalreporter.section("listed misses (cases not caught yet; rows of signoff/pending)")
         for m in MISSES:
             terminalreporter.write_line(m)
+
+
+def script(path: str, name: str):
+    """A script of the project (design/, tools/) loaded as module `name`."""
+    import importlib.util
+    import sys
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, path))
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[name] = module
+    spec.loader.exec_module(module)
+    return module

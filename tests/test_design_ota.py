@@ -1,11 +1,11 @@
 """The OTA's sizing code: its records are the block's, its budgets fail loudly, its table inversion is exact."""
 import dataclasses
-import importlib.util
 import os
 import re
-import sys
 
 import pytest
+
+from conftest import script
 
 from hydroramp import gmid
 from hydroramp.blocks import ota as block
@@ -16,11 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 @pytest.fixture(scope="module")
 def design():
-    spec = importlib.util.spec_from_file_location("design_ota", os.path.join(ROOT, "design", "ota.py"))
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = module
-    spec.loader.exec_module(module)
-    return module
+    return script("design/ota.py", "design_ota")
 
 
 def test_block_holds_the_sized_records(design, capsys):

@@ -1,20 +1,16 @@
 """The ota_loop fixture writer: run folders read in order, and a missing folder or figure fails."""
-import importlib.util
 import os
-import sys
 
 import pytest
+
+from conftest import script
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 @pytest.fixture(scope="module")
 def tool():
-    spec = importlib.util.spec_from_file_location("ota_loop_fixture", os.path.join(ROOT, "tools", "ota_loop_fixture.py"))
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = module
-    spec.loader.exec_module(module)
-    return module
+    return script("tools/ota_loop_fixture.py", "ota_loop_fixture")
 
 
 def folder(tmp_path, name, text):

@@ -1,13 +1,13 @@
 """The OTA's small-signal model: a hand-solved loop, the parasitics it needs, the simulated margin it follows."""
 import csv
-import importlib.util
 import json
 import math
 import os
 import re
-import sys
 
 import pytest
+
+from conftest import script
 
 from hydroramp import cells, parasitics
 from hydroramp.blocks import ota
@@ -21,11 +21,7 @@ TAIL_A, BRANCH_A = 0.4e-6, 0.064e-6
 
 @pytest.fixture(scope="module")
 def model():
-    spec = importlib.util.spec_from_file_location("ota_model", os.path.join(ROOT, "design", "ota_model.py"))
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = module
-    spec.loader.exec_module(module)
-    return module
+    return script("design/ota_model.py", "ota_model")
 
 
 def test_two_poles_cross_where_the_hand_solution_does(model):

@@ -1,7 +1,6 @@
 """The parasitics table: its reader on small tables, the block's wiring on a hand-made case, and one
 extraction again against the committed rows."""
 import csv
-import importlib.util
 import io
 import os
 import re
@@ -9,6 +8,8 @@ import subprocess
 import sys
 
 import pytest
+
+from conftest import script
 
 from hydroramp import parasitics
 from hydroramp.blocks import Block, Instance, ota
@@ -25,11 +26,7 @@ BLOCK_KEY = parasitics.block_key(RECORDS)
 
 @pytest.fixture(scope="module")
 def generator():
-    spec = importlib.util.spec_from_file_location("design_parasitics", os.path.join(ROOT, "design", "parasitics.py"))
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = module
-    spec.loader.exec_module(module)
-    return module
+    return script("design/parasitics.py", "design_parasitics")
 
 
 def table_text(rows):

@@ -35,8 +35,9 @@ from one KLayout process in under 30 s, and `make test` under 60 minutes on 2 co
 | a clean clone's whole CI with an empty HOME, with the OTA's layout | `env -i PATH=$PATH PDK_ROOT=$PDK_ROOT PYENV_ROOT=$PYENV_ROOT HOME= /usr/bin/time -f "wall %e s" bash .ci/run` in a fresh clone of 654d83f | 294.4 s |
 | the same, with the row taps' Metal2 straps gone and 787 tests | the same in a fresh clone of c957550 | 251.5 s |
 | the OTA's parasitics table for one record set: its views, signoff's extraction of the five cells and the block, the rows | `time python3 design/parasitics.py` | 5.0 s |
-| sign-off of the core with the OTA's records chosen on its extracted block, ota_ac as DC sweeps and ota_offset_sigma drawn at three corners (120 mismatch runs) | `/usr/bin/time -f "wall %e s user %U s" signoff run signoff/adc_core.toml` on the commit that carries this row | 44.8 s (233 s user) |
-| the project's tests, 835 of them | `.venv/bin/python -m pytest -q tests` on the same commit | 98.7 s |
+| sign-off of the core with the OTA's records chosen on its extracted block, ota_ac as DC sweeps and ota_offset_sigma drawn at three corners (120 mismatch runs) | `/usr/bin/time -f "wall %e s user %U s" signoff run signoff/adc_core.toml` on 4acd3fc | 44.8 s (233 s user) |
+| the project's tests, 835 of them | `.venv/bin/python -m pytest -q tests` on 4acd3fc | 98.7 s |
+| a clean clone's whole CI with an empty HOME, with the OTA's records chosen on its extracted block | `env -i PATH=$PATH PDK_ROOT=$PDK_ROOT PYENV_ROOT=$PYENV_ROOT HOME= /usr/bin/time -f "wall %e s" bash .ci/run` in a fresh clone of 4acd3fc | 244.4 s |
 
 The sign-off times of the primitives and the sweep were taken while the run of 16 random records went on beside them,
 so they are longer than on an idle machine (the primitives took 21.6 s before).
