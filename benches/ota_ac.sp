@@ -5,7 +5,7 @@ ota_ac: open-loop DC gain, input offset and supply current of the OTA with its o
 * gain_db = 20 log10 |d v(out) / d v(inn)| at the held point, the fine sweep's slope across it.
 * offset_mv = (v(inp) - v(inn)) x 1000 at the held point, positive where the OTA needs inp above inn to hold
 * its output. idd_ua is the current into the OTA's own vdd pin at the held point, without the bias stand-in's.
-* An output that never rises through {vout} in the coarse sweep (stuck, or out of range) prints gain_db = 0
+* An output that never rises through {vout} in either sweep (stuck, or out of range) prints gain_db = 0
 * and offset_mv = 1e6, which fail their rows.
 * A DC servo on inn held the output in the first form of this bench. Its op failed to converge in up to three
 * mismatch samples of forty and fell back to a transient op, which left the servo open and the output at a
@@ -75,13 +75,20 @@ dc Vinn $high $low -2u
 let error = v(out) - v(target)
 let points = length(error)
 let k = 1
-let step = points - 1
+let step = 0
 while k < points
   if (error[k - 1] lt 0) & (error[k] ge 0)
     let step = k
     break
   end
   let k = k + 1
+end
+let held = step gt 0
+set held = "$&held"
+if $held = 0
+  echo "gain_db = 0"
+  echo "offset_mv = 1e6"
+  quit
 end
 let inn_held = v(inn)[step - 1] + (v(inn)[step] - v(inn)[step - 1]) * error[step - 1] / (error[step - 1] - error[step])
 let slope = (v(out)[step] - v(out)[step - 1]) / (v(inn)[step] - v(inn)[step - 1])

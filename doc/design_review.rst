@@ -750,7 +750,8 @@ Findings of the project
        0.9 V reads 44.91 and 45.90 dB.
      - medium
      - None yet. The mirror in weak inversion held that point but left its reference-side cascode in triode at
-       fast_hot. A cascode row wider than the mirror row would serve both, which one record cannot describe.
+       fast_hot. A vbpc nearer vdd reached 48.91 dB and cost the phase margin 5.6°. A cascode row wider than the
+       mirror row would serve both, which one record cannot describe.
      - ``make crossings``, outside CI.
      - open (hydroramp:spec:ota_gain_hot_low_supply)
    * - P-42

@@ -264,7 +264,10 @@ Run once outside CI with the OTA's lines of `make crossings` on the extracted ne
 The gain with the output at 0.9 V at 125 °C on 1.14 V misses 50 dB. The load mirror in moderate inversion needs
 about 0.33 V for its two devices at 125 °C, and 1.14 V leaves 0.24 V above 0.9 V, so the output's cascode leaves
 saturation. The first design, with the mirror in weak inversion, read 54.0 dB there, but its reference-side
-cascode sat in triode at fast_hot. The point is listed as the own row hydroramp:spec:ota_gain_hot_low_supply in
+cascode sat in triode at fast_hot. A vbpc nearer vdd gives the output's cascode more of the 0.24 V and the mirror
+devices less. Run outside CI in a scratch copy of this design with only the vbpc diode's current changed, 0.045 µA
+read 47.08 and 45.90 dB at ff and ss there and a worst margin of 60.5°, and 0.035 µA read 48.91 and 47.81 dB and
+56.8°. The point is listed as the own row hydroramp:spec:ota_gain_hot_low_supply in
 signoff/pending. It is not written in signoff/adc_core.toml, because signoff takes an open row there only when
 the locked list names it. The OTA holds no kit resistor or capacitor, so the
 passives' crossings read the corners' figures.
