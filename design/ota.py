@@ -62,8 +62,7 @@ CHOICES = (
 
 def current(cell: str) -> float:
     """Drain current of one device of the group."""
-    return {"ota_in_pair": TAIL_A / 2, "ota_tail": TAIL_A, "ota_sink": TAIL_A / 2 + BRANCH_A,
-            "ota_cascode": BRANCH_A, "ota_load": BRANCH_A}[cell]
+    return ota_model.currents(TAIL_A, BRANCH_A)[cell]
 
 
 def record(c: Choice) -> Record:
