@@ -59,7 +59,7 @@ mc: views
 	signoff sim signoff/adc_core.toml ota_ac --corner tt --at vout=0.28 --samples $(N) || rc=1; \
 	exit $$rc
 
-# Corner crossings outside CI: the primitive and OTA benches fast and slow at 125 °C on a 1.14 V supply, and the
+# Corner crossings outside CI: the primitive, OTA and pedestal benches fast and slow at 125 °C on a 1.14 V supply, and the
 # passives against the transistors (signoff/crossings.toml, signoff/crossings_core.toml), all extracted.
 # crossings.toml holds only the locked rows, so the output voltages of the own mirror rows are given here.
 CROSSING_BENCHES := pair_dc pair_dc_n pair_dc_p4 mirror_dc mirror_dc_p2 mirror_dc_n mirror_dc_n4
@@ -74,10 +74,12 @@ crossings: views
 	for c in fast_hot slow_cold; do \
 		signoff sim signoff/adc_core.toml ota_ac --corner $$c --at temp=125 --at vdd=1.14 --at vout=0.3,0.9 || rc=1; \
 		signoff sim signoff/adc_core.toml ota_loop --corner $$c --at temp=125 --at vdd=1.14 || rc=1; \
+		signoff sim signoff/adc_core.toml pedestal --corner $$c --at temp=125 --at vdd=1.14 || rc=1; \
 	done; \
 	for c in slow_cold_passives_fast fast_hot_passives_slow; do \
 		signoff sim signoff/crossings_core.toml ota_ac --corner $$c --at vout=0.3,0.9 || rc=1; \
 		signoff sim signoff/crossings_core.toml ota_loop --corner $$c || rc=1; \
+		signoff sim signoff/crossings_core.toml pedestal --corner $$c || rc=1; \
 	done; \
 	exit $$rc
 

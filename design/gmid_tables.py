@@ -182,21 +182,33 @@ def leakage_text(results: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+def unrunnable() -> str | None:
+    """Why ngspice cannot run the kit's models here, or None."""
+    for path in (LIBRARY, OSDI):
+        if not os.path.isfile(path):
+            return f"{path} is missing (PDK_ROOT {PDK_ROOT})"
+    if shutil.which("ngspice") is None:
+        return "ngspice is not on PATH"
+    return None
+
+
+def spiceinit(work: str) -> None:
+    """The start-up file that loads PSP103 into ngspice runs in `work`."""
+    with open(os.path.join(work, ".spiceinit"), "w") as f:
+        f.write(f"set ngbehavior=hsa\nset num_threads=1\nosdi '{OSDI}'\n")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--out", default=os.path.join(ROOT, "data", "gmid"), help="folder of the tables")
     args = ap.parse_args(argv)
-    for path in (LIBRARY, OSDI):
-        if not os.path.isfile(path):
-            print(f"gmid_tables: {path} is missing (PDK_ROOT {PDK_ROOT})", file=sys.stderr)
-            return 2
-    if shutil.which("ngspice") is None:
-        print("gmid_tables: ngspice is not on PATH", file=sys.stderr)
+    why = unrunnable()
+    if why:
+        print(f"gmid_tables: {why}", file=sys.stderr)
         return 2
     results = {}
     with tempfile.TemporaryDirectory(prefix="gmid_tables_") as work:
-        with open(os.path.join(work, ".spiceinit"), "w") as f:
-            f.write(f"set ngbehavior=hsa\nset num_threads=1\nosdi '{OSDI}'\n")
+        spiceinit(work)
         try:
             for device in DEVICES:
                 for corner in CORNERS:

@@ -21,12 +21,6 @@ PMOS, NMOS = "sg13_lv_pmos", "sg13_lv_nmos"
 # Budgets
 SUPPLY_A = 3.0e-6                   # the OTA's supply current at fast_hot
 OFFSET_SIGMA_V = 1.1e-3             # the OTA's share of the core's 1.8 mV offset sigma
-PAIR_COEFFICIENT_VUM = {PMOS: 3.1e-3, NMOS: 5.5e-3}   # sqrt(2) times the kit's per-device coefficient
-
-# Loads of the integrator loop, as the ota_loop bench's stand-ins give them
-INT_CAP_F = 0.9e-12
-VIRTUAL_GROUND_F = 50e-15           # int_cap's bottom plate and the switches at inn
-OUTPUT_F = 130e-15                  # int_cap's shield ring and the comparator's input at out
 
 # Finger widths are rounded to a 50 nm design grid, so that a table made again leaves the records as they are
 DESIGN_GRID_UM = Fraction(50, 1000)
@@ -87,6 +81,7 @@ VBPC_DIODE = (Fraction(3, 10), Fraction(10))
 VBPC_A = 0.055e-6
 SHIFT_DEVICE = (Fraction(3, 20), Fraction(4))
 SHIFT_A = 0.05e-6
+TOP_CAP_F = 3e-12                   # on the follower's gate, the vbn loop's dominant pole
 
 
 def _amps(x: float) -> str:
@@ -119,6 +114,10 @@ def bias_text(recs: dict) -> str:
         "* density, and its gate is driven from the cascode's drain through an nmos follower, because at fast_hot",
         "* vbn lies below the folding nodes and a gate tied to the cascode's drain would leave that cascode in",
         "* triode. The parameter branch scales the output branches' current (sink less half the tail).",
+        f"* Ctop, {TOP_CAP_F * 1e12:g} pF on the follower's gate, makes that node the vbn loop's dominant pole. Without it",
+        "* the loop oscillated near 3 MHz in a transient (the pedestal bench), which no AC or DC bench shows;",
+        "* 0.3 pF already settled at the three corners. It returns to vdd: to vss, it made ota_ac's op fall back to",
+        "* a transient op in three mismatch samples of forty at slow_cold.",
         f"* vbnc: a diode at {VBNC_DENSITY_RATIO} times the cascodes' current density per square, so that the"
         " folding nodes",
         "* sit near 0.165 V at 125 C on every process, where the gain with the output at 0.3 V peaks.",
@@ -136,6 +135,7 @@ def bias_text(recs: dict) -> str:
         f"Ibn vdd top {{({TAIL_A / 2:.6g} + {BRANCH_A:.6g} * branch) / {sink_fingers}}}",
         _device("Xshift", "vdd", "top", "vbn", "vss", NMOS, *SHIFT_DEVICE, 1),
         f"Ishift vbn vss {_amps(SHIFT_A)}",
+        f"Ctop top vdd {TOP_CAP_F * 1e12:g}p",
         _device("Xbnc", "vbnc", "vbnc", "vss", "vss", NMOS, *VBNC_DIODE, 1),
         f"Ibnc vdd vbnc {_amps(vbnc_a)}",
         _device("Xbpc", "vbpc", "vbpc", "vdd", "vdd", PMOS, *VBPC_DIODE, 1),

@@ -239,9 +239,12 @@ Findings of the architecture review
      - high
      - Virtual ground runs between vss tracks, and no switched net runs beside it or across it. The extracted
        gate-to-virtual-ground capacitance is added to eq. XI's overlap term for the extracted comparison.
-     - pedestal_ratio on the extracted integrator. The pedestal bench prints the extracted coupling from rst
-       and the phases to virtual ground.
-     - not built
+       The block reads 0.008 fF from gate_ground and 0.125 fF from gate_dummy, both inside the devices' cells
+       and their stubs.
+     - tests/test_switches_block.py on the drawn block, with two planted track orders that it finds.
+       pedestal_ratio on the extracted switches and ota, 0.823 at tt. The pedestal bench prints each phase's
+       extracted coupling to virtual ground (doc/reset-switch.md).
+     - met
    * - DR-25
      - An nmos low-voltage cascode of one record as the comparator's folded-stage mirror leaves saturation at
        fast_hot. Its best ratio error, about 3 %, gives about 1.3 mV of systematic offset, past
@@ -255,6 +258,61 @@ Findings of the architecture review
        The nmos low-voltage cascode).
      - not built. The record takes one motif row for MOS parts today, so the second form needs a record rule
        of its own.
+
+Findings of the review of the reset switch
+------------------------------------------
+
+These rows are from the fifth review round, on the reset switch and the integrator's two modes. Its other
+findings (DR-27, DR-28 and DR-32 to DR-34) enter this table with the integrator. The runs named here are
+``signoff run signoff/adc_core.toml``, ``signoff sim signoff/adc_core.toml pedestal`` at tt with and without
+``--schematic``, and ``python3 design/switches.py --study``, on the commit that carries this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 25 22 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - DR-26
+     - signoff's extracted netlists instance every kit MOS with pre_layout=0, where a 0.3/0.13 µm device has
+       21 % less overlap and 35 % less lp_cox than on the schematic. A schematic prediction reads the extracted
+       pedestal about 1.34 times too high.
+     - high
+     - design/switches.py writes a set of terms for each model form into benches/pedestal_terms.inc, and the
+       pedestal bench, a command bench, takes the set that matches the devices of the netlist signoff
+       supplies.
+     - tests/test_pedestal.py: the set chosen on a schematic netlist, on a copy at pre_layout=0 and on an
+       extracted one, and a netlist of both forms refused. pedestal_ratio 0.943 on the schematic and 0.823
+       extracted at tt.
+     - met
+   * - DR-29
+     - The half-width dummy of the smallest switch, 0.075 µm, cannot be drawn.
+     - low
+     - The smallest ground device with a dummy is 0.3/0.13 µm with a 0.15/0.13 µm dummy. design/switches.py
+       lists 0.15/0.13 µm as not drawable and chooses among the rest.
+     - tests/test_design_switches.py: the dummy's size and a size without a drawable dummy never chosen.
+     - met
+   * - DR-30
+     - The input pair's gate leakage moves the output while the pedestal is read: 7.9 µV/µs at tt with the
+       first OTA's pair, and 36 µV/µs (34 pA) with the present one.
+     - medium
+     - The level after release is a line fitted 4 to 8 µs after the last edge and taken back to the end of the
+       ground device's edge, where virtual ground starts to float. Taken back to the last edge, 120 ns later,
+       it would carry 5 µV of leakage.
+     - tests/test_pedestal.py: the late line under leakage of both signs, and the bench on an ideal stand-in
+       switch with a known charge read within 2 % with 7 pA drawn from virtual ground, in both senses.
+     - met
+   * - DR-31
+     - Without the output's loads the bench measures the charge split of another circuit.
+     - low
+     - The bench loads the output with 100 fF to int_cap's shield and 30 fF for the comparator's input, as
+       ota_loop does, beside int_cap's 0.887 pF and 43 fF.
+     - The pedestal bench as written (doc/reset-switch.md).
+     - met
 
 Cases of the review of the comparator's rows
 --------------------------------------------
@@ -768,3 +826,57 @@ Findings of the project
      - The table is made again whenever the block's description changes.
      - tests/test_parasitics.py extracts one cell again against its row; the wiring row has no such test.
      - open
+   * - P-44
+     - The OTA's bias stand-in oscillated near 3 MHz with a growing swing in the pedestal bench's transient. Its
+       vbn follower's gate node, fed by an ideal current, had no capacitance of its own, and the loop had almost
+       no margin. No AC or DC bench showed it.
+     - high
+     - design/ota.py writes 3 pF from that node to vdd into benches/ota_bias.inc. 0.3 pF already settled at
+       the three corners. Returned to vss instead, the same capacitor made ota_ac's op fall back to a transient
+       op in three mismatch samples of forty at slow_cold, with one sample's offset lost. The bias block must
+       compensate the same loop if it makes vbn this way (doc/ota.md).
+     - The pedestal bench's settled test, at three corners and four crossings (doc/reset-switch.md).
+     - met for the stand-in; the bias block is not built
+   * - P-45
+     - Extracted, the pedestal reads 0.048 mV above the same devices without their wiring, and the prediction
+       holds only the phases' coupling to virtual ground. The block puts 0.24 fF between gate_ground and the
+       middle node, which shares its charge with virtual ground while the ground device still conducts.
+     - low
+     - None yet. Four track orders were drawn, and the coupling stayed near 0.2 fF in each. The ratio is 0.823
+       against 0.7 at tt.
+     - pedestal_ratio on the extracted block. A scratch run with that capacitance removed read 0.271 mV
+       against 0.309 mV (doc/reset-switch.md).
+     - open, within the row
+   * - P-46
+     - Driven, the extracted dummy over-cancels the pedestal to −0.086 mV, because gate_dummy couples 0.125 fF
+       to virtual ground.
+     - low
+     - The dummy stays held off in this release, and the residual is reported beside the pedestal.
+     - residual_mv of the pedestal bench.
+     - open, no row
+   * - P-47
+     - blocks.check passed a block with one instance placed twice and another not placed when the counts agree
+       (a planted ``len(placed) != len(names)`` passed every test).
+     - medium
+     - A test places the load twice and the tail source not at all.
+     - tests/test_blocks.py, which fails with the planted change on a scratch copy.
+     - met
+   * - P-48
+     - Setting design/ota.py's feedback factor to 1 passed every test. Its copies of the loop's loads were
+       never read, because the model holds its own, and the tests did not hold the predicted crossing. An int_cap
+       large enough to make the factor 1 in the model moves the crossing by 15 % at slow_cold.
+     - medium
+     - The unused copies are gone. A test holds the predicted tt crossing and offset sigma within 15 % of
+       doc/ota.md's schematic figures, and the crossing at every corner within 8 %. The sigma case is a listed
+       miss, 0.931 against 0.703 mV.
+     - tests/test_design_ota.py, which fails with the factor at 1 in the model (5,307 kHz) and with the large
+       int_cap at tt and slow_cold, on scratch copies.
+     - met for the crossing; open for the sigma (hydroramp:test:ota_sigma_prediction)
+   * - P-49
+     - The netlist writer checked a name against the catalogue at every level, twice for a primitive on the
+       Hdl21 path and for every cell of a block's module.
+     - low
+     - The check is made once where a build starts, in text() and module(), and the records are passed down.
+       primitive() still checks a record that a user gives it.
+     - tests/test_netlist.py counts the checks of one build; both paths give the same bytes for every cell.
+     - met

@@ -104,6 +104,16 @@ def test_instance_placed_twice_or_not_at_all_fails():
             blocks.check(changed(b, rows=rows), ports_of)
 
 
+def test_instance_placed_twice_and_another_not_at_all_fails():
+    """The rows hold as many places as the block has instances, so only the names tell the fault."""
+    b = ota.block()
+    rows = b.rows[:-1] + ((("load", "R0"), ("load", "R0")),)
+    assert len([n for row in rows for n, _ in row]) == len(b.instances)
+    with pytest.raises(RecordError, match="'rows' = .*each instance placed once") as caught:
+        blocks.check(changed(b, rows=rows), ports_of)
+    assert caught.value.value.split().count("load") == 2 and "tail_source" not in caught.value.value
+
+
 @pytest.mark.parametrize("orientation", ["R45", "R180", "MY"])
 def test_orientation_the_layout_does_not_place_fails(orientation):
     """R180 and MY would put every port at the cell's right edge, away from its channel."""

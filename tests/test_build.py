@@ -203,7 +203,7 @@ def test_paths_different_cells_fail(tmp_path, capsys):
 def test_paths_different_blocks_fail(tmp_path, capsys):
     a, b = two_builds(tmp_path)
     report = json.loads((a / "report.json").read_text())
-    assert report["blocks"] == ["ota"]
+    assert report["blocks"] == sorted(cells.BLOCKS)
     report["blocks"] = []
     (a / "report.json").write_text(json.dumps(report))
     assert paths.main([str(a), str(b)]) == 1

@@ -13,10 +13,25 @@ from hydroramp.record import Record, fmt_um
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+# doc/ota.md's schematic figures at tt
+SCHEMATIC_CROSSING_HZ = 741e3
+SCHEMATIC_OFFSET_SIGMA_V = 0.703e-3
+PREDICTION_TOLERANCE = 0.15
+
+# doc/ota.md's schematic crossings at every corner. The model holds them within 7 %, and an int_cap made
+# so large that the feedback factor is 1 moves slow_cold by 15 %, inside the band above.
+SCHEMATIC_CROSSINGS_HZ = {"tt": 741e3, "slow_cold": 881e3, "fast_hot": 604e3}
+CORNER_TOLERANCE = 0.08
+
 
 @pytest.fixture(scope="module")
 def design():
     return script("design/ota.py", "design_ota")
+
+
+@pytest.fixture(scope="module")
+def tt(design):
+    return design.predict(design.records(), "tt")
 
 
 def test_block_holds_the_sized_records(design, capsys):
@@ -49,6 +64,25 @@ def test_offset_just_over_budget_fails(design, monkeypatch, capsys):
     monkeypatch.setattr(design, "OFFSET_SIGMA_V", tt * 1.001)
     capsys.readouterr()
     assert design.main([]) == 0
+
+
+def test_predicted_crossing_near_the_schematic(tt):
+    """The loop's crossing follows the feedback factor that int_cap and the capacitance on inn set."""
+    assert tt.ugf_hz == pytest.approx(SCHEMATIC_CROSSING_HZ, rel=PREDICTION_TOLERANCE), (
+        f"predicted {tt.ugf_hz / 1e3:.0f} kHz at tt, schematic {SCHEMATIC_CROSSING_HZ / 1e3:.0f} kHz")
+
+
+@pytest.mark.parametrize("corner", SCHEMATIC_CROSSINGS_HZ)
+def test_predicted_crossing_near_the_schematic_at_every_corner(design, corner):
+    got = design.predict(design.records(), corner).ugf_hz
+    assert got == pytest.approx(SCHEMATIC_CROSSINGS_HZ[corner], rel=CORNER_TOLERANCE), (
+        f"predicted {got / 1e3:.0f} kHz at {corner}, schematic {SCHEMATIC_CROSSINGS_HZ[corner] / 1e3:.0f} kHz")
+
+
+def test_predicted_offset_sigma_near_the_schematic(tt, miss):
+    if tt.offset_sigma_v != pytest.approx(SCHEMATIC_OFFSET_SIGMA_V, rel=PREDICTION_TOLERANCE):
+        miss(f"predicted offset sigma {tt.offset_sigma_v * 1e3:.3f} mV at tt against the schematic's "
+             f"{SCHEMATIC_OFFSET_SIGMA_V * 1e3:.3f} mV, outside {PREDICTION_TOLERANCE * 100:.0f} %")
 
 
 @pytest.mark.parametrize("device,corner,l,gm_id", [("sg13_lv_pmos", "tt", 2, 18.0),

@@ -5,6 +5,7 @@ import os
 import pytest
 
 from hydroramp import cells, netlist
+from hydroramp.record import Record, RecordError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MOS_CASES = {n: c for n, c in cells.load_cases(os.path.join(ROOT, "tests", "cases")).items() if c[0] == "mos"}
@@ -87,3 +88,58 @@ def test_ratio_mirror_sized_by_letter_count():
     text = netlist.text("lib_mirror_p2")[0]
     assert text.count("w='8u' l='2u' ng='2' m='1'") == 2 and text.count("w='16u' l='2u' ng='4' m='1'") == 2
     assert "+ mid_b ref vdd vdd \n" in text
+
+
+def counted(monkeypatch):
+    """Each catalogue check, counted by what it checks: a cell or block name, or a part and record."""
+    counts = {}
+
+    def counting(check):
+        def wrapped(*args):
+            counts[args] = counts.get(args, 0) + 1
+            return check(*args)
+        return wrapped
+
+    for check in ("check", "check_block", "check_part"):
+        monkeypatch.setattr(cells, check, counting(getattr(cells, check)))
+    return counts
+
+
+@pytest.mark.parametrize("name, path", [("ota", "plain"), ("ota", "hdl21"), ("lib_pair", "plain"),
+                                        ("lib_pair", "hdl21")])
+def test_one_build_checks_the_catalogue_once(monkeypatch, name, path):
+    """The check is made where the build starts; what it hands on is not checked again."""
+    if path == "hdl21":
+        pytest.importorskip("hdl21")
+    counts = counted(monkeypatch)
+    netlist.text(name, path)
+    assert counts[(name,)] == 1
+    assert not {args: n for args, n in counts.items() if n > 1}
+
+
+def test_module_of_a_block_checks_each_cell_once(monkeypatch):
+    pytest.importorskip("hdl21")
+    counts = counted(monkeypatch)
+    netlist.module("ota")
+    assert counts[("ota",)] == 1
+    assert sorted(counts.values()) == [1] * (1 + len(cells.BLOCKS["ota"].cells()))
+
+
+@pytest.mark.parametrize("part, rec, limit", [
+    ("pairs", Record("sg13_lv_nmos", 1, 1, fingers=1, pattern="ABBA", dummies=1, ring="ptap"), "one of caps"),
+    ("mos", Record("cap_cmim", 5, 5, fingers=1, pattern="A", dummies=1), "a mos takes sg13_lv_nmos"),
+])
+def test_primitive_called_directly_refuses_a_bad_part_or_record(part, rec, limit):
+    pytest.importorskip("hdl21")
+    with pytest.raises(RecordError, match=limit):
+        netlist.primitive("my_cell", part, rec)
+
+
+def test_catalogue_cell_with_a_bad_record_is_refused(monkeypatch):
+    monkeypatch.setitem(cells.CELLS, "lib_mos_n", ("mos", Record("cap_cmim", 5, 5, fingers=1, pattern="A",
+                                                                 dummies=1)))
+    with pytest.raises(RecordError, match="a mos takes sg13_lv_nmos"):
+        netlist.text("lib_mos_n", "plain")
+    pytest.importorskip("hdl21")
+    with pytest.raises(RecordError, match="a mos takes sg13_lv_nmos"):
+        netlist.module("lib_mos_n")

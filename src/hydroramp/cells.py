@@ -7,7 +7,7 @@ import os
 from .record import Record, RecordError
 from .parts import caps, mirror, mos, pair, ring
 from . import blocks
-from .blocks import ota
+from .blocks import ota, switches
 
 PARTS = {"pair": pair, "mirror": mirror, "mos": mos, "ring": ring, "caps": caps}
 
@@ -37,10 +37,12 @@ CELLS = {
     "lib_caps_min": ("caps", Record("cap_cmim", 2.4, 2.4, fingers=3, pattern="AB/BA", dummies=1)),
     # The OTA's primitive cells, named by their roles
     **ota.RECORDS,
+    # The reset T-switch's cells
+    **switches.RECORDS,
 }
 
 # Blocks: name -> description
-BLOCKS = {ota.NAME: ota.block()}
+BLOCKS = {ota.NAME: ota.block(), switches.NAME: switches.block()}
 
 
 def part(name: str):

@@ -36,13 +36,17 @@ def hdl21_available() -> tuple[bool, str]:
 def primitive(name: str, part: str, rec):
     """A primitive cell of your own as an Hdl21 module with ihp-hdl21 devices, from a name, a part and a record.
     A record that its part refuses raises RecordError."""
+    cells.check_part(part, rec)
+    return _primitive(name, part, rec)
+
+
+def _primitive(name: str, part: str, rec):
     import hdl21 as h
     from decimal import Decimal
     from hdl21.prefix import Prefixed, MICRO
     from ihp_hdl21 import IhpCapParams, IhpMosParams
     from ihp_hdl21.primitives import CAP_CMIM, LV_NMOS, LV_PMOS
 
-    cells.check_part(part, rec)
     kind = cells.PARTS[part]
     m = h.Module(name=name)
     for p in kind.ports(rec):
@@ -67,7 +71,7 @@ def primitive(name: str, part: str, rec):
     return m
 
 
-def block_module(block, external: bool = False):
+def _block_module(block, external: bool = False):
     """A block as an Hdl21 module. Its primitive cells are modules of their own from their records, or with
     `external` empty external modules, so that a netlist of the block holds the block's .subckt alone."""
     import hdl21 as h
@@ -83,7 +87,7 @@ def block_module(block, external: bool = False):
         if inst.cell not in made:
             ports = [p for p, _ in inst.nets]
             made[inst.cell] = (h.ExternalModule(name=inst.cell, port_list=[h.Port(name=p) for p in ports])()
-                               if external else primitive(inst.cell, inst.part, inst.record))
+                               if external else _primitive(inst.cell, inst.part, inst.record))
         m.add(made[inst.cell](**{p: m.get(net) for p, net in inst.nets}), name=inst.name)
     return m
 
@@ -92,20 +96,15 @@ def module(name: str):
     """A catalogue cell as an Hdl21 module: a primitive, or a block with its whole hierarchy."""
     if name in cells.BLOCKS:
         cells.check_block(name)
-        return block_module(cells.BLOCKS[name])
+        return _block_module(cells.BLOCKS[name])
     cells.check(name)
-    return primitive(name, *cells.CELLS[name])
+    return _primitive(name, *cells.CELLS[name])
 
 
-def _hdl21_body(name: str) -> str:
+def _hdl21_text(m) -> str:
     import hdl21 as h
     import ihp_hdl21
 
-    if name in cells.BLOCKS:
-        cells.check_block(name)
-        m = block_module(cells.BLOCKS[name], external=True)
-    else:
-        m = module(name)
     ihp_hdl21.compile(m)
     buf = io.StringIO()
     h.netlist(m, buf, fmt="spice")
@@ -114,20 +113,20 @@ def _hdl21_body(name: str) -> str:
     return text[text.index(".SUBCKT"):]
 
 
-def _plain_body(name: str) -> str:
-    """The same text as vlsirtools' SpiceNetlister writes for these devices and instances."""
-    if name in cells.BLOCKS:
-        cells.check_block(name)
-        block = cells.BLOCKS[name]
-        out = [f".SUBCKT {name}\n", "+ " + "".join(p + " " for p in block.ports) + "\n", "* No parameters\n", "\n"]
-        for inst in block.instances:
-            out += [f"x{inst.name}\n", "+ " + "".join(n + " " for _, n in inst.nets) + "\n", f"+ {inst.cell}\n",
-                    "* No parameters\n", "\n", "\n"]
-        return "".join(out + [".ENDS\n", "\n"])
-    cells.check(name)
-    part, rec = cells.part(name), cells.record(name)
-    out = [f".SUBCKT {name}\n", "+ " + "".join(p + " " for p in part.ports(rec)) + "\n", "* No parameters\n", "\n"]
-    for dev in part.devices(rec):
+def _plain_block(block) -> str:
+    """The same text as vlsirtools' SpiceNetlister writes for these instances."""
+    out = [f".SUBCKT {block.name}\n", "+ " + "".join(p + " " for p in block.ports) + "\n", "* No parameters\n", "\n"]
+    for inst in block.instances:
+        out += [f"x{inst.name}\n", "+ " + "".join(n + " " for _, n in inst.nets) + "\n", f"+ {inst.cell}\n",
+                "* No parameters\n", "\n", "\n"]
+    return "".join(out + [".ENDS\n", "\n"])
+
+
+def _plain_primitive(name: str, part: str, rec) -> str:
+    """The same text as vlsirtools' SpiceNetlister writes for these devices."""
+    kind = cells.PARTS[part]
+    out = [f".SUBCKT {name}\n", "+ " + "".join(p + " " for p in kind.ports(rec)) + "\n", "* No parameters\n", "\n"]
+    for dev in kind.devices(rec):
         size = f"m='{dev.m}'" if isinstance(dev, Cap) else f"ng='{dev.ng}' m='1'"
         out += [f"x{dev.name}\n", "+ " + "".join(n + " " for n in dev.nets) + "\n", f"+ {dev.model}\n",
                 f"+ w='{_um(dev.w)}' l='{_um(dev.l)}' {size} \n", "\n"]
@@ -142,10 +141,16 @@ def text(name: str, path: str = "auto") -> tuple[str, str]:
         path = "hdl21" if ok else "plain"
     else:
         why = f"path forced to {path}"
-    body = _hdl21_body(name) if path == "hdl21" else _plain_body(name)
+
+    # The one check of the build
     if name in cells.BLOCKS:
-        head = BLOCK_HEADER.format(name=f"{name}.spice", cells=" ".join(cells.BLOCKS[name].cells()))
+        cells.check_block(name)
+        block = cells.BLOCKS[name]
+        body = _hdl21_text(_block_module(block, external=True)) if path == "hdl21" else _plain_block(block)
+        head = BLOCK_HEADER.format(name=f"{name}.spice", cells=" ".join(block.cells()))
     else:
+        cells.check(name)
         part, rec = cells.CELLS[name]
+        body = _hdl21_text(_primitive(name, part, rec)) if path == "hdl21" else _plain_primitive(name, part, rec)
         head = HEADER.format(name=f"{name}.spice", part=part, json=rec.to_json())
     return head + body, f"{path}: {why}"

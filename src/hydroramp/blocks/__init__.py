@@ -96,3 +96,12 @@ def wire(name: str, cell: str, part: str, record: Record, ports: list, **nets) -
         raise RecordError("nets", f"{name}: {' '.join(sorted(nets))}",
                           f"exactly the ports of {cell}, {' '.join(ports)}")
     return Instance(name, cell, part, record, tuple((p, nets[p]) for p in ports))
+
+
+def wiring(records: dict, parts: dict):
+    """A function that wires an instance of a cell of `records` (cell -> (part, record)) by keyword, each port
+    of its part once; `parts` maps a part's name to its module."""
+    def inst(name: str, cell: str, **nets) -> Instance:
+        part, rec = records[cell]
+        return wire(name, cell, part, rec, parts[part].ports(rec), **nets)
+    return inst

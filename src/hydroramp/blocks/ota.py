@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from ..parts import mirror, mos, pair
 from ..record import Record
-from . import Block, wire
+from . import Block, wiring
 
 NAME = "ota"
 PORTS = ("inp", "inn", "out", "vbp", "vbpc", "vbn", "vbnc", "vdd", "vss")
@@ -19,20 +19,12 @@ RECORDS = {
 }
 
 
-def ports(part: str, rec: Record) -> list:
-    return PARTS[part].ports(rec)
-
-
 def block(records: dict = None) -> Block:
     """The OTA from its cells' records (cell -> (part, record)); the design's own by default.
 
     Pair letter A takes inp and folds into fold_a, whose cascode feeds the mirror's reference; B takes inn and
     folds into fold_b under the output. A rise of inp takes current from fold_a, so out rises."""
-    records = dict(RECORDS if records is None else records)
-
-    def inst(name, cell, **nets):
-        part, rec = records[cell]
-        return wire(name, cell, part, rec, ports(part, rec), **nets)
+    inst = wiring(dict(RECORDS if records is None else records), PARTS)
 
     instances = (
         inst("tail_source", "ota_tail", da="tail", sa="vdd", g="vbp", vdd="vdd"),

@@ -13,7 +13,8 @@ Each part gives, from one record:
 A block gives the same four views from its description in src/hydroramp/blocks/: its primitive cells, each drawn
 from its record as it is alone and placed as an instance, the nets between their ports and the rows they are
 placed in. Its layout is wired on Metal2 and Metal3 tracks in channels between the cells, with vdd and vss on
-Metal4 rails, inside the block's own ring. The OTA is the first block (doc/ota.md).
+Metal4 rails, inside the block's own ring. The blocks so far are the OTA (doc/ota.md) and the reset switch
+(doc/reset-switch.md).
 
 ## Commands
 
@@ -41,8 +42,8 @@ Other targets:
   checked instance by instance in place, each against its primitive's expectation, and its own rings round all
   its instances.
 - `make mc N=300`: the offset benches with more mismatch samples.
-- `make crossings`: the pair, mirror and OTA benches at the corner crossings, outside CI (doc/pair.md,
-  doc/mirror.md, doc/ota.md).
+- `make crossings`: the pair, mirror, OTA and pedestal benches at the corner crossings, outside CI (doc/pair.md,
+  doc/mirror.md, doc/ota.md, doc/reset-switch.md).
 - `make pictures`: the OTA's layout as doc/ota_layout.png, from its GDS (tools/layout_png.py).
 - `make gmid`: the gm/ID tables under data/gmid, from ngspice sweeps, outside CI (doc/gmid.md).
 - `python -m hydroramp.views --records FILE --out DIR`: every view of the OTA and its five cells alone, from the
@@ -54,6 +55,10 @@ Other targets:
   crossing, phase margin and offset on the schematic and extracted (design/ota_model.py); `--bias` writes the
   bias stand-in benches/ota_bias.inc, and `--check` fails unless the block holds the records it prints and the
   stand-in is theirs (doc/ota.md).
+- `python3 design/switches.py [--terms] [--check] [--study]`: the reset switch's sizing from its pedestal and
+  settling budgets, with the sizes tried; `--terms` writes the pedestal's terms for both model forms to
+  benches/pedestal_terms.inc, `--check` fails unless the block and that include hold what it gives, and
+  `--study` runs the pedestal bench's transient for every size tried (doc/reset-switch.md).
 - `python3 tools/ota_loop_fixture.py --view schematic|extracted --out FILE`: the test fixture of ota_loop's
   figures from the last `signoff sim` of it, which tests/test_ota_model.py holds the model to.
 - `make studies`: studies of the mirror on the schematic and the extracted cell, outside CI (doc/mirror.md).
@@ -155,9 +160,9 @@ signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of s
   four motifs, 1 and 4 dummies, every ring kind with both devices; for mos, A alone and A with B, and 0 dummies
   with A alone; for caps, plates of 2.4 and 30 µm, four motifs and 0 to 4 dummy rings). Their views are built,
   never committed.
-- signoff/adc_core.toml: the core's cells (so far the OTA and its five primitive cells), its benches, rows and
-  planted faults, with the locked signoff/adc_core.limits.toml. The OTA's rows are judged on the netlist
-  extracted from its block layout.
+- signoff/adc_core.toml: the core's cells (so far the OTA, the reset switch and their primitive cells), its
+  benches, rows and planted faults, with the locked signoff/adc_core.limits.toml. The OTA's rows and
+  pedestal_ratio are judged on the netlists extracted from the block layouts.
 - signoff/pending: the one list of open items, printed at the end of `make test`.
 
 ## Layout
@@ -166,7 +171,7 @@ signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of s
 |---|---|
 | src/hydroramp/record.py | the parameter record and RecordError |
 | src/hydroramp/cells.py | the cell catalogue: every cell a name and a record, and the blocks |
-| src/hydroramp/blocks/ | each block's description: instances of primitive cells, their nets and placement (ota) |
+| src/hydroramp/blocks/ | each block's description: instances of primitive cells, their nets and placement (ota, switches) |
 | src/hydroramp/gmid.py | the sizing functions that read the gm/ID tables |
 | src/hydroramp/parasitics.py | the reader of the parasitics table |
 | src/hydroramp/parts/ | each part's ports and devices (ring, pair, mirror, mos, caps) |
@@ -179,10 +184,10 @@ signs a configuration off. `SIGNOFF OPEN` means every failing item is a row of s
 | tools/venv.sh | the venv, with Hdl21 as an optional step |
 | tools/layout_png.py | a layout picture from a GDS (make pictures) |
 | tools/ota_loop_fixture.py | the test fixtures of ota_loop's figures, from its run folders |
-| design/ | the gm/ID table generator (gmid_tables.py), the parasitics generator (parasitics.py), the OTA's sizing code (ota.py) and its small-signal model (ota_model.py) |
+| design/ | the gm/ID table generator (gmid_tables.py), the parasitics generator (parasitics.py), the OTA's sizing code (ota.py) and its small-signal model (ota_model.py), the reset switch's sizing code (switches.py) |
 | data/gmid/ | the gm/ID tables, generated |
 | data/parasitics/ | the OTA's parasitics table, generated |
-| benches/ | ngspice decks in signoff's form |
+| benches/ | ngspice decks in signoff's form, the pedestal's command bench (pedestal.py) and the includes they share |
 | tests/faults/ | the planted faults, each a patch that signoff's faults check applies to a copy |
 | cells/, lef/ | committed views, generated |
 | tests/cases/ | the sweep's record files, PART/NAME.json |

@@ -137,6 +137,11 @@ cascode then holds that cascode in triode, and a first stand-in of that form gav
 at fast_hot against 0.064 µA. The follower shifts the drain's voltage down to vbn, so that the cascode keeps its
 headroom. The follower is the stand-in's choice, and the bias block may make the shift another way.
 
+The loop that the follower closes through the diode and its cascode oscillated near 3 MHz in the pedestal bench's
+transient (doc/reset-switch.md), because the follower's gate node, fed by an ideal current, had no capacitance of
+its own. No AC or DC bench of the OTA shows it. The stand-in now holds 3 pF from that node to vdd, which makes it
+the loop's dominant pole. The OTA's rows read the same with it in `signoff run signoff/adc_core.toml`.
+
 A diode must have fingers as wide as the devices it mirrors. One 5.45 µm finger against a sink letter of two
 makes the vbn reference 1:2, at 0.144 µA. The first design's reference was 1:4 of a sink of sixteen narrow
 fingers, which at the present currents would draw 0.072 µA, so the wide sink finger costs the bias block
@@ -146,7 +151,8 @@ block's share of the supply and not the OTA's.
 ### What the bias block must make
 
 - vbn from a sink finger whose drain a cascode on vbnc holds at the folding nodes' level, with its gate driven
-  through a level shift at fast_hot, at 1:2 of a sink letter.
+  through a level shift at fast_hot, at 1:2 of a sink letter. The loop that the shift closes must be stable in
+  a transient.
 - vbnc from a diode at about 35 times the cascodes' current density per square.
 - vbpc that holds the load mirror's reference-side cascode in saturation at fast_hot (177 mV against 166 mV in
   the stand-in). The output's side then has 0.24 V above 0.9 V on a 1.14 V supply (see Crossings).
