@@ -38,6 +38,10 @@ from one KLayout process in under 30 s, and `make test` under 60 minutes on 2 co
 | sign-off of the core with the OTA's records chosen on its extracted block, ota_ac as DC sweeps and ota_offset_sigma drawn at three corners (120 mismatch runs) | `/usr/bin/time -f "wall %e s user %U s" signoff run signoff/adc_core.toml` on 4acd3fc | 44.8 s (233 s user) |
 | the project's tests, 835 of them | `.venv/bin/python -m pytest -q tests` on 4acd3fc | 98.7 s |
 | a clean clone's whole CI with an empty HOME, with the OTA's records chosen on its extracted block | `env -i PATH=$PATH PDK_ROOT=$PDK_ROOT PYENV_ROOT=$PYENV_ROOT HOME= /usr/bin/time -f "wall %e s" bash .ci/run` in a fresh clone of 4acd3fc | 244.4 s |
+| sign-off of the core with the reset switch (drc, lvs, pex, lef and rebuilt of 11 cells, the OTA's rows with 120 mismatch runs, pedestal_ratio on the extracted switches and OTA) | `/usr/bin/time -f "wall %e s user %U s" signoff run signoff/adc_core.toml` on 05797ea | 59.7 s (287 s user) |
+| one pedestal run on the extracted switches and OTA, extraction and both transients included | `/usr/bin/time -f "%e s" signoff sim signoff/adc_core.toml pedestal --corner tt` on 05797ea | 8.0 s |
+| the reset switch's sizing with the pedestal transient of five sizes in both model forms | `/usr/bin/time -f "%e s" python3 design/switches.py --study` on 05797ea | 13.4 s |
+| a clean clone's whole CI with an empty HOME, with the reset switch and 926 tests | `env -i PATH=$PATH PDK_ROOT=$PDK_ROOT PYENV_ROOT=$PYENV_ROOT HOME= /usr/bin/time -f "wall %e s" bash .ci/run` in a fresh clone of 05797ea | 284.5 s |
 
 The sign-off times of the primitives and the sweep were taken while the run of 16 random records went on beside them,
 so they are longer than on an idle machine (the primitives took 21.6 s before).
