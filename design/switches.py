@@ -21,7 +21,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import pedestal  # noqa: E402
 
 NMOS = "sg13_lv_nmos"
-TERMS = os.path.join(ROOT, "benches", "pedestal_terms.inc")
+TERMS = pedestal.TERMS
 
 # Budgets
 LSB_V = 0.6 / 256
@@ -30,9 +30,9 @@ RESET_SETTLE_S = 5e-6                # the reset_settle row
 SWITCH_SHARE = 0.1                   # of the reset time, for int_cap's own settling through the switch
 SETTLE_DECADES = 0.6 / 1e-3          # from the ramp's end at 0.9 V to within 1 mV of the reset level
 
-# The integrator round the switch
-INT_CAP_F = 0.887e-12                # lib_caps_a16 at tt
-VSTART_V = 0.28
+# The integrator round the switch, as the pedestal bench stands it in
+INT_CAP_F = pedestal.INT_CAP_F
+VSTART_V = pedestal.VSTART_V
 K = 0.5                              # the channel charge's share that virtual ground takes
 
 # Corners of the operating points: (library section, temperature, vdd)
@@ -63,9 +63,16 @@ class Terms:
     vth: float                       # V, at that point
     overlap: float                   # F, mean gate-to-virtual-ground overlap over the gate's swing
 
-    def pedestal(self, hold: float = INT_CAP_F, swing: float = 1.2) -> float:
-        injection = K * self.lp_cox * (self.vgs - self.vth) / hold
-        return injection + swing * self.overlap / (self.overlap + hold)
+
+def predicted(ground: Terms, dummy: Terms = None, swing: float = 1.2, driven: bool = False) -> float:
+    """The pedestal as the pedestal bench predicts it from these terms, with no wiring: the dummy held off, or
+    driven."""
+    named = {"k": K, "int_cap": INT_CAP_F, "vstart": VSTART_V}
+    for role, t in (("ground", ground), ("dummy", dummy)):
+        if t is not None:
+            named.update({f"design_{role}_{field}": getattr(t, field) for field in pedestal.DEVICE_TERMS})
+    sense = pedestal.SENSE_DRIVEN if driven else pedestal.SENSE
+    return pedestal.predict(named, "design", {p: 0.0 for p in pedestal.PHASES}, swing, sense)["total"]
 
 
 def deck(sizes: list, corner: str, pre_layout: int, raw: str) -> str:
@@ -151,7 +158,7 @@ def study(work: str) -> list:
             drawable = True
         except RecordError:
             drawable = False
-        out.append(Candidate(size, terms(size, op).pedestal(), 2 * on_resistance(op_slow), drawable))
+        out.append(Candidate(size, predicted(terms(size, op)), 2 * on_resistance(op_slow), drawable))
     return out
 
 
@@ -253,9 +260,8 @@ def pedestals(size: tuple, work: str) -> list:
             raise SizingError(f"{size[0]}/{size[1]} um, {name}: {e}") from None
         if not (held.settled and driven.settled):
             raise SizingError(f"{size[0]}/{size[1]} um, {name}: the output did not settle")
-        residual = ground.pedestal(swing=swing) - (spare.lp_cox * (spare.vgs - spare.vth) / INT_CAP_F
-                                                   + swing * spare.overlap / (spare.overlap + INT_CAP_F))
-        out.append((name, ground.pedestal(swing=swing), held.step, residual, driven.step))
+        out.append((name, predicted(ground, swing=swing), held.step,
+                    predicted(ground, spare, swing, driven=True), driven.step))
     return out
 
 
