@@ -880,3 +880,10 @@ Findings of the project
        primitive() still checks a record that a user gives it.
      - tests/test_netlist.py counts the checks of one build; both paths give the same bytes for every cell.
      - met
+   * - P-50
+     - Supply ripple reaches the ramp through the input pair's gate-to-well capacitance, whose charge the loop
+       moves onto int_cap, so psrr_100k misses its stretch target.
+     - medium
+     - None yet.
+     - None, because the psrr bench is not built.
+     - open (hydroramp:spec:psrr_100k)

@@ -349,3 +349,6 @@ leakage pulled the gain at fast_hot with the output at 0.9 V to 33.9 dB.
   table was made again after the tail moved beside the load.
 - The input pair's gate leaks into the virtual ground, about four times the 7 pA and 22 pA of the first design's
   pair at tt and fast_hot.
+- The OTA with int_cap misses the psrr_100k stretch target, because the input pair's n-well sits on vdd and its
+  gate-to-well capacitance couples the supply into the virtual ground. The loop moves that charge onto int_cap,
+  so supply ripple reaches the ramp inside the conversion's band as well. The psrr bench is not built.
